@@ -1,0 +1,58 @@
+"""Post scripts of the primitive benches: read a bench's log and print its figures as 'name = value'."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import measure, mirror
+from .build import instances
+
+STAGES = {"ring": "stage_ring", "l16": "stage_l16"}
+SENSE = {"n": -1, "p": 1}  # the output source's current is negative where an NMOS sinks it
+
+
+def stage(text, sizes):
+    values = measure.measures(text, [f"{prefix}_{edge}" for prefix in STAGES for edge in ("rise", "fall")])
+    lines = []
+    for prefix, cell in STAGES.items():
+        ratio = measure.edge_ratio(values[f"{prefix}_rise"], values[f"{prefix}_fall"])
+        lines += [f"* {cell}", f"edge_ratio = {ratio:.6g}"]
+    return lines
+
+
+def mirror_ratio(text, sizes):
+    table = {name: params for name, generator, params in instances(sizes) if generator is mirror}
+    points = {}
+    for cell, current, volts, out in measure.records(text, "mirror", 3):
+        if cell not in table:
+            raise measure.MeasureError(f"{cell} is not a mirror of {sizes}")
+        points.setdefault(cell, []).append((current, volts, SENSE[table[cell]["type"]] * out))
+    lines = []
+    for cell, found in points.items():
+        branches = list(table[cell]["branches"].values())
+        error = measure.ratio_error_pct(found, branches[1] / branches[0])
+        lines += [f"* {cell}, {len(found)} points", f"ratio_error_pct = {error:.6g}"]
+    return lines
+
+
+FIGURES = {"stage": stage, "mirror": mirror_ratio}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m enalp.post")
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("log")
+    parser.add_argument("--sizes", default="cells/primitives.toml")
+    args = parser.parse_args(argv)
+    try:
+        text = Path(args.log).read_text()
+        lines = FIGURES[args.bench](text, args.sizes)
+    except (OSError, measure.MeasureError) as error:
+        print(f"Error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
