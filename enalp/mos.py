@@ -17,8 +17,8 @@ from .tech import RULE
 
 MODEL = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 
-STRIP = 290        # contacted strip: contact, and its spacing to both gates
-BARE = 300         # uncontacted strip between two gates in series
+STRIP = RULE["licon"] + 2 * max(RULE["licon_to_gate"], RULE["diff_enc_licon_one"])
+BARE = max(RULE["poly_space"], STRIP)
 TRACK = 300
 TRACK_PITCH = 500
 COLUMN = 400
@@ -213,8 +213,9 @@ def draw(layout, name, row, columns, inner_right):
                 canvas.box("licon", cx, low, cx + RULE["licon"], low + RULE["licon"])
             reach = RULE["li_enc_licon_one"] + 5
             li1, li2 = cuts[0] - reach, cuts[-1] + RULE["licon"] + reach
-            if li2 - li1 < 350:
-                li1, li2 = (li1 + li2) // 2 - 175, (li1 + li2) // 2 + 175
+            shortest = RULE["li_area"] // RULE["licon"] + 20
+            if li2 - li1 < shortest:
+                li1, li2 = (li1 + li2) // 2 - shortest // 2, (li1 + li2) // 2 + shortest // 2
             canvas.box("li", li1, low, li2, low + RULE["licon"])
             first = cuts[0] if first is None else first
             last = cuts[-1] + RULE["licon"]

@@ -39,8 +39,6 @@ RULE = {
     "diff_width_mv": 290,          # difftap.14
     "diff_space_mv": 300,          # difftap.15a
     "ndiff_to_ptap_mv": 370,       # difftap.15b
-    "tap_width": 150,              # difftap.1
-    "nwell_enc_pdiff_mv": 330,     # difftap.17
     "nwell_enc_ntap_mv": 330,      # difftap.19
     "nwell_ntap_to_ptap_mv": 760,  # difftap.20 with difftap.17 and difftap.19
     "ptap_to_nwell": 130,          # difftap.11
@@ -48,44 +46,31 @@ RULE = {
     # gate
     "gate_length_mv": 500,         # smallest L of the g5v0d10v5 models
     "gate_width_mv": 420,          # smallest W of the g5v0d10v5 models
-    "diff_ext_gate_mv": 250,       # poly.7
     "poly_ext_gate": 130,          # poly.8
     "poly_space": 210,             # poly.2
-    "poly_to_diff": 75,            # poly.4
     # contacts
     "licon": 170,                  # licon.1
     "licon_space": 170,            # licon.2
-    "diff_enc_licon": 40,          # licon.5a
     "diff_enc_licon_one": 60,      # licon.5c
-    "tap_enc_licon_one": 120,      # licon.7
     "poly_enc_licon": 50,          # licon.8
     "poly_enc_licon_one": 80,      # licon.8a
     "licon_to_gate": 55,           # licon.11
     "poly_licon_to_diff": 190,     # licon.14
     "poly_licon_to_pdiff": 235,    # licon.9 with psdm.5a
     "npc_enc_poly_licon": 100,     # licon.15
-    "npc_to_diff_licon": 90,       # licon.4
     # local interconnect
-    "li_width": 170,               # li.1
-    "li_space": 170,               # li.3
     "li_enc_licon_one": 80,        # li.5
-    "li_area": 56100,              # li.6, nm2 / 1000
+    "li_area": 56100,              # li.6, in nm2 / 1000
     "mcon": 170,                   # ct.1
     "mcon_space": 190,             # ct.2
     # metal 1 and via 1
-    "met1_width": 140,             # m1.1
-    "met1_space": 140,             # m1.2
     "met1_enc_mcon": 30,           # m1.4
     "met1_enc_mcon_one": 60,       # m1.5
-    "met1_area": 83000,            # m1.6, nm2 / 1000
     "via1": 150,                   # via.1a
-    "via1_space": 170,             # via.2
     "met1_enc_via1": 55,           # via.4a
     "met1_enc_via1_one": 85,       # via.5a
     "met2_width": 140,             # m2.1
     "met2_space": 140,             # m2.2
-    "met2_enc_via1": 55,           # m2.4
-    "met2_enc_via1_one": 85,       # m2.5
     "via2": 200,                   # via2.1a
     "met2_enc_via2": 40,           # via2.4
     "met2_enc_via2_one": 85,       # via2.5
@@ -93,23 +78,13 @@ RULE = {
     "met3_space": 300,             # m3.2
     "met3_enc_via2": 65,           # m3.4
     # implants and marker
-    "implant_width": 380,          # nsd.1, psd.1
-    "implant_space": 380,          # nsd.2, psd.2
+    "implant_width": 380,          # nsdm.2, psdm.2
     "implant_enc_diff": 125,       # nsd.5a, psd.5a
-    "hvi_width": 600,              # hvi.1
-    "hvi_space": 700,              # hvi.2a
     "hvntm_width": 700,            # hvntm.1
-    "hvntm_space": 700,            # hvntm.2
     "hvntm_enc_ndiff": 185,        # hvntm.3
     "hvntm_to_pdiff": 185,         # hvntm.4
-    "nwell_width": 840,            # nwell.1
     "hv_nwell_space": 2000,        # nwell.8
 }
-
-
-def snap(value):
-    """Round down to the manufacturing grid (x.1b)."""
-    return int(value) // GRID * GRID
 
 
 def nm(microns):

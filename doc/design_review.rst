@@ -1,0 +1,187 @@
+Design review
+=============
+
+Before design work the plan in the architecture document went through the
+design review that the statement of work asks for in its section Design
+review. The reviewers had no part in the plan and worked concrete cases
+through it, and each fault below is given with the case that fails. The plan
+was fixed as the table records, and no limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - 1
+     - The plan took the xhigh_po body coefficient as -1.47e-3 per K. The
+       kit's expression is -1.47e-3 - 5e-7 rs, which gives -2.47e-3 per K at
+       rs = 2000 (-2.62e-3 at res high, -2.32e-3 at res low). I_P then rises
+       by 64 % over 0 to 100 C instead of 50 %, and a trim code that looks
+       flat in the bench drifts by 3.4 % to 4.1 % p-p. A hand test built on
+       the same constant would have passed.
+     - high
+     - tc1 is evaluated from the model's expression at the corner's rs, and
+       the shares and the trim are recomputed from the 64 % rise
+       (architecture document, PTAT source and trim).
+     - Not written yet. A unit test will check a body factor of 0.819 at
+       res high and 100 C and I_P ratios of 0.852 and 1.491 at 0 and 100 C,
+       and a reader that returns -1.47e-3 must fail it. It comes with
+       enalp.hand and the temperature step in *issue 4, oscillator
+       schematic, hand equations and the first benches*.
+     - Fixed in the plan. Test not written yet.
+   * - 2
+     - Only the tempco bench was to restore the resistor coefficient. At
+       ff_hot the PTAT floor at vctrl_min then reads about 16 % low, so a top
+       code that shows 133 kHz in the bench is about 158 kHz once the
+       coefficient is applied, against the tuning_low bound of 140 kHz. The
+       supply current at the hot corners reads low as well.
+     - high
+     - One shared step restores the coefficient in every simulation at its
+       own temperature, the optimiser included. It rewrites the xhigh_po
+       lengths in the netlist copy that is simulated, because alterparam
+       does not reach the kit's parameter (architecture document, PTAT
+       source and trim).
+     - Not written yet. The tuning bench will print f_low at ff_hot for
+       codes 0 and 7 with and without the step, and a unit test will check
+       the PTAT floor of 360 kHz times the share. Both come with the shared
+       xhigh_po temperature step and its test in *issue 4, oscillator
+       schematic, hand equations and the first benches*.
+     - Fixed in the plan. Tests not written yet.
+   * - 3
+     - The sweep that chose the triode degeneration ran the tuning branch at
+       0.3 to 3.7 uA, 15 to 40 times the design current. At the design
+       current the branch drifts upward below about 1.2 V (+13 % to +24 % at
+       0.9 V), where a PTAT current can only add drift.
+     - high
+     - The sweep was repeated at the design current with a PMOS diode load at
+       tt, ss and ff. The 200 kHz point must lie on the negative side at
+       every corner, and xhigh_po in series with the chain sets the branch
+       drift near -10 % per 100 K (architecture document, Tuning branch).
+     - Not written yet. The tempco bench will print the calibrated vctrl and
+       the branch current at 0 and 100 C. It comes with *issue 5,
+       temperature compensation study: trim table, tempco, supply and Monte
+       Carlo benches*. The repeated sweep (3.4 % to 3.6 % non-linear, -23 %
+       to -35 % per 100 K from 1.5 V up) was run before design work and is a
+       record, not a project test.
+     - Fixed in the plan. Bench not written yet.
+   * - 4
+     - The trim range was to follow only the spread of the branch drift. The
+       share that cancels the drift is I_P over the current for 200 kHz, and
+       it moves with RB, C and VDD by 0.83 to 1.26 times its typical value
+       across the corners. With one fixed code the drift is 3.5 % at ss_cold
+       and 5.1 % at ff_hot.
+     - high
+     - The code table is derived from the share that each corner needs, the
+       crossings included, and half a step adds at most 0.5 % p-p
+       (architecture document, Hand budget at 200 kHz, typical corner).
+     - Not written yet. The tempco bench at ss_cold and ff_hot, the trim
+       table and the runs at both passive crossings outside CI come with
+       *issue 5, temperature compensation study: trim table, tempco, supply
+       and Monte Carlo benches*.
+     - Fixed in the plan. Bench not written yet.
+   * - 5
+     - Curvature had no budget. I_P sags 3.1 % at 50 C against its line
+       from 0 to 100 C, and a branch whose drift of -20 % per 100 K comes
+       from mobility sags about 1.5 % in the same direction. At a share of
+       0.24 a perfect code already gives 1.9 % p-p, and half a trim step
+       breaks the 2 % row.
+     - high
+     - The plan aims at a branch drift near -10 % per 100 K and a share near
+       0.15, for about 1 % curvature, or shapes the curvature of I_P with a
+       triode device in series with RB. enalp.hand budgets the curvature
+       from tc1, tc2 and the mobility exponent (architecture document, Hand
+       budget at 200 kHz, typical corner).
+     - Not written yet. A hand test of the 3.1 % PTAT sag comes with
+       enalp.hand in *issue 4, oscillator schematic, hand equations and the
+       first benches*. The tempco bench, which prints the sag at 50 C, comes
+       with *issue 5, temperature compensation study: trim table, tempco,
+       supply and Monte Carlo benches*.
+     - Fixed in the plan. Tests not written yet.
+   * - 6
+     - CI could not finish within 60 minutes on two cores. About 1,100
+       transients at about 5 s each and an optimiser run of three trials
+       came to about 110 minutes with DRC, LVS and extraction.
+     - high
+     - The runs take short forms: secant searches, a tempco search of 54
+       runs for each corner, one optimiser trial on one corner and one
+       bench, jitter at tt only, and one row fewer in the bench table. That
+       table is the time budget, at about 600 transients (architecture
+       document, Benches).
+     - Partly covered today. CI prints the time of each group of the
+       primitive sign-off run and of the whole run. The run times of the
+       oscillator benches come with *issue 4, oscillator schematic, hand
+       equations and the first benches* and *issue 5, temperature
+       compensation study: trim table, tempco, supply and Monte Carlo
+       benches*. The first full CI run then replaces the estimate.
+     - Fixed in the plan. Partly covered.
+   * - 7
+     - The mismatch budget left out the copy of I_P. A copy taken from the
+       weak-inversion gate of the beta multiplier has a gm/I of about 27 per
+       V and adds about 7 % to I_P at 20 um2, and the pair adds 2.6 %. The
+       frequency sigma came to about 3.2 % against a target of 2.5 %.
+     - medium
+     - The copy is taken through the PMOS mirror and a strong-inversion NMOS
+       diode, each device of the pair is about 75 um2, and the new branch is
+       in the current budget (architecture document, Hand budget at 200 kHz,
+       typical corner).
+     - Not written yet. The Monte Carlo bench and ``make mc N=300`` come
+       with *issue 5, temperature compensation study: trim table, tempco,
+       supply and Monte Carlo benches*. The run is compared device by device
+       with enalp.hand, which comes with *issue 4, oscillator schematic,
+       hand equations and the first benches*.
+     - Fixed in the plan. Run not made yet.
+   * - 8
+     - The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise. A
+       .noise analysis through the trim switches and the triode chain
+       therefore reads low or nan, and trnoise sources sized from it would
+       be wrong.
+     - medium
+     - In the .noise deck only, each fully-on device is replaced by a
+       resistor equal to its on-resistance at the operating point
+       (architecture document, Benches).
+     - Not written yet. The jitter bench will compare that noise with a hand
+       value within a factor of 2. Neither open issue brings the jitter
+       bench yet.
+     - Fixed in the plan. Bench not written yet.
+   * - 9
+     - The output buffer was budgeted at 150 nA, but a first inverter with
+       the plan's 4 uA peak takes about 240 nA at tt and 310 nA at ff_hot,
+       and the sixth stage was not listed. The items of the current table
+       also summed to 860 nA, not to the stated 910 nA.
+     - medium
+     - The peak of the first inverter is held near 0.7 uA (a 0.42/20 NMOS),
+       the sixth stage is listed, and the budget is 1030 nA (architecture
+       document, Output buffer and Hand budget at 200 kHz, typical corner).
+     - Not written yet. A schematic bench of the sixth stage and the buffer
+       alone, driven by a ring-node waveform, will print the mean and peak
+       current at tt and ff_hot. It comes with *issue 4, oscillator
+       schematic, hand equations and the first benches*.
+     - Fixed in the plan. Bench not written yet.
+   * - 10
+     - The start-up row passes when the PTAT core never starts. At any corner
+       where vctrl is near its 200 kHz value and the start-up leg is too weak
+       to start the beta multiplier, the core stays at zero current after the
+       supply ramp. The tuning device still feeds the ring, which runs
+       steadily about 15 % low (170 kHz at a share of 0.15). The start-up
+       bench compares each period only with the last five periods of the same
+       run, so settle_us is short and the row passes. The other benches can
+       begin from the conducting operating point and pass too, and the part
+       would ship at the wrong frequency and without temperature
+       compensation.
+     - high
+     - The start-up bench also runs the same vctrl and trim from the
+       conducting operating point. It prints settle_us only when the two
+       final frequencies agree within 1 %, and otherwise prints nothing, so
+       the row fails (architecture document, Specification, startup row).
+     - Not written yet. The start-up bench, written in *issue 4, oscillator
+       schematic, hand equations and the first benches* or *issue 5,
+       temperature compensation study: trim table, tempco, supply and Monte
+       Carlo benches*, will carry a planted case with the start-up leg
+       removed, which must fail the row. Until then the case stands in
+       signoff/pending as enalp:miss:startup_dead_core.
+     - Rule set for the start-up bench. Test not written yet.

@@ -1,0 +1,229 @@
+Layout primitives
+=================
+
+Every primitive is drawn with klayout.db as one flat top cell, and its SPICE
+subcircuit is written from the same parameters by separate code. The sizes of
+the signed-off instances are kept in ``cells/primitives.toml``, and
+``python -m enalp.build cells/primitives.toml build`` writes
+``build/gds/NAME.gds`` and ``build/spice/NAME.spice`` for each of them.
+
+MOS row
+-------
+
+A row holds unit devices of one type side by side on a common diffusion.
+Neighbours that share a net and a width share the diffusion strip between
+them, and the diffusion breaks where they do not. A strip is contacted when
+its net is a port, the rail, or appears on more than one strip. A node between
+two series devices of the same width is left uncontacted. Gates are contacted
+at one end, and every contacted strip carries li1 and a met1 strap.
+
+Each net but the rail gets a met2 track, below the row for diffusion nets and
+above it for gate nets. The rail's straps and the gates of dummies run
+straight into the guard ring's met1. A net that leaves the row, as a port or
+to another row, also gets a met3 column at the right of the row, and its port
+label sits on that column. The rail's label sits on the ring.
+
+The thick-oxide marker covers the whole cell. NMOS rows carry the tip implant
+(HVNTM) over their diffusion, and PMOS rows sit in an n-well that also holds
+their ring.
+
+Guard ring
+----------
+
+A guard ring is a tap band 0.29 um wide around an inner box, with contacts,
+li1 and met1 all round. An NMOS row has a P+ ring tied to vss, and a PMOS row
+an N+ ring in its n-well tied to vdd. Contacts stay off the ring's corner
+squares, so that li1 keeps its one-sided enclosure of every contact.
+
+Starved inverter stage
+----------------------
+
+The stage is the ring stage of the oscillator: a PMOS starving device from
+vdd, the switching inverter, and an NMOS starving device to vss. The PMOS
+devices form the upper row and the NMOS devices the lower one, which is
+mirrored so that both rows' diffusion tracks face each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - in
+     - input
+     - gates of the switching devices
+   * - out
+     - output
+     - drains of the switching devices
+   * - pbias
+     - input
+     - gate of the PMOS starving device
+   * - nbias
+     - input
+     - gate of the NMOS starving device
+   * - vdd, vss
+     - supply
+     - rails, with the n-well and the substrate
+
+The parameters are ``ps``, ``pi``, ``ni`` and ``ns``, each ``[W, L]`` in um.
+A starving device must have the finger of the mirror unit that biases it,
+because a finger of another width has another threshold and breaks the
+equality of the two currents.
+
+The switching devices set the edge symmetry. In a starved stage both switches
+conduct while the input crosses, and with equal currents the output moves
+only once the opposite switch turns off. The rising delay therefore grows
+with the NMOS switch's gate voltage at the stage current and the falling delay
+with the PMOS switch's. The PMOS switch is made wide and short and the NMOS
+switch narrow and long to balance the two with little input capacitance.
+
+Current mirror
+--------------
+
+The mirror draws the units of every branch on one diffusion, with dummies at
+both row ends whose every terminal sits on the rail. A unit is ``fingers``
+fingers (two by default) of width ``w / fingers`` that share one drain, so
+every unit ends on the source and any order of units shares its source strips.
+The first branch is diode connected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - type
+     - ``n`` (sources on vss) or ``p`` (sources on vdd)
+   * - w, l
+     - width and length of one unit, in um
+   * - branches
+     - ``{name = units, ...}``, the first one the diode
+   * - fingers
+     - fingers of one unit, 2 by default
+   * - pattern
+     - order of the units as letters, A for the first branch; by default
+       symmetric about the row's centre
+   * - dummies
+     - dummy fingers at each row end, 1 by default
+
+The ports are the branch names, then the rail.
+
+Results
+-------
+
+The figures below are from ``make test`` (``signoff run
+signoff/primitives.toml``) on the extracted netlists at the commit that adds
+this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - row
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - stage_ring
+     - stage_symmetry
+     - 0.996
+     - 1.017
+     - 0.960
+     - 0.9 to 1.1
+   * - stage_l16
+     - stage_symmetry
+     - 0.989
+     - 1.019
+     - 0.971
+     - 0.9 to 1.1
+   * - mirror_n12
+     - mirror_ratio
+     - 1.77 %
+     - 1.73 %
+     - 1.86 %
+     - 2 %
+   * - mirror_n16
+     - mirror_ratio
+     - 1.73 %
+     - 1.71 %
+     - 1.79 %
+     - 2 %
+   * - mirror_p12
+     - mirror_ratio
+     - 12.9 %
+     - 10.9 %
+     - 13.9 %
+     - 2 %
+   * - mirror_p16
+     - mirror_ratio
+     - 9.0 %
+     - 7.5 %
+     - 9.8 %
+     - 2 %
+
+The stage bench biases each stage from its mirrors (mirror_n12 and
+mirror_p12 for stage_ring at 150 nA, mirror_n16 and mirror_p16 for stage_l16
+at 50 nA) and loads every node with 50 fF. It measures the second stage of a
+chain of three between VDD/2 crossings. The mirror bench sweeps the input over
+20, 50, 100, 200 and 500 nA and the output over 0.5 to 2.5 V in steps of
+0.5 V, and reports the worst point of each mirror.
+
+The PMOS mirrors miss mirror_ratio. At 20 nA the output device is in weak
+inversion, where drain-induced barrier lowering moves its current by 8 % to
+14 % between 0.5 V and 2.5 V at the output, against a diode near 1 V. Single
+devices of 8 to 16 um and series stacks of four 4/16 units were simulated,
+and the best reached 2.3 % to 3.1 % over the corners, so a cascoded PMOS
+mirror is needed. It is not in the architecture yet.
+
+Corner crossings
+----------------
+
+``signoff/crossings/primitives.toml`` adds six corners to the signed-off
+three and is run outside CI with ``signoff run
+signoff/crossings/primitives.toml --only spec``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage_ring
+     - stage_l16
+     - worst NMOS mirror
+     - worst PMOS mirror
+   * - ff, 100 C, 3.0 V, res and cap low
+     - 0.954
+     - 0.963
+     - 1.86 %
+     - 10.3 %
+   * - ss, 0 C, 3.6 V, res and cap high
+     - 1.012
+     - 1.007
+     - 1.73 %
+     - 15.4 %
+   * - sf, 0 C, 3.0 V
+     - 1.113
+     - 1.102
+     - 1.89 %
+     - 10.6 %
+   * - fs, 100 C, 3.6 V
+     - 0.904
+     - 0.903
+     - 1.69 %
+     - 14.1 %
+   * - ss, 0 C, 3.0 V, res and cap low
+     - 1.017
+     - 1.019
+     - 1.73 %
+     - 10.9 %
+   * - ff, 100 C, 3.6 V, res and cap high
+     - 0.960
+     - 0.971
+     - 1.86 %
+     - 13.9 %
+
+Both stages leave the stage_symmetry range at the skewed sf corner, where the
+slow NMOS switch and the fast PMOS switch move their turn-off points apart.
+A longer NMOS switch (1/20) narrows the spread over the corners from 0.21 to
+0.13 in the schematic, but it needs a 16 um PMOS switch beside it, and the two
+have six times the gate area of the present switches (28 um2 against 4.5 um2)
+on every ring node, which the oscillator's current budget cannot carry. The case is listed in
+signoff/pending as enalp:miss:stage_symmetry_skew until the ring is sized.

@@ -1,0 +1,96 @@
+"""Bench figures against hand calculations, on the schematic netlists at tt."""
+
+import pytest
+
+from enalp import measure, mirror, spice, stage
+from enalp.build import instances
+from pathlib import Path
+
+SIZES = Path(__file__).parents[1] / "cells" / "primitives.toml"
+VDD = 3.3
+PMOS, NMOS = "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def params(name):
+    return next(params for found, _, params in instances(SIZES) if found == name)
+
+
+def crossing(start, late, first, second):
+    """Time after the input's midpoint at which an output that starts at 0 reaches vdd / 2.
+
+    From start to late it moves at the slope first (never below zero), then at second.
+    """
+    reached = max(first, 0) * (late - start)
+    if reached >= VDD / 2:
+        return start + VDD / 2 / first
+    return late + (VDD / 2 - reached) / second
+
+
+def test_edge_ratio_follows_the_hand_delays_with_unequal_currents(tmp_path):
+    # the pull-up gets twice the pull-down current, so the rising delay is the shorter
+    sizes, i_n, i_p, cload = params("stage_ring"), 150e-9, 300e-9, 50e-15
+    (wps, lps), (wpi, lpi), (wni, lni), (wns, lns) = (sizes[name] for name in ("ps", "pi", "ni", "ns"))
+    deck = f"""* edge ratio against hand delays
+{spice.models("tt")}
+{stage.netlist("stage_ring", sizes)}
+vdd vdd 0 {VDD}
+vss vss 0 0
+in vdd nbias {i_n}
+xdn nbias nbias 0 0 {NMOS} w={wns} l={lns}
+ip pbias 0 {i_p}
+xdp pbias pbias vdd vdd {PMOS} w={wps} l={lps}
+isn vdd gn {i_n}
+xsn gn gn 0 0 {NMOS} w={wni} l={lni}
+isp gp 0 {i_p}
+xsp gp gp vdd vdd {PMOS} w={wpi} l={lpi}
+vin drive 0 pulse(0 {VDD} 2u 1u 1u 14u 30u)
+x1 drive r1 pbias nbias vdd vss stage_ring
+x2 r1 r2 pbias nbias vdd vss stage_ring
+x3 r2 r3 pbias nbias vdd vss stage_ring
+c1 r1 0 {cload}
+c2 r2 0 {cload}
+c3 r3 0 {cload}
+.tran 10n 62u
+.meas tran ring_rise trig v(r1) val={VDD / 2} fall=2 targ v(r2) val={VDD / 2} rise=2
+.meas tran ring_fall trig v(r1) val={VDD / 2} rise=2 targ v(r2) val={VDD / 2} fall=2
+.meas tran vn find v(gn) at=1u
+.meas tran vp find v(gp) at=1u
+.end
+"""
+    values = measure.measures(spice.run(deck, tmp_path), ["ring_rise", "ring_fall", "vn", "vp"])
+    simulated = measure.edge_ratio(values["ring_rise"], values["ring_fall"])
+
+    # an edge starts when its own switch turns on and moves at the difference of the two currents
+    # until the other switch turns off, then at its own current; the input slews at the current
+    # of the edge before it, and every node carries cload
+    vn, vp, half = values["vn"], VDD - values["vp"], VDD / 2
+    falling_input, rising_input = i_n / cload, i_p / cload
+    rise = crossing(-(half - vp) / falling_input, (half - vn) / falling_input, (i_p - i_n) / cload, i_p / cload)
+    fall = crossing(-(half - vn) / rising_input, (half - vp) / rising_input, (i_n - i_p) / cload, i_n / cload)
+    hand = rise / fall
+    assert hand < 0.5
+    assert simulated == pytest.approx(hand, rel=0.25)
+    assert abs(simulated - hand) < abs(simulated - 1 / hand) / 3
+
+
+def test_mirror_output_follows_the_drawn_ratio_and_sense(tmp_path):
+    sizes = params("mirror_n12")
+    branches = list(sizes["branches"].values())
+    deck = f"""* mirror output against the drawn ratio
+{spice.models("tt")}
+{mirror.netlist("mirror_n12", sizes)}
+vdd vdd 0 {VDD}
+iin vdd in 200n
+xm in out 0 mirror_n12
+vout out 0 1.5
+.control
+op
+let iout = i(vout)
+echo "mirror mirror_n12 200e-9 1.5 $&iout"
+.endc
+.end
+"""
+    (_, current, volts, out), = measure.records(spice.run(deck, tmp_path), "mirror", 3)
+    assert out < 0
+    assert -out == pytest.approx(200e-9 * branches[1] / branches[0], rel=0.03)
+    assert measure.ratio_error_pct([(current, volts, -out)], branches[1] / branches[0]) < 3

@@ -1,0 +1,61 @@
+from pathlib import Path
+
+import pytest
+
+from enalp import post
+
+CASES = Path(__file__).parent / "cases"
+SIZES = Path(__file__).parents[1] / "cells" / "primitives.toml"
+
+
+def run(capsys, bench, case):
+    status = post.main([bench, str(CASES / case), "--sizes", str(SIZES)])
+    out = capsys.readouterr()
+    return status, out.out, out.err
+
+
+def figures(text, name):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(f"{name} =")]
+
+
+def test_stage_prints_one_ratio_for_each_stage(capsys):
+    status, out, _ = run(capsys, "stage", "stage_good.txt")
+    assert status == 0
+    assert figures(out, "edge_ratio") == pytest.approx([1.0466 / 1.0508, 3.2424 / 3.2777], rel=1e-5)
+
+
+def test_stage_keeps_a_figure_just_past_the_limit(capsys):
+    status, out, _ = run(capsys, "stage", "stage_past_limit.txt")
+    assert status == 0
+    assert figures(out, "edge_ratio")[0] == pytest.approx(1.10001)
+    assert figures(out, "edge_ratio")[0] > 1.1
+
+
+@pytest.mark.parametrize("case", ["stage_failed.txt", "stage_missing.txt", "no_such_file.txt"])
+def test_stage_fails_on_a_failed_missing_or_absent_log(capsys, case):
+    status, out, err = run(capsys, "stage", case)
+    assert status == 1
+    assert "edge_ratio" not in out
+    assert "Error:" in err
+
+
+def test_mirror_uses_the_drawn_ratio_and_sense(capsys):
+    status, out, _ = run(capsys, "mirror", "mirror_good.txt")
+    assert status == 0
+    errors = figures(out, "ratio_error_pct")
+    # mirror_n12 is 1:2, mirror_p16 is 1:2; worst points 4.06e-8 against 4e-8 and 3.9e-8 against 4e-8
+    assert errors == pytest.approx([1.5, 2.5])
+
+
+def test_mirror_counts_a_current_of_the_wrong_sign_as_an_error(capsys):
+    status, out, _ = run(capsys, "mirror", "mirror_wrong_sign.txt")
+    assert status == 0
+    assert figures(out, "ratio_error_pct")[0] > 100
+
+
+@pytest.mark.parametrize("case", ["mirror_garbled.txt", "mirror_unknown_cell.txt", "mirror_empty.txt"])
+def test_mirror_fails_on_garbled_unknown_or_empty_input(capsys, case):
+    status, out, err = run(capsys, "mirror", case)
+    assert status == 1
+    assert "ratio_error_pct" not in out
+    assert "Error:" in err

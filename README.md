@@ -1,0 +1,51 @@
+# Enalp
+
+Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5, run from 3.3 V), and the 200 kHz retention oscillator of a frequency-locked clock generator that is built from them. Each primitive is a Python function that draws its layout with klayout.db and writes its own SPICE subcircuit from the same parameters through separate code, so that LVS compares two independent descriptions.
+
+| primitive | module | state |
+|---|---|---|
+| MOS row (unit devices on one diffusion, dummies, contacts, li1 and met1 straps, met2 tracks) | enalp/mos.py | built |
+| guard ring (P+ to vss around NMOS, N+ in the n-well to vdd around PMOS) | enalp/guard.py | built |
+| starved inverter stage | enalp/stage.py | built, signed off |
+| current mirror | enalp/mirror.py | built, mirror_ratio missed by the PMOS form |
+| differential pair, xhigh_po segment array, MIM unit array, layout check | | not built yet |
+
+The oscillator itself is not designed yet. signoff/pending lists every open row and part.
+
+## Running it
+
+On a machine with the tools below, the views are built with
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && PATH="$PWD/.venv/bin:$PATH" make
+
+and everything is tested and signed off with
+
+    PATH="$PWD/.venv/bin:$PATH" make test
+
+`make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml. `make test` runs the unit tests, then `signoff run signoff/primitives.toml`, then prints signoff/pending, and fails when either fails. `.ci/run` does the same from a fresh clone with an empty HOME.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), Magic extraction and netgen LVS, the benches on the extracted netlists at every corner |
+| ngspice, Magic, Netgen, KLayout | called by signoff, and ngspice by the unit tests |
+| SKY130 (sky130A under PDK_ROOT) | models, rule decks and Magic technology |
+| Python 3.11, klayout and pytest from PyPI | the generators and their tests |
+
+`signoff` is a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| enalp | generators, the build script, the benches' post scripts and enalp.measure |
+| cells/primitives.toml | the sizes of the signed-off instances |
+| benches/primitives | ngspice decks of the primitive rows |
+| signoff | configurations, the locked limits and the pending list |
+| tests | unit tests, with their own inputs in tests/cases |
+| doc | the primitives' reference and results, and the design review |
+
+## Results
+
+doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), and the NMOS mirrors meet mirror_ratio (at most 1.86 %). The PMOS mirrors miss it at 7.5 % to 13.9 %, because a plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output, and a cascoded form is not in the architecture yet. doc/design_review.rst holds the review of the plan.
