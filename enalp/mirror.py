@@ -1,9 +1,4 @@
-"""Current mirror: unit devices of one type, interdigitated on one diffusion, with dummies at both ends.
-
-The first branch is diode connected.  A unit is `fingers` fingers of
-width w / fingers sharing one drain, so with an even finger count every unit
-ends on the source and any pattern of units shares its source strips.
-"""
+"""Current mirror: unit devices of one type interdigitated on one diffusion, dummies at both ends."""
 
 import string
 

@@ -1,11 +1,4 @@
-"""The MOS row: unit devices side by side on a common diffusion, in their guard ring, with routing tracks.
-
-A row block is drawn with its gates contacted at the top and its source and
-drain straps running down.  Every net but the rail gets a met2 track, below
-the row for diffusion nets and above it for gate nets; the rail's straps run
-straight into the ring's met1.  A net that leaves the row, a port or a net
-of another row, gets a met3 column at the right of the row.
-"""
+"""The MOS row: unit devices on a common diffusion in their guard ring, with routing tracks (doc/primitives.rst)."""
 
 import dataclasses
 
@@ -138,10 +131,8 @@ def arrange(kind, fingers, rail, keep=()):
 @dataclasses.dataclass
 class Block:
     canvas: Canvas
-    width: int
     height: int
     tracks: dict  # net: [y of each track]
-    outer: tuple
 
 
 def head(kind):
@@ -181,7 +172,7 @@ def draw(layout, name, row, columns, inner_right):
         canvas.box("hvntm", span[0] - grow, span[1] - grow, span[2] + grow, span[3] + grow)
 
     rail_bottom, rail_top = band // 2, inner_top + band // 2
-    connections = {}
+    reached = {}  # (track y, net): [x of each via1]
 
     # source and drain straps
     margin = RULE["diff_enc_licon_one"] + 5
@@ -197,7 +188,7 @@ def draw(layout, name, row, columns, inner_right):
             target = sd_track[strip.net]
             canvas.box("met1", cx - STRAP // 2, target, cx + STRAP // 2, y2)
             via1(canvas, cx, target)
-            connections.setdefault(strip.net, []).append(cx)
+            reached.setdefault((target, strip.net), []).append(cx)
 
     # gates and their contacted heads
     for island_x1, island_x2, w in row.islands:
@@ -233,15 +224,13 @@ def draw(layout, name, row, columns, inner_right):
                 target = gate_track[net]
                 canvas.box("met1", gx - GATE_STRAP // 2, pad[1], gx + GATE_STRAP // 2, target)
                 via1(canvas, gx, target)
-                connections.setdefault(("gate", net), []).append(gx)
+                reached.setdefault((target, net), []).append(gx)
         if heads:
             canvas.box("npc", first - npc, low - npc, last + npc, low + RULE["licon"] + npc)
 
     # tracks and their vias to the columns
     tracks = {}
-    for key, xs in connections.items():
-        net = key[1] if isinstance(key, tuple) else key
-        y = gate_track[net] if isinstance(key, tuple) else sd_track[net]
+    for (y, net), xs in reached.items():
         if net in columns:
             xs = xs + [columns[net]]
             via2(canvas, columns[net], y)
@@ -252,7 +241,7 @@ def draw(layout, name, row, columns, inner_right):
     if row.kind == "p":
         grow = RULE["nwell_enc_ntap_mv"]
         canvas.box("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    return Block(canvas, outer[2], outer[3], tracks, outer)
+    return Block(canvas, outer[3], tracks)
 
 
 def right_edge(rows):
