@@ -60,7 +60,7 @@ RULE = {
     "npc_enc_poly_licon": 100,     # licon.15
     # local interconnect
     "li_enc_licon_one": 80,        # li.5
-    "li_area": 56100,              # li.6, in nm2 / 1000
+    "li_area": 56100,              # li.6, in nm2
     "mcon": 170,                   # ct.1
     "mcon_space": 190,             # ct.2
     # metal 1 and via 1
