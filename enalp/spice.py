@@ -33,7 +33,7 @@ def run(deck, folder, minutes=5):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
-    if done.returncode or FAILURE.search(text):
-        line = FAILURE.search(text)
+    line = FAILURE.search(text)
+    if done.returncode or line:
         raise SimulationError(f"ngspice failed: {line[0] if line else f'exit code {done.returncode}'}; see {folder}")
     return text

@@ -1,10 +1,11 @@
 """Bench figures against hand calculations, on the schematic netlists at tt."""
 
+from pathlib import Path
+
 import pytest
 
 from enalp import measure, mirror, spice, stage
 from enalp.build import instances
-from pathlib import Path
 
 SIZES = Path(__file__).parents[1] / "cells" / "primitives.toml"
 VDD = 3.3

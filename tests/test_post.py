@@ -31,14 +31,6 @@ def test_stage_keeps_a_figure_just_past_the_limit(capsys):
     assert figures(out, "edge_ratio")[0] > 1.1
 
 
-@pytest.mark.parametrize("case", ["stage_failed.txt", "stage_missing.txt", "no_such_file.txt"])
-def test_stage_fails_on_a_failed_missing_or_absent_log(capsys, case):
-    status, out, err = run(capsys, "stage", case)
-    assert status == 1
-    assert "edge_ratio" not in out
-    assert "Error:" in err
-
-
 def test_mirror_uses_the_drawn_ratio_and_sense(capsys):
     status, out, _ = run(capsys, "mirror", "mirror_good.txt")
     assert status == 0
@@ -53,9 +45,16 @@ def test_mirror_counts_a_current_of_the_wrong_sign_as_an_error(capsys):
     assert figures(out, "ratio_error_pct")[0] > 100
 
 
-@pytest.mark.parametrize("case", ["mirror_garbled.txt", "mirror_unknown_cell.txt", "mirror_empty.txt"])
-def test_mirror_fails_on_garbled_unknown_or_empty_input(capsys, case):
-    status, out, err = run(capsys, "mirror", case)
+@pytest.mark.parametrize("bench, case, figure", [
+    ("stage", "stage_failed.txt", "edge_ratio"),
+    ("stage", "stage_missing.txt", "edge_ratio"),
+    ("stage", "no_such_file.txt", "edge_ratio"),
+    ("mirror", "mirror_garbled.txt", "ratio_error_pct"),
+    ("mirror", "mirror_unknown_cell.txt", "ratio_error_pct"),
+    ("mirror", "mirror_empty.txt", "ratio_error_pct"),
+])
+def test_a_failed_missing_garbled_or_unknown_input_fails(capsys, bench, case, figure):
+    status, out, err = run(capsys, bench, case)
     assert status == 1
-    assert "ratio_error_pct" not in out
+    assert figure not in out
     assert "Error:" in err
