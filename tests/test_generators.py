@@ -83,6 +83,21 @@ def test_devices_of_two_widths_break_the_diffusion_and_contact_the_node():
     assert [strip.contacted for strip in nrow.strips if strip.net == "b"] == [True, True]
 
 
+def test_cascoded_units_stack_their_cascode_on_an_uncontacted_strip():
+    params = {"type": "p", "form": "cascode", "w": 2, "l": 4, "lc": 1, "stack": 2, "branches": {"in": 1, "out": 2}}
+    _, row = mirror.rows(params)
+    assert len(row.islands) == 1
+    assert set(row.diffusion_nets) == {"in", "out", "bias"}
+    assert set(row.gate_nets) == {"in", "bias"}
+    assert sum(not strip.contacted for strip in row.strips) == 3 * 2 + 2 * 2
+    cascodes = [finger for finger in row.fingers if finger.l == 1000]
+    assert len(cascodes) == 4 * 2 and {finger.gate for finger in cascodes} == {"bias"}
+    devices = [line.split() for line in mirror.netlist("m", params).splitlines() if line.startswith("x")]
+    assert len(devices) == 3 * 2 * 2 + 2 * 3
+    assert sum(device[1:4] == ["out", "bias", device[3]] and device[3] != "vdd" for device in devices) == 4
+    assert mirror.ports(params) == ["in", "out", "bias", "vdd"]
+
+
 def test_default_mirror_pattern_is_symmetric():
     assert mirror.interleave([2, 2]) == "ABBA"
     assert mirror.interleave([1, 2]) == "BAB"
@@ -96,6 +111,12 @@ def test_default_mirror_pattern_is_symmetric():
     {"type": "n", "w": 2.001, "l": 4, "branches": {"in": 1, "out": 1}},
     {"type": "n", "w": 0.6, "l": 4, "branches": {"in": 1, "out": 1}},
     {"type": "n", "w": 2, "l": 0.3, "branches": {"in": 1, "out": 1}},
+    {"type": "n", "form": "folded", "w": 2, "l": 4, "branches": {"in": 1, "out": 1}},
+    {"type": "n", "form": "cascode", "w": 2, "l": 4, "branches": {"in": 1, "out": 1}},
+    {"type": "n", "form": "cascode", "w": 2, "l": 4, "lc": 1, "stack": 0, "branches": {"in": 1, "out": 1}},
+    {"type": "n", "form": "cascode", "w": 2, "l": 4, "lc": 0.3, "branches": {"in": 1, "out": 1}},
+    {"type": "n", "form": "cascode", "w": 2, "l": 4, "lc": 1, "branches": {"in": 1, "bias": 1}},
+    {"type": "n", "form": "cascode", "w": 2, "l": 4, "lc": 1, "branches": {"in": 1, "out": 1}, "pattern": "AB"},
 ])
 def test_mirror_refuses_bad_parameters(params):
     with pytest.raises(ValueError):

@@ -1,5 +1,6 @@
 """Bench figures against hand calculations, on the schematic netlists at tt."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -130,3 +131,59 @@ def test_xhigh_po_groups_follow_the_sheet_and_head_resistance(tmp_path):
         body = w - 0.056 - 0.0672 * max(0.69 - w, 0)
         segment = 2000 * (l - 0.0592) / body + 2 * 188.2 / (body + 1.41)
         assert value == pytest.approx(resarray.units(sizes)[group] * segment, rel=0.01), (cell, group)
+
+
+def test_cascode_divides_the_plain_output_conductance_by_its_gain(tmp_path):
+    # 100 nA a unit at tt; the plain mirror is read at the drain voltage that its units have under the cascode
+    sizes = params("mirror_pc12")
+    _, _, names, units, _ = mirror.parse(sizes)
+    unit, current = units.index(names[1]), 100e-9
+    device = f"@m.xm.x{unit}_0_c.m{PMOS}"
+    cascoded = f"""* cascoded pmos mirror, two output voltages
+{spice.models("tt")}
+{mirror.netlist("cascoded", sizes)}
+vdd vdd 0 {VDD}
+iin in 0 {current}
+ibias bias 0 {current}
+xm in out bias vdd cascoded
+vout out 0 1.0
+.control
+op
+let low = i(vout)
+let drain = v(xm.n{unit}_0_0)
+let gm = {device}[gm]
+let gds = {device}[gds]
+echo "point $&low $&drain $&gm $&gds"
+alter vout 1.5
+op
+let high = i(vout)
+echo "point $&high 0 0 0"
+.endc
+.end
+"""
+    points = [line.split()[1:] for line in spice.run(cascoded, tmp_path / "cascoded").splitlines() if line.startswith("point ")]
+    (low, drain, gm, gds), (high, *_) = [[float(value) for value in point] for point in points]
+
+    plain = f"""* plain pmos mirror around that drain voltage
+{spice.models("tt")}
+{mirror.netlist("plain", dict(sizes, form="plain"))}
+vdd vdd 0 {VDD}
+iin in 0 {current}
+xm in out vdd plain
+vout out 0 {drain - 0.01}
+.control
+op
+let below = i(vout)
+echo "plain $&below"
+alter vout {drain + 0.01}
+op
+let above = i(vout)
+echo "plain $&above"
+.endc
+.end
+"""
+    below, above = [float(value) for value in re.findall(r"(?m)^plain (\S+)$", spice.run(plain, tmp_path / "plain"))]
+    cascode_conductance = abs(high - low) / 0.5
+    plain_conductance = abs(above - below) / 0.02
+    assert plain_conductance / cascode_conductance > 30
+    assert cascode_conductance == pytest.approx(plain_conductance / (gm / gds), rel=0.5)

@@ -12,13 +12,16 @@ in16 vdd n16in {iin}
 xn16 n16in n16out vss mirror_n16
 vn16 n16out 0 {vout}
 
-ip12 p12in 0 {iin}
-xp12 p12in p12out vdd mirror_p12
-vp12 p12out 0 {vout}
+* cascoded: the bias leg carries one unit's current
+inc12 vdd nc12in {iin}
+inc12b vdd nc12bias {iin}
+xnc12 nc12in nc12out nc12bias vss mirror_nc12
+vnc12 nc12out 0 {vout}
 
-ip16 p16in 0 {iin}
-xp16 p16in p16out vdd mirror_p16
-vp16 p16out 0 {vout}
+ipc12 pc12in 0 {iin}
+ipc12b pc12bias 0 {iin}
+xpc12 pc12in pc12out pc12bias vdd mirror_pc12
+vpc12 pc12out 0 {vout}
 
 .control
 foreach current 20e-9 50e-9 100e-9 200e-9 500e-9
@@ -29,12 +32,12 @@ foreach current 20e-9 50e-9 100e-9 200e-9 500e-9
     op
     let n12 = i(vn12)
     let n16 = i(vn16)
-    let p12 = i(vp12)
-    let p16 = i(vp16)
+    let nc12 = i(vnc12)
+    let pc12 = i(vpc12)
     echo "mirror mirror_n12 $current $volts $&n12"
     echo "mirror mirror_n16 $current $volts $&n16"
-    echo "mirror mirror_p12 $current $volts $&p12"
-    echo "mirror mirror_p16 $current $volts $&p16"
+    echo "mirror mirror_nc12 $current $volts $&nc12"
+    echo "mirror mirror_pc12 $current $volts $&pc12"
   end
 end
 .endc
