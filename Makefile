@@ -1,8 +1,9 @@
 PYTHON ?= python3
 SIZES := cells/primitives.toml
 SOURCES := $(wildcard enalp/*.py)
+CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/corners.toml)
 
-.PHONY: all test unit layout signoff clean
+.PHONY: all test unit layout signoff crossings plain-mirrors cascode-mirrors clean
 
 all: build/primitives.done
 
@@ -22,6 +23,24 @@ signoff: all
 	exit $$status
 
 test: unit layout signoff
+
+# outside CI
+crossings: all
+	signoff run signoff/crossings/primitives.toml --only spec
+
+# the plain rows miss, which ends signoff sim with 1, so the post script on each log decides
+plain-mirrors: all
+	for corner in $(CORNERS); do \
+	  rm -f build/signoff/plain-mirrors.sim.mirror/spec/mirror/$$corner/run.log; \
+	  signoff sim signoff/characterisation/plain_mirrors.toml mirror --corner $$corner | grep '^row'; \
+	  $(PYTHON) -m enalp.post mirror build/signoff/plain-mirrors.sim.mirror/spec/mirror/$$corner/run.log || exit 1; \
+	done
+
+cascode-mirrors: all
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/crossings/primitives.toml mirror_cascode --corner $$corner > /dev/null || exit 1; \
+	  echo "# $$corner"; $(PYTHON) -m enalp.post cascode build/signoff/primitives-crossings.sim.mirror_cascode/spec/mirror_cascode/$$corner/run.log || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -79,6 +79,32 @@ def ratio_error_pct(points, ratio):
     return worst(errors)
 
 
+def compliance_v(points, ratio, limit_pct):
+    """Least output headroom from which up the ratio error stays within the limit, worst over the input currents.
+
+    points: (input current, headroom, output current). A current whose largest headroom already misses
+    gives no figure. Where every headroom holds, the least one swept is returned, so the figure is a bound.
+    """
+    if not points:
+        raise MeasureError("no operating points")
+    sweeps = {}
+    for current, headroom, out in points:
+        if headroom in sweeps.setdefault(current, {}):
+            raise MeasureError(f"headroom {headroom} V at {current} A is printed twice")
+        sweeps[current][headroom] = out
+    least = []
+    for current, sweep in sweeps.items():
+        held = None
+        for headroom in sorted(sweep, reverse=True):
+            if ratio_error_pct([(current, headroom, sweep[headroom])], ratio) > limit_pct:
+                break
+            held = headroom
+        if held is None:
+            raise MeasureError(f"at {current} A the ratio misses {limit_pct} % at every headroom up to {max(sweep)} V")
+        least.append(held)
+    return worst(least)
+
+
 def worst(values):
     """The greatest of the values; nothing, or any value that is not a finite number, is an error."""
     values = list(values)

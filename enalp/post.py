@@ -35,6 +35,34 @@ def mirror_ratio(text, sizes):
     return lines
 
 
+def cascode(text, sizes):
+    """Compliance and bias-current range of each cascoded mirror, a characterisation outside the rows."""
+    table = {name: params for name, generator, params in instances(sizes) if generator is mirror}
+    headroom, bias = {}, {}
+    for cell, current, volts, out in measure.records(text, "headroom", 3):
+        if table.get(cell, {}).get("form") != "cascode":
+            raise measure.MeasureError(f"{cell} is not a cascoded mirror of {sizes}")
+        headroom.setdefault(cell, []).append((current, volts, SENSE[table[cell]["type"]] * out))
+    for cell, times, current, volts, out in measure.records(text, "bias", 4):
+        if table.get(cell, {}).get("form") != "cascode":
+            raise measure.MeasureError(f"{cell} is not a cascoded mirror of {sizes}")
+        bias.setdefault(cell, {}).setdefault(times, []).append((current, volts, SENSE[table[cell]["type"]] * out))
+    if set(headroom) != set(bias):
+        raise measure.MeasureError(f"the headroom and bias sweeps cover {sorted(headroom)} and {sorted(bias)}")
+    lines = []
+    for cell, points in headroom.items():
+        branches = list(table[cell]["branches"].values())
+        ratio = branches[1] / branches[0]
+        for current in sorted({point[0] for point in points}):
+            found = [point for point in points if point[0] == current]
+            lines += [f"* {cell}, least headroom for 2 % at {current:g} A, {len(found)} points",
+                      f"headroom_v = {measure.compliance_v(found, ratio, 2):.6g}"]
+        for times, found in sorted(bias[cell].items()):
+            lines += [f"* {cell}, bias {times:g} times the unit current, {len(found)} points",
+                      f"ratio_error_pct = {measure.ratio_error_pct(found, ratio):.6g}"]
+    return lines
+
+
 def array_ratio(kind):
     """Worst ratio error between the groups of every array of this kind that the bench measured."""
     def figure(text, sizes):
@@ -59,7 +87,7 @@ def array_ratio(kind):
     return figure
 
 
-FIGURES = {"stage": stage, "mirror": mirror_ratio, "caparray": array_ratio("caparray"), "resarray": array_ratio("resarray")}
+FIGURES = {"stage": stage, "mirror": mirror_ratio, "cascode": cascode, "caparray": array_ratio("caparray"), "resarray": array_ratio("resarray")}
 
 
 def main(argv=None):

@@ -96,3 +96,29 @@ def test_records_with_two_names():
     for text in ("tag cell 1e-14\n", "tag cell a b 1e-14\n", "tag cell a x\n"):
         with pytest.raises(measure.MeasureError):
             measure.records(text, "tag", 1, names=2)
+
+
+def test_compliance_is_the_least_headroom_from_which_up_the_ratio_holds():
+    points = [(20e-9, 1.0, 40.2e-9), (20e-9, 0.5, 40.7e-9), (20e-9, 0.4, 40.82e-9), (20e-9, 0.3, 40.1e-9)]
+    # 0.4 V is just past 2 %, so 0.3 V, which holds again, does not count
+    assert measure.compliance_v(points, 2, 2) == 0.5
+    assert measure.compliance_v(points[::-1], 2, 2) == 0.5
+    assert measure.compliance_v([(20e-9, 1.0, 40e-9), (20e-9, 0.5, 40.79e-9)], 2, 2) == 0.5
+
+
+def test_compliance_takes_the_worst_current_in_either_order():
+    low = [(20e-9, 1.0, 20e-9), (20e-9, 0.2, 20.1e-9)]
+    high = [(500e-9, 1.0, 500e-9), (500e-9, 0.4, 505e-9), (500e-9, 0.2, 550e-9)]
+    assert measure.compliance_v(low + high, 1, 2) == 0.4
+    assert measure.compliance_v(high + low, 1, 2) == 0.4
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(20e-9, 1.0, 30e-9), (20e-9, 0.5, 20e-9)],
+    [(20e-9, 1.0, 20e-9), (20e-9, 1.0, 20e-9)],
+    [(0.0, 1.0, 20e-9)],
+])
+def test_compliance_refuses_a_sweep_that_never_holds_or_bad_input(points):
+    with pytest.raises(measure.MeasureError):
+        measure.compliance_v(points, 1, 2)

@@ -60,7 +60,19 @@ def test_resarray_finds_the_worst_pair_in_both_orders(capsys):
     assert all(value > 0.5 for value in figures(out, "ratio_error_pct"))
 
 
+def test_cascode_gives_each_currents_headroom_and_each_bias_ratio(capsys):
+    status, out, _ = run(capsys, "cascode", "cascode_good.txt")
+    assert status == 0
+    # nc12 holds down to 0.2 V; pc12 holds to 0.3 V at 20 nA (0.2 V reads -2.5 %) and only at 1 V at 500 nA (+3 %)
+    assert figures(out, "headroom_v") == pytest.approx([0.2, 0.3, 1.0])
+    assert figures(out, "ratio_error_pct") == pytest.approx([2.25, 0.25, 2.5, 1.0])
+
+
 @pytest.mark.parametrize("bench, case, figure", [
+    ("cascode", "cascode_plain_cell.txt", "headroom_v"),
+    ("cascode", "cascode_no_bias.txt", "headroom_v"),
+    ("cascode", "cascode_garbled.txt", "headroom_v"),
+    ("cascode", "mirror_good.txt", "headroom_v"),
     ("caparray", "caparray_missing_group.txt", "ratio_error_pct"),
     ("caparray", "caparray_unknown_group.txt", "ratio_error_pct"),
     ("caparray", "caparray_twice.txt", "ratio_error_pct"),
