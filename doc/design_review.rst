@@ -185,3 +185,80 @@ was fixed as the table records, and no limit was changed.
        removed, which must fail the row. Until then the case stands in
        signoff/pending as enalp:miss:startup_dead_core.
      - Rule set for the start-up bench. Test not written yet.
+
+The cascoded current mirror was added to the plan after the first sign-off of
+the primitives, and the change went through the same review before it was
+built. The reviewer had the requirements and the change, with first sizes of
+1/12 um mirror fingers under 1/2 um cascode fingers and a bias leg of two
+mirror fingers in series, and worked the cases in plain ngspice on
+transistor-level netlists. Rows 11 to 14 are its result. With the bias at the
+unit current the form met mirror_ratio at every corner tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - 11
+     - A cascoded PMOS mirror whose bias current is taken from its own output
+       (through the NMOS bias branch and one more NMOS unit) stays off after
+       a 10 us supply ramp. Its output is 11 pA to 17 pA at 200 us at five
+       corners, with bias near vdd and every cascode off. In 40 ms runs at
+       three corners it comes on only after 1.3 ms (ff_hot) to 6.2 ms
+       (ss_cold), against the 100 us start-up row. An operating point finds the working state, so only a
+       power-up transient shows it.
+     - high
+     - The oscillator takes the bias from a branch that has its own start-up
+       path, or gives bias one, and the start-up bench powers the block up
+       with the chosen bias (doc/primitives.rst, Current mirror).
+     - Not written yet. The start-up bench comes with *issue 4, oscillator
+       schematic, hand equations and the first benches*. Until then the case
+       stands in signoff/pending as enalp:miss:cascode_bias_startup.
+     - Rule set. Bench not written yet.
+   * - 12
+     - The bias current was not bounded. With the first sizes the PMOS form
+       misses by 2.8 % to 4.5 % at a quarter of the unit current, and by
+       4.8 % to 7.0 % at 0.15 of it, the PTAT copy's share, which is the
+       block's only fixed current.
+     - medium
+     - The cells use 1 um cascode fingers and a stack of three, and the bias
+       port is specified at 0.25 to 8 (PMOS) and 0.5 to 8 (NMOS) times the
+       unit current, so in the block it is a copy of the mirrored current.
+     - ``make cascode-mirrors`` prints the error at 0.25 to 8 times the unit
+       current at the nine corners on the extracted netlists. The PMOS form
+       holds 1.85 % or less over that range, the NMOS form 1.23 % or less
+       from half the unit current (doc/primitives.rst, Current mirror).
+     - Fixed in the cells. Run outside CI.
+   * - 13
+     - The current budget had no row for the bias legs. Each cascoded mirror
+       draws its unit current through the leg, 150 nA at the starving
+       current, so the typical total rises from 1030 nA to 1180 nA or
+       1330 nA. At 3.6 V with cap high the total is about 1411 nA, a 6 %
+       margin to 1.5 uA (hand calculation).
+     - low
+     - The bias legs enter enalp.hand's current budget, and where the
+       cascoded form is used its unit is scaled below the starving current.
+     - Not written yet. The current budget comes with enalp.hand in *issue
+       4, oscillator schematic, hand equations and the first benches*, and
+       the power bench measures the total.
+     - Open until the oscillator is sized.
+   * - 14
+     - The first sizes, used as the summing diode at 150 nA, are in moderate
+       inversion (gm/I about 7.4 per V). With 12 mV um over 24 um2 the unit's
+       current sigma is 1.82 % by hand against the 1.3 % of the mismatch
+       budget, and 100-sample runs give 1.93 % (plain) and 2.12 %
+       (cascoded) a unit.
+     - low
+     - The summing diode is sized by the mismatch budget, larger or more
+       strongly inverted than the primitive instances, and the cascodes add
+       little (0.02 % per mV against 0.37 % per mV of a mirror finger).
+     - Not written yet. The mismatch budget comes with enalp.hand in *issue
+       4, oscillator schematic, hand equations and the first benches*, and
+       the 300-sample comparison with *issue 5, temperature compensation
+       study: trim table, tempco, supply and Monte Carlo benches*.
+     - Open until the oscillator is sized.

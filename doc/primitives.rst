@@ -93,6 +93,8 @@ The first branch is diode connected.
      - meaning
    * - type
      - ``n`` (sources on vss) or ``p`` (sources on vdd)
+   * - form
+     - ``plain`` (default) or ``cascode``
    * - w, l
      - width and length of one unit, in um
    * - branches
@@ -101,11 +103,141 @@ The first branch is diode connected.
      - fingers of one unit, 2 by default
    * - pattern
      - order of the units as letters, A for the first branch; by default
-       symmetric about the row's centre
+       symmetric about the row's centre, with the bias leg last
    * - dummies
      - dummy fingers at each row end, 1 by default
+   * - lc
+     - cascode finger length in um (cascoded form)
+   * - stack
+     - mirror fingers in series in the bias leg, 2 by default (cascoded form)
 
-The ports are the branch names, then the rail.
+The ports are the branch names, then ``bias`` in the cascoded form, then the
+rail.
+
+In the cascoded form every finger is a mirror finger on the rail with a
+cascode finger of the same width above it, and the node between them is an
+uncontacted strip. The cascode gates are all on ``bias``. The first branch is
+diode connected at the drain of its own cascodes, so its mirror fingers sit
+at the same drain voltage as those of the outputs. The bias leg is one more
+unit whose fingers each hold ``stack`` mirror fingers and one cascode finger
+in series, with every gate and the top drain on ``bias``. The user draws a
+current from ``bias`` (a sink for the PMOS form, a source for the NMOS form).
+The node below the leg's cascode finger then stands for the drains of the
+mirror fingers, which sit about a saturation voltage from the rail. The
+netlist holds one device for each finger, because the nodes between the
+series fingers keep the fingers of one unit apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - first branch (``in``)
+     - input
+     - diode, mirror gate
+   * - other branches
+     - output
+     - cascode drains
+   * - bias
+     - input
+     - cascode gates and bias leg, 0.25 to 8 (PMOS) or 0.5 to 8 (NMOS) times
+       the unit current
+   * - vdd or vss
+     - supply
+     - rail and body
+
+Cascoded units need 1 um fingers. In the kit model a 2/2 um PMOS finger at tt
+carries 23 % more current with 2.8 V across it than with 2.3 V, against 1.7 %
+for a 1/2 um finger (a plain ngspice run of single devices at a gate-source
+voltage of 1.1 V, not a project bench), and a cascoded mirror of 2 um fingers
+misses mirror_ratio by 8 % to 65 % at 20 nA with 0.5 V out.
+
+The cascoded form holds mirror_ratio when the output stays at least the
+headroom below from the rail and the bias current lies in the range of the
+port table. ``make cascode-mirrors`` sweeps both on the extracted netlists at
+the nine corners of the sign-off and the crossings, and the table gives the
+least headroom at which the ratio error stays within 2 % at every higher
+headroom, in steps of 0.05 V, together with the worst error at the ends of
+the bias range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - headroom at 20 nA
+     - at 100 nA
+     - at 500 nA
+     - bias at 0.25 times
+     - bias at 8 times
+   * - mirror_pc12, tt
+     - 0.15 V
+     - 0.25 V
+     - 0.45 V
+     - 1.32 %
+     - 0.89 %
+   * - mirror_pc12, ss_cold
+     - 0.15 V
+     - 0.25 V
+     - 0.40 V
+     - 1.70 %
+     - 1.82 %
+   * - mirror_pc12, ff_hot
+     - 0.20 V
+     - 0.25 V
+     - 0.50 V
+     - 1.26 %
+     - 1.21 %
+   * - mirror_pc12, worst crossing
+     - 0.20 V
+     - 0.25 V
+     - 0.50 V
+     - 1.84 %
+     - 1.85 %
+   * - mirror_nc12, tt
+     - 0.20 V
+     - 0.20 V
+     - 0.35 V
+     - 1.51 %
+     - 1.04 %
+   * - mirror_nc12, ss_cold
+     - 0.15 V
+     - 0.20 V
+     - 0.30 V
+     - 1.97 %
+     - 0.98 %
+   * - mirror_nc12, ff_hot
+     - 0.20 V
+     - 0.25 V
+     - 0.35 V
+     - 1.25 %
+     - 1.12 %
+   * - mirror_nc12, worst crossing
+     - 0.20 V
+     - 0.25 V
+     - 0.35 V
+     - 2.40 %
+     - 1.23 %
+
+The NMOS form misses at a quarter of the unit current at fs, 100 C, 3.6 V, so
+its bias range starts at half the unit current. At 3.0 V and 500 nA the PMOS
+output at 2.5 V has 0.5 V of headroom, which is the compliance at ff, so that
+bench point is the thinnest (1.10 % at ff, 100 C, 3.0 V).
+
+The cascoded cells are about 2.2 times the area of the plain form of the same
+parameters (mirror_pc12 1278 um2 against 598 um2, mirror_nc12 1141 um2
+against 522 um2), and the bias leg holds 74 um of the row's 176 um of gate length.
+
+A plain PMOS mirror moves by about 7 % for each volt between the drains of
+its diode and its output at 20 nA (mirror_p12 at tt, ``make plain-mirrors``),
+so 2 % allows about 0.3 V. The oscillator must therefore use the cascoded
+form for every PMOS copy whose drain can stand more than 0.25 V from the
+diode's, which includes a starving device whose drain follows the ring node.
+The cascoded copy must keep its output headroom above the table's figure at
+its current and take its bias from a copy of the same current, within the
+port table's range, from a branch that has its own start-up path (design
+review, cases 11 and 12). The plain NMOS mirrors hold 2 % over the bench
+without a cascode.
 
 Differential pair
 -----------------
@@ -505,17 +637,17 @@ this table.
      - 1.71 %
      - 1.79 %
      - 2 %
-   * - mirror_p12
+   * - mirror_pc12
      - mirror_ratio
-     - 12.9 %
-     - 10.9 %
-     - 13.9 %
+     - 0.14 %
+     - 0.47 %
+     - 0.13 %
      - 2 %
-   * - mirror_p16
+   * - mirror_nc12
      - mirror_ratio
-     - 9.0 %
-     - 7.5 %
-     - 9.8 %
+     - 0.33 %
+     - 0.42 %
+     - 0.25 %
      - 2 %
    * - cap_match
      - cap_match
@@ -553,14 +685,41 @@ mirror_p12 for stage_ring at 150 nA, mirror_n16 and mirror_p16 for stage_l16
 at 50 nA) and loads every node with 50 fF. It measures the second stage of a
 chain of three between VDD/2 crossings. The mirror bench sweeps the input over
 20, 50, 100, 200 and 500 nA and the output over 0.5 to 2.5 V in steps of
-0.5 V, and reports the worst point of each mirror.
+0.5 V, and reports the worst point of each mirror. The bias leg of a
+cascoded mirror carries the input current, which is the unit current of a
+single input unit.
 
-The PMOS mirrors miss mirror_ratio. At 20 nA the output device is in weak
-inversion, where drain-induced barrier lowering moves its current by 8 % to
-14 % between 0.5 V and 2.5 V at the output, against a diode near 1 V. Single
-devices of 8 to 16 um and series stacks of four 4/16 units were simulated,
-and the best reached 2.3 % to 3.1 % over the corners, so a cascoded PMOS
-mirror is needed. It is not in the architecture yet.
+The plain PMOS mirrors mirror_p12 and mirror_p16 bias the stage bench and are
+signed off for drc, lvs and pex, but they miss mirror_ratio, so the mirror
+bench measures the cascoded PMOS form instead. ``make plain-mirrors`` measures
+the plain ones with the same bench points on the extracted netlists, outside
+CI (signoff/characterisation/plain_mirrors.toml), and the case stands in
+signoff/pending as enalp:miss:plain_pmos_mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss_cold
+     - ff_hot
+     - crossings
+   * - mirror_p12
+     - 12.9 %
+     - 10.9 %
+     - 13.9 %
+     - 10.3 % to 15.4 %
+   * - mirror_p16
+     - 9.0 %
+     - 7.5 %
+     - 9.8 %
+     - 7.1 % to 10.7 %
+
+At 20 nA the output device is in weak inversion, where drain-induced barrier
+lowering moves its current by 8 % to 14 % between 0.5 V and 2.5 V at the
+output, against a diode near 1 V. Single devices of 8 to 16 um and series
+stacks of four 4/16 units were simulated, and the best reached 2.3 % to 3.1 %
+over the corners.
 
 The resarray bench reads each group end to end with 0.2 V across it, and
 ngspice prints six digits, so res_match is resolved to about 0.001 %. The
@@ -584,12 +743,21 @@ threshold coefficients for one device: sqrt(2) times 8.2 mV um over
 sqrt(8 um x 2 um) gives 2.90 mV against 2.76 mV for pair_n, and for pair_p
 (8 x 4 um) 3.00 mV against 3.08 mV.
 
+The cascoded form was compared once with the hand value of its output
+conductance, on the schematic netlist at tt and 100 nA. The mirror fingers of
+mirror_pc12 sit 0.30 V below vdd, where the plain form of the same parameters
+has an output conductance of 16.5 nS (read 10 mV either side). The cascode
+finger's gm/gds is 192, so the hand value is 86 pS, and the cascoded output
+gives 90 pS between 1.0 V and 1.5 V. tests/test_hand.py holds the two within
+50 % and the plain over the cascoded conductance above 30, which a cascode
+that does nothing (a ratio of 1) or one in triode fails.
+
 Corner crossings
 ----------------
 
-``signoff/crossings/primitives.toml`` adds six corners to the signed-off
-three and is run outside CI with ``signoff run
-signoff/crossings/primitives.toml --only spec``.
+``signoff/crossings/primitives.toml`` adds the six corners of
+``signoff/crossings/corners.toml`` to the signed-off three and is run outside
+CI with ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -597,40 +765,48 @@ signoff/crossings/primitives.toml --only spec``.
    * - corner
      - stage_ring
      - stage_l16
-     - worst NMOS mirror
-     - worst PMOS mirror
+     - worst plain NMOS mirror
+     - mirror_nc12
+     - mirror_pc12
    * - ff, 100 C, 3.0 V, res and cap low
      - 0.954
      - 0.963
      - 1.86 %
-     - 10.3 %
+     - 0.25 %
+     - 1.10 %
    * - ss, 0 C, 3.6 V, res and cap high
      - 1.012
      - 1.007
      - 1.73 %
-     - 15.4 %
+     - 0.42 %
+     - 0.19 %
    * - sf, 0 C, 3.0 V
      - 1.113
      - 1.102
      - 1.89 %
-     - 10.6 %
+     - 0.24 %
+     - 0.41 %
    * - fs, 100 C, 3.6 V
      - 0.904
      - 0.903
      - 1.69 %
-     - 14.1 %
+     - 0.40 %
+     - 0.13 %
    * - ss, 0 C, 3.0 V, res and cap low
      - 1.017
      - 1.019
      - 1.73 %
-     - 10.9 %
+     - 0.42 %
+     - 0.47 %
    * - ff, 100 C, 3.6 V, res and cap high
      - 0.960
      - 0.971
      - 1.86 %
-     - 13.9 %
+     - 0.25 %
+     - 0.13 %
 
-The arrays hold their rows at every crossing: cap_match at 0.016 % or less
+Every mirror of the bench holds mirror_ratio at every crossing. The arrays
+hold their rows at every crossing too: cap_match at 0.016 % or less
 and cap_ring at 0.103 % or less, and res_match at 0.001 % or less.
 
 Both stages leave the stage_symmetry range at the skewed sf corner, where the

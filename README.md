@@ -7,10 +7,10 @@ Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet
 | MOS row (unit devices on one diffusion, dummies, contacts, li1 and met1 straps, met2 tracks) | enalp/mos.py | built |
 | guard ring (P+ to vss around NMOS, N+ in the n-well to vdd around PMOS) | enalp/guard.py | built |
 | starved inverter stage | enalp/stage.py | built, signed off |
-| current mirror | enalp/mirror.py | built, mirror_ratio missed by the PMOS form |
+| current mirror, plain and cascoded | enalp/mirror.py | built, signed off in the plain NMOS and both cascoded forms; the plain PMOS form misses mirror_ratio |
 | differential pair | enalp/diffpair.py | built, offset measured (stretch row) |
 | xhigh_po segment array | enalp/resarray.py | built, signed off |
-| cap_mim_m3_1 unit array | enalp/caparray.py | built, cap_match missed by the ring-node array |
+| cap_mim_m3_1 unit array | enalp/caparray.py | built, signed off |
 | layout check (closed tap rings and array dummies, read back from the GDS) | enalp/layout_check.py | built, run on every instance |
 
 The oscillator itself is not designed yet. signoff/pending lists every open row and part.
@@ -26,6 +26,8 @@ and everything is tested and signed off with
     PATH="$PWD/.venv/bin:$PATH" make test
 
 `make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml. `make test` runs the unit tests, then the layout check on every built instance (`make layout`), then `signoff run signoff/primitives.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
+
+Three characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), and `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners.
 
 ## Tools
 
@@ -44,11 +46,11 @@ and everything is tested and signed off with
 |---|---|
 | enalp | generators, the build script, the benches' post scripts and enalp.measure |
 | cells/primitives.toml | the sizes of the signed-off instances |
-| benches/primitives | ngspice decks of the primitive rows |
+| benches/primitives | ngspice decks of the primitive rows and their characterisation |
 | signoff | configurations, the locked limits and the pending list |
 | tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
 | doc | the primitives' reference and results, and the design review |
 
 ## Results
 
-doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), and the NMOS mirrors meet mirror_ratio (at most 1.86 %). The PMOS mirrors miss it at 7.5 % to 13.9 %, because a plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output, and a cascoded form is not in the architecture yet. Both MIM arrays meet cap_match (at most 0.103 %) and both xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/design_review.rst holds the review of the plan.
+doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), the plain NMOS mirrors meet mirror_ratio (at most 1.86 %), and the cascoded mirrors meet it at 0.47 % (PMOS) and 0.42 % (NMOS). A plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output and misses at 7.5 % to 13.9 %, and doc/primitives.rst gives the rule for where the oscillator must use the cascoded form. Both MIM arrays meet cap_match (at most 0.103 %) and both xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/design_review.rst holds the review of the plan.
