@@ -80,7 +80,7 @@ def ratio_error_pct(points, ratio):
 
 
 def compliance_v(points, ratio, limit_pct):
-    """Least output headroom from which up the ratio error stays within the limit, worst over the input currents.
+    """{input current: least output headroom from which up the ratio error stays within the limit}.
 
     points: (input current, headroom, output current). A current whose largest headroom already misses
     gives no figure. Where every headroom holds, the least one swept is returned, so the figure is a bound.
@@ -92,17 +92,15 @@ def compliance_v(points, ratio, limit_pct):
         if headroom in sweeps.setdefault(current, {}):
             raise MeasureError(f"headroom {headroom} V at {current} A is printed twice")
         sweeps[current][headroom] = out
-    least = []
-    for current, sweep in sweeps.items():
-        held = None
+    least = {}
+    for current, sweep in sorted(sweeps.items()):
         for headroom in sorted(sweep, reverse=True):
             if ratio_error_pct([(current, headroom, sweep[headroom])], ratio) > limit_pct:
                 break
-            held = headroom
-        if held is None:
+            least[current] = headroom
+        if current not in least:
             raise MeasureError(f"at {current} A the ratio misses {limit_pct} % at every headroom up to {max(sweep)} V")
-        least.append(held)
-    return worst(least)
+    return least
 
 
 def worst(values):

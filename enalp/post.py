@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 from . import measure, mirror
@@ -11,7 +12,7 @@ STAGES = {"ring": "stage_ring", "l16": "stage_l16"}
 SENSE = {"n": -1, "p": 1}  # the output source's current is negative where an NMOS sinks it
 
 
-def stage(text, sizes):
+def stage(text, options):
     values = measure.measures(text, [f"{prefix}_{edge}" for prefix in STAGES for edge in ("rise", "fall")])
     lines = []
     for prefix, cell in STAGES.items():
@@ -20,43 +21,54 @@ def stage(text, sizes):
     return lines
 
 
-def mirror_ratio(text, sizes):
-    table = {name: params for name, generator, params in instances(sizes) if generator is mirror}
+def spec_max(path, name):
+    try:
+        return next(row["max"] for row in tomllib.loads(Path(path).read_text())["spec"] if row["name"] == name)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, StopIteration):
+        raise measure.MeasureError(f"{path} gives no max for the row {name}") from None
+
+
+def drawn_ratio(params):
+    branches = list(params["branches"].values())
+    return branches[1] / branches[0]
+
+
+def mirror_ratio(text, options):
+    table = {name: params for name, generator, params in instances(options.sizes) if generator is mirror}
     points = {}
     for cell, current, volts, out in measure.records(text, "mirror", 3):
         if cell not in table:
-            raise measure.MeasureError(f"{cell} is not a mirror of {sizes}")
+            raise measure.MeasureError(f"{cell} is not a mirror of {options.sizes}")
         points.setdefault(cell, []).append((current, volts, SENSE[table[cell]["type"]] * out))
     lines = []
     for cell, found in points.items():
-        branches = list(table[cell]["branches"].values())
-        error = measure.ratio_error_pct(found, branches[1] / branches[0])
+        error = measure.ratio_error_pct(found, drawn_ratio(table[cell]))
         lines += [f"* {cell}, {len(found)} points", f"ratio_error_pct = {error:.6g}"]
     return lines
 
 
-def cascode(text, sizes):
+def cascode(text, options):
     """Compliance and bias-current range of each cascoded mirror, a characterisation outside the rows."""
-    table = {name: params for name, generator, params in instances(sizes) if generator is mirror}
+    table = {name: params for name, generator, params in instances(options.sizes) if generator is mirror and params.get("form") == "cascode"}
+    limit = spec_max(options.limits, "mirror_ratio")
+
+    def point(cell, current, volts, out):
+        if cell not in table:
+            raise measure.MeasureError(f"{cell} is not a cascoded mirror of {options.sizes}")
+        return current, volts, SENSE[table[cell]["type"]] * out
+
     headroom, bias = {}, {}
-    for cell, current, volts, out in measure.records(text, "headroom", 3):
-        if table.get(cell, {}).get("form") != "cascode":
-            raise measure.MeasureError(f"{cell} is not a cascoded mirror of {sizes}")
-        headroom.setdefault(cell, []).append((current, volts, SENSE[table[cell]["type"]] * out))
-    for cell, times, current, volts, out in measure.records(text, "bias", 4):
-        if table.get(cell, {}).get("form") != "cascode":
-            raise measure.MeasureError(f"{cell} is not a cascoded mirror of {sizes}")
-        bias.setdefault(cell, {}).setdefault(times, []).append((current, volts, SENSE[table[cell]["type"]] * out))
+    for cell, *values in measure.records(text, "headroom", 3):
+        headroom.setdefault(cell, []).append(point(cell, *values))
+    for cell, times, *values in measure.records(text, "bias", 4):
+        bias.setdefault(cell, {}).setdefault(times, []).append(point(cell, *values))
     if set(headroom) != set(bias):
         raise measure.MeasureError(f"the headroom and bias sweeps cover {sorted(headroom)} and {sorted(bias)}")
     lines = []
     for cell, points in headroom.items():
-        branches = list(table[cell]["branches"].values())
-        ratio = branches[1] / branches[0]
-        for current in sorted({point[0] for point in points}):
-            found = [point for point in points if point[0] == current]
-            lines += [f"* {cell}, least headroom for 2 % at {current:g} A, {len(found)} points",
-                      f"headroom_v = {measure.compliance_v(found, ratio, 2):.6g}"]
+        ratio = drawn_ratio(table[cell])
+        for current, least in measure.compliance_v(points, ratio, limit).items():
+            lines += [f"* {cell}, least headroom for {limit:g} % at {current:g} A", f"headroom_v = {least:.6g}"]
         for times, found in sorted(bias[cell].items()):
             lines += [f"* {cell}, bias {times:g} times the unit current, {len(found)} points",
                       f"ratio_error_pct = {measure.ratio_error_pct(found, ratio):.6g}"]
@@ -65,13 +77,13 @@ def cascode(text, sizes):
 
 def array_ratio(kind):
     """Worst ratio error between the groups of every array of this kind that the bench measured."""
-    def figure(text, sizes):
-        drawn = {name: generator.units(params) for name, generator, params in instances(sizes)
+    def figure(text, options):
+        drawn = {name: generator.units(params) for name, generator, params in instances(options.sizes)
                  if generator.__name__ == f"enalp.{kind}"}
         found = {}
         for cell, group, value in measure.records(text, kind, 1, names=2):
             if cell not in drawn:
-                raise measure.MeasureError(f"{cell} is not a {kind} of {sizes}")
+                raise measure.MeasureError(f"{cell} is not a {kind} of {options.sizes}")
             if group not in drawn[cell]:
                 raise measure.MeasureError(f"{cell} has no group {group}")
             if group in found.setdefault(cell, {}):
@@ -95,10 +107,11 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(FIGURES))
     parser.add_argument("log")
     parser.add_argument("--sizes", default="cells/primitives.toml")
+    parser.add_argument("--limits", default="signoff/primitives.limits.toml")
     args = parser.parse_args(argv)
     try:
         text = Path(args.log).read_text()
-        lines = FIGURES[args.bench](text, args.sizes)
+        lines = FIGURES[args.bench](text, args)
     except (OSError, measure.MeasureError) as error:
         print(f"Error: {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -101,16 +101,16 @@ def test_records_with_two_names():
 def test_compliance_is_the_least_headroom_from_which_up_the_ratio_holds():
     points = [(20e-9, 1.0, 40.2e-9), (20e-9, 0.5, 40.7e-9), (20e-9, 0.4, 40.82e-9), (20e-9, 0.3, 40.1e-9)]
     # 0.4 V is just past 2 %, so 0.3 V, which holds again, does not count
-    assert measure.compliance_v(points, 2, 2) == 0.5
-    assert measure.compliance_v(points[::-1], 2, 2) == 0.5
-    assert measure.compliance_v([(20e-9, 1.0, 40e-9), (20e-9, 0.5, 40.79e-9)], 2, 2) == 0.5
+    assert measure.compliance_v(points, 2, 2) == {20e-9: 0.5}
+    assert measure.compliance_v(points[::-1], 2, 2) == {20e-9: 0.5}
+    assert measure.compliance_v([(20e-9, 1.0, 40e-9), (20e-9, 0.5, 40.79e-9)], 2, 2) == {20e-9: 0.5}
 
 
-def test_compliance_takes_the_worst_current_in_either_order():
+def test_compliance_keeps_each_current_apart_in_either_order():
     low = [(20e-9, 1.0, 20e-9), (20e-9, 0.2, 20.1e-9)]
     high = [(500e-9, 1.0, 500e-9), (500e-9, 0.4, 505e-9), (500e-9, 0.2, 550e-9)]
-    assert measure.compliance_v(low + high, 1, 2) == 0.4
-    assert measure.compliance_v(high + low, 1, 2) == 0.4
+    assert measure.compliance_v(low + high, 1, 2) == {20e-9: 0.2, 500e-9: 0.4}
+    assert measure.compliance_v(high + low, 1, 2) == {20e-9: 0.2, 500e-9: 0.4}
 
 
 @pytest.mark.parametrize("points", [

@@ -6,10 +6,11 @@ from enalp import post
 
 CASES = Path(__file__).parent / "cases"
 SIZES = Path(__file__).parents[1] / "cells" / "primitives.toml"
+LIMITS = Path(__file__).parents[1] / "signoff" / "primitives.limits.toml"
 
 
-def run(capsys, bench, case):
-    status = post.main([bench, str(CASES / case), "--sizes", str(SIZES)])
+def run(capsys, bench, case, limits=LIMITS):
+    status = post.main([bench, str(CASES / case), "--sizes", str(SIZES), "--limits", str(limits)])
     out = capsys.readouterr()
     return status, out.out, out.err
 
@@ -66,6 +67,14 @@ def test_cascode_gives_each_currents_headroom_and_each_bias_ratio(capsys):
     # nc12 holds down to 0.2 V; pc12 holds to 0.3 V at 20 nA (0.2 V reads -2.5 %) and only at 1 V at 500 nA (+3 %)
     assert figures(out, "headroom_v") == pytest.approx([0.2, 0.3, 1.0])
     assert figures(out, "ratio_error_pct") == pytest.approx([2.25, 0.25, 2.5, 1.0])
+
+
+@pytest.mark.parametrize("limits", ["cascode_limits_no_row.toml", "cascode_limits_garbled.toml", "no_such_limits.toml"])
+def test_cascode_without_the_mirror_ratio_limit_fails(capsys, limits):
+    status, out, err = run(capsys, "cascode", "cascode_good.txt", CASES / limits)
+    assert status == 1
+    assert "headroom_v" not in out
+    assert "Error:" in err
 
 
 @pytest.mark.parametrize("bench, case, figure", [
