@@ -1,6 +1,5 @@
 """Bench figures against hand calculations, on the schematic netlists at tt."""
 
-import re
 from pathlib import Path
 
 import pytest
@@ -153,16 +152,19 @@ let low = i(vout)
 let drain = v(xm.n{unit}_0_0)
 let gm = {device}[gm]
 let gds = {device}[gds]
-echo "point $&low $&drain $&gm $&gds"
+echo "cascoded low $&low"
+echo "cascoded drain $&drain"
+echo "cascoded gm $&gm"
+echo "cascoded gds $&gds"
 alter vout 1.5
 op
 let high = i(vout)
-echo "point $&high 0 0 0"
+echo "cascoded high $&high"
 .endc
 .end
 """
-    points = [line.split()[1:] for line in spice.run(cascoded, tmp_path / "cascoded").splitlines() if line.startswith("point ")]
-    (low, drain, gm, gds), (high, *_) = [[float(value) for value in point] for point in points]
+    found = dict(measure.records(spice.run(cascoded, tmp_path / "cascoded"), "cascoded", 1))
+    low, high, drain, gm, gds = (found[name] for name in ("low", "high", "drain", "gm", "gds"))
 
     plain = f"""* plain pmos mirror around that drain voltage
 {spice.models("tt")}
@@ -174,15 +176,16 @@ vout out 0 {drain - 0.01}
 .control
 op
 let below = i(vout)
-echo "plain $&below"
+echo "plain below $&below"
 alter vout {drain + 0.01}
 op
 let above = i(vout)
-echo "plain $&above"
+echo "plain above $&above"
 .endc
 .end
 """
-    below, above = [float(value) for value in re.findall(r"(?m)^plain (\S+)$", spice.run(plain, tmp_path / "plain"))]
+    found = dict(measure.records(spice.run(plain, tmp_path / "plain"), "plain", 1))
+    below, above = found["below"], found["above"]
     cascode_conductance = abs(high - low) / 0.5
     plain_conductance = abs(above - below) / 0.02
     assert plain_conductance / cascode_conductance > 30
