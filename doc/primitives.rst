@@ -70,6 +70,10 @@ A starving device must have the finger of the mirror unit that biases it,
 because a finger of another width has another threshold and breaks the
 equality of the two currents.
 
+A stage given neither ``ps`` nor ``ns`` is a plain inverter of ``pi`` and
+``ni`` with the ports ``in out vdd vss``, as for the oscillator's long-channel
+output inverters (inv_l20). A stage given only one of the two is refused.
+
 The switching devices set the edge symmetry. In a starved stage both switches
 conduct while the input crosses, and with equal currents the output moves
 only once the opposite switch turns off. The rising delay therefore grows
@@ -80,11 +84,13 @@ switch narrow and long to balance the two with little input capacitance.
 Current mirror
 --------------
 
-The mirror draws the units of every branch on one diffusion, with dummies at
-both row ends whose every terminal sits on the rail. A unit is ``fingers``
-fingers (two by default) of width ``w / fingers`` that share one drain, so
-every unit ends on the source and any order of units shares its source strips.
-The first branch is diode connected.
+The mirror draws the units of every branch on one diffusion, with a dummy at
+each row end whose every terminal sits on the source of the unit beside it, so
+that the diffusion runs on into the dummy. A unit is ``fingers`` fingers (two
+by default) of width ``w / fingers`` that share one drain, so every unit ends
+on the source and any order of units shares its source strips. Where a row
+ends on a drain, because its units have an odd number of fingers, the dummy at
+that end sits on the rail. The first branch is diode connected.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +100,7 @@ The first branch is diode connected.
    * - type
      - ``n`` (sources on vss) or ``p`` (sources on vdd)
    * - form
-     - ``plain`` (default) or ``cascode``
+     - ``plain`` (default), ``cascode`` or ``gated``
    * - w, l
      - width and length of one unit, in um
    * - branches
@@ -110,9 +116,42 @@ The first branch is diode connected.
      - cascode finger length in um (cascoded form)
    * - stack
      - mirror fingers in series in the bias leg, 2 by default (cascoded form)
+   * - sources
+     - ``{branch = net, ...}``, the source net of a branch in place of the
+       rail (plain and gated forms)
+   * - series
+     - ``{branch = devices, ...}``, devices in series in each finger of a
+       branch, 1 by default (plain and gated forms)
+   * - gates
+     - ``{branch = net, ...}``, the gate net of every branch (gated form)
 
-The ports are the branch names, then ``bias`` in the cascoded form, then the
-rail.
+The ports are the branch names in table order, then ``bias`` in the cascoded
+form, then the gate nets and the source nets in branch order, and last the
+rail. A net appears once, at its first place.
+
+A branch in ``sources`` has the sources of its units on the named net, while
+the body stays on the rail with the guard ring. Its units then share no source
+strip with those on the rail, and the diffusion breaks between them. The beta
+multiplier's pair (mirror_pair_src) draws its output ``pg`` in this way, with
+the sources on ``rb``.
+
+A branch in ``series`` draws every finger as that many devices in series under
+the unit's gate, from its source up to its drain, with uncontacted strips
+between them. The netlist holds one device for each of them, and their inner
+nodes are named by the unit index and the level from the source, ``n0_0`` for
+the node above the lowest device of unit 0. Units of more than one finger add
+the finger index after the unit's (``n0_1_0``). The gates stay on the first
+branch's drain at the top of its stack, so the summing mirror (mirror_ps2)
+copies a diode of two series devices.
+
+In the gated form every branch keeps its own gate. ``gates`` names the gate
+net of each branch, and a branch is diode connected only where that net is its
+own name. A net may be the drain of one branch and the source of another. The
+trim switches (switch_trim) are three such devices in series from r18 through
+r22 and r24 to vss, on trim2, trim1 and trim0. The triode chain of the tuning
+branch is one branch of many series devices whose gates are on vdd, although
+the cell is an NMOS one with its ring on vss (chain_n4 draws four of its
+0.42/20 devices).
 
 In the cascoded form every finger is a mirror finger on the rail with a
 cascode finger of the same width above it, and the node between them is an

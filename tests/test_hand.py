@@ -135,8 +135,8 @@ def test_xhigh_po_groups_follow_the_sheet_and_head_resistance(tmp_path):
 def test_cascode_divides_the_plain_output_conductance_by_its_gain(tmp_path):
     # 100 nA a unit at tt; the plain mirror is read at the drain voltage that its units have under the cascode
     sizes = params("mirror_pc12")
-    _, _, names, units, _ = mirror.parse(sizes)
-    unit, current = units.index(names[1]), 100e-9
+    parsed = mirror.parse(sizes)
+    unit, current = parsed.units.index(parsed.names[1]), 100e-9
     device = f"@m.xm.x{unit}_0_c.m{PMOS}"
     cascoded = f"""* cascoded pmos mirror, two output voltages
 {spice.models("tt")}

@@ -6,8 +6,8 @@ Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet
 |---|---|---|
 | MOS row (unit devices on one diffusion, dummies, contacts, li1 and met1 straps, met2 tracks) | enalp/mos.py | built |
 | guard ring (P+ to vss around NMOS, N+ in the n-well to vdd around PMOS) | enalp/guard.py | built |
-| starved inverter stage | enalp/stage.py | built, signed off |
-| current mirror, plain and cascoded | enalp/mirror.py | built, signed off in the plain NMOS and both cascoded forms; the plain PMOS form misses mirror_ratio |
+| starved inverter stage, or a plain inverter without the starving devices | enalp/stage.py | built, signed off; the plain inverter passes DRC, LVS and extraction |
+| current mirror, plain, cascoded and gated, with sources off the rail and series devices | enalp/mirror.py | built, signed off in the plain NMOS and both cascoded forms; the plain PMOS form misses mirror_ratio; the gated form, sources and series pass DRC, LVS and extraction |
 | differential pair | enalp/diffpair.py | built, offset measured (stretch row) |
 | xhigh_po segment array | enalp/resarray.py | built, signed off |
 | cap_mim_m3_1 unit array | enalp/caparray.py | built, signed off |
