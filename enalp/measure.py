@@ -1,5 +1,6 @@
 """Figures computed from what the benches print."""
 
+import bisect
 import math
 import re
 
@@ -130,3 +131,251 @@ def group_ratio_error_pct(groups):
             raise MeasureError(f"group {name} measures {value!r}, not a positive value")
         each.append(value / units)
     return (max(each) / min(each) - 1) * 100
+
+
+def finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{what} is {value!r}, not a finite number")
+    return value
+
+
+def waveform(times, values):
+    """The samples as two lists, checked: one length, two samples or more, finite, times strictly increasing."""
+    if times is None or values is None:
+        raise MeasureError("no waveform")
+    times, values = list(times), list(values)
+    if len(times) != len(values):
+        raise MeasureError(f"{len(times)} times against {len(values)} values")
+    if len(times) < 2:
+        raise MeasureError(f"a waveform of {len(times)} samples")
+    for index, (time, value) in enumerate(zip(times, values)):
+        finite(time, f"time {index}")
+        finite(value, f"value {index}")
+    for index in range(1, len(times)):
+        if times[index] <= times[index - 1]:
+            raise MeasureError(f"time {times[index]!r} does not follow {times[index - 1]!r}")
+    return times, values
+
+
+def crossings(times, values, level, rising=True):
+    """Times, linearly interpolated, at which the waveform crosses level upwards (or downwards)."""
+    times, values = waveform(times, values)
+    finite(level, "the level")
+    found = []
+    for index in range(len(times) - 1):
+        before, after = values[index], values[index + 1]
+        # a sample on the level counts as high, so a touch gives one rising and one falling crossing
+        if (before < level <= after) if rising else (before >= level > after):
+            found.append(times[index] + (level - before) * (times[index + 1] - times[index]) / (after - before))
+    return found
+
+
+def rising_after(times, values, vdd, after, periods):
+    """Rising crossings of vdd/2 later than after, or None when they give fewer than periods whole periods."""
+    if finite(vdd, "vdd") <= 0:
+        raise MeasureError(f"vdd is {vdd!r}, not positive")
+    finite(after, "the start of the measurement")
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
+        raise MeasureError(f"{periods!r} periods")
+    found = [time for time in crossings(times, values, vdd / 2) if time > after]
+    return found if len(found) >= periods + 1 else None
+
+
+def frequency(times, values, vdd, after=20e-6, periods=5):
+    """Frequency in Hz between the first and last rising crossing of vdd/2 after the given time."""
+    found = rising_after(times, values, vdd, after, periods)
+    if found is None:
+        return None
+    return (len(found) - 1) / (found[-1] - found[0])
+
+
+def duty(times, values, vdd, after=20e-6, periods=5):
+    """Mean over the whole periods that frequency uses of each period's high time over its length, in %."""
+    found = rising_after(times, values, vdd, after, periods)
+    if found is None:
+        return None
+    falling = crossings(times, values, vdd / 2, rising=False)
+    shares = []
+    for start, end in zip(found, found[1:]):
+        fall = falling[bisect.bisect_left(falling, start)]
+        shares.append((fall - start) / (end - start) * 100)
+    return sum(shares) / len(shares)
+
+
+def interpolate(times, values, time):
+    index = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
+    share = (time - times[index]) / (times[index + 1] - times[index])
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def mean_over_periods(times, values, crossings_list):
+    """Time-average of the waveform between the first and last of the crossing times, by the trapezoid rule."""
+    times, values = waveform(times, values)
+    if crossings_list is None or len(crossings_list) < 2:
+        raise MeasureError("a mean over periods needs two crossings or more")
+    for index, time in enumerate(crossings_list):
+        finite(time, f"crossing {index}")
+        if index and time <= crossings_list[index - 1]:
+            raise MeasureError(f"crossing {time!r} does not follow {crossings_list[index - 1]!r}")
+    first, last = crossings_list[0], crossings_list[-1]
+    if first < times[0] or last > times[-1]:
+        raise MeasureError(f"crossings from {first!r} to {last!r} lie outside the waveform")
+    inside = [(time, value) for time, value in zip(times, values) if first < time < last]
+    points = [(first, interpolate(times, values, first)), *inside, (last, interpolate(times, values, last))]
+    area = sum((right - left) * (low + high) / 2 for (left, low), (right, high) in zip(points, points[1:]))
+    return area / (last - first)
+
+
+def nonlinearity(controls, frequencies):
+    """Largest distance of the curve from its least-squares line, in % of the fitted span.
+
+    The span is the line at the last control less the line at the first. The curve is the oscillator's
+    13 points from 20 % to 80 % of the control range.
+    """
+    if controls is None or frequencies is None:
+        raise MeasureError("no tuning curve")
+    controls, frequencies = list(controls), list(frequencies)
+    if len(controls) != 13 or len(frequencies) != 13:
+        raise MeasureError(f"{len(controls)} controls and {len(frequencies)} frequencies, not 13 of each")
+    for control, value in zip(controls, frequencies):
+        finite(control, "a control")
+        if value is None:
+            raise MeasureError(f"no frequency at {control!r}")
+        finite(value, f"the frequency at {control!r}")
+    for index in range(1, 13):
+        if controls[index] <= controls[index - 1]:
+            raise MeasureError(f"control {controls[index]!r} does not follow {controls[index - 1]!r}")
+
+    mean_control = sum(controls) / 13
+    mean_frequency = sum(frequencies) / 13
+    slope = (sum((control - mean_control) * (value - mean_frequency) for control, value in zip(controls, frequencies))
+             / sum((control - mean_control) ** 2 for control in controls))
+    span = slope * (controls[-1] - controls[0])
+    if span <= 0:
+        raise MeasureError(f"the fitted line is flat or falling ({span!r} Hz over the curve)")
+
+    def line(control):
+        return mean_frequency + slope * (control - mean_control)
+
+    return max(abs(value - line(control)) for control, value in zip(controls, frequencies)) / span * 100
+
+
+def secant(function, target, x0, x1, tolerance=0.005, count=8, low=None, high=None):
+    """(x, function(x), calls) for the first x found with function(x) within tolerance of target, as a share.
+
+    Each new x is clamped into [low, high] where given. A None from function (no oscillation) sends the
+    next call halfway back to the last x that gave a value, or to x1 when none has yet.
+    """
+    if finite(target, "the target") == 0:
+        raise MeasureError("a target of zero")
+    if finite(tolerance, "the tolerance") < 0:
+        raise MeasureError(f"a tolerance of {tolerance!r}")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise MeasureError(f"a count of {count!r}")
+    for bound in (low, high):
+        if bound is not None:
+            finite(bound, "a bound")
+    if low is not None and high is not None and low >= high:
+        raise MeasureError(f"the bounds {low!r} and {high!r} are not in order")
+    for start in (x0, x1):
+        finite(start, "a starting point")
+        if (low is not None and start < low) or (high is not None and start > high):
+            raise MeasureError(f"the starting point {start!r} lies outside the bounds")
+    if x0 == x1:
+        raise MeasureError("the two starting points are the same")
+
+    def clamp(x):
+        if low is not None:
+            x = max(x, low)
+        if high is not None:
+            x = min(x, high)
+        return x
+
+    good = []
+    failed = None
+    trial = x0
+    for calls in range(1, count + 1):
+        value = function(trial)
+        if value is None:
+            if failed is not None:
+                raise MeasureError(f"no value at {failed!r} and again at {trial!r}")
+            failed = trial
+            trial = (trial + good[-1][0]) / 2 if good else x1
+            continue
+        finite(value, f"the value at {trial!r}")
+        if abs(value / target - 1) <= tolerance:
+            return trial, value, calls
+        good.append((trial, value))
+        if len(good) == 1:
+            trial = x1 if calls == 1 else (trial + failed) / 2
+            failed = None
+            continue
+        failed = None
+        (before, earlier), (now, latest) = good[-2], good[-1]
+        if latest == earlier:
+            raise MeasureError(f"the same value {latest!r} at {before!r} and {now!r} gives no slope")
+        trial = clamp(now - (latest - target) * (now - before) / (latest - earlier))
+        if trial == now:
+            raise MeasureError(f"the search stays at {now!r}, {latest!r} against {target!r}")
+    raise MeasureError(f"{count} calls without a value within {tolerance:.1%} of {target!r}")
+
+
+def settling(rising_times, start, tolerance=0.01, last=5):
+    """Time after start to the rising crossing from which on every period keeps within tolerance of the last ones.
+
+    The reference is the mean of the last periods. None when fewer than last + 2 periods follow start,
+    or when the last period itself misses.
+    """
+    if rising_times is None:
+        raise MeasureError("no crossings")
+    rising_times = list(rising_times)
+    for index, time in enumerate(rising_times):
+        finite(time, f"crossing {index}")
+        if index and time <= rising_times[index - 1]:
+            raise MeasureError(f"crossing {time!r} does not follow {rising_times[index - 1]!r}")
+    finite(start, "the start")
+    if finite(tolerance, "the tolerance") < 0:
+        raise MeasureError(f"a tolerance of {tolerance!r}")
+    if isinstance(last, bool) or not isinstance(last, int) or last < 1:
+        raise MeasureError(f"a mean over {last!r} periods")
+
+    found = [time for time in rising_times if time > start]
+    periods = [end - begin for begin, end in zip(found, found[1:])]
+    if len(periods) < last + 2:
+        return None
+    reference = sum(periods[-last:]) / last
+    settled = None
+    for index in range(len(periods) - 1, -1, -1):
+        if abs(periods[index] / reference - 1) > tolerance:
+            break
+        settled = index
+    if settled is None:
+        return None
+    return found[settled] - start
+
+
+def parse_columns(text, columns):
+    """(times, {name: values}) from ngspice wrdata output, which holds a time and a value column per vector."""
+    if not columns:
+        raise MeasureError("no vectors named")
+    if text is None:
+        raise MeasureError("no wrdata output")
+    times = []
+    vectors = {name: [] for name in columns}
+    if len(vectors) != len(columns):
+        raise MeasureError(f"a vector is named twice in {columns!r}")
+    for line_number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * len(columns):
+            raise MeasureError(f"line {line_number} has {len(words)} columns, not {2 * len(columns)}")
+        row = [number(word, f"line {line_number}") for word in words]
+        if any(row[2 * index] != row[0] for index in range(len(columns))):
+            raise MeasureError(f"line {line_number} gives its vectors different times")
+        times.append(row[0])
+        for index, name in enumerate(columns):
+            vectors[name].append(row[2 * index + 1])
+    if not times:
+        raise MeasureError("the wrdata output is empty")
+    return times, vectors
