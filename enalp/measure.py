@@ -178,7 +178,11 @@ def rising_after(times, values, vdd, after, periods):
     if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
         raise MeasureError(f"{periods!r} periods")
     found = [time for time in crossings(times, values, vdd / 2) if time > after]
-    return found if len(found) >= periods + 1 else None
+    if len(found) < periods + 1:
+        return None
+    # a ring that stops keeps its early crossings, so the record must not run on past two periods
+    period = (found[-1] - found[0]) / (len(found) - 1)
+    return None if times[-1] - found[-1] > 2 * period else found
 
 
 def frequency(times, values, vdd, after=20e-6, periods=5):

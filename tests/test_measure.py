@@ -185,6 +185,14 @@ def test_frequency_and_duty_of_a_square_wave():
     assert measure.duty(times, values, VDD) == pytest.approx(50)
 
 
+def test_a_ring_that_stops_gives_no_frequency():
+    times, values = square(regular(1e-6, 5e-6, 50, 12), 62e-6)
+    assert measure.frequency(times, values, VDD) == pytest.approx(200e3)
+    stopped, _ = square(regular(1e-6, 5e-6, 50, 12), 72e-6)
+    assert measure.frequency(stopped, values, VDD) is None
+    assert measure.duty(stopped, values, VDD) is None
+
+
 def test_frequency_and_duty_of_a_triangle_wave():
     times, values = triangle(4e-6, 12)
     assert measure.frequency(times, values, VDD) == pytest.approx(250e3)

@@ -28,7 +28,7 @@ foreach k 0 4 5 6 7 8 9 10 11 12 13 14 15 16 20
     let stop = 400e-6
   end
   tran 20n $&stop 0 100n
-  wrdata point_$k v(out) i(vdd)
+  wrdata point_$k v(out) i(vdd) v(xdut.n5) v(xdut.sp) v(xdut.nb)
   echo "point $k $&v"
 end
 

@@ -1,0 +1,192 @@
+"""The oscillator's benches, run by signoff as commands: each gets the xhigh_po temperature step, then ngspice."""
+
+import argparse
+import os
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import kit, measure
+from .spice import SimulationError, run
+
+DECKS = Path(__file__).resolve().parent.parent / "benches" / "vco"
+SIZES = Path(__file__).resolve().parent.parent / "cells" / "vco_sizes.toml"
+POINTS = [0, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 20]  # in 5 % steps of the control range
+LINEAR = POINTS[1:-1]
+RAMP_END = 10e-6
+SETTLE = 20e-6
+
+
+class Corner:
+    """What signoff gives a command bench, read from its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.header = Path(environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(environ["SIGNOFF_NETLIST"]).read_text()
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.params = {key[len("SIGNOFF_"):].lower(): value for key, value in environ.items() if key.startswith("SIGNOFF_")}
+        except KeyError as missing:
+            raise SimulationError(f"signoff did not set {missing}") from None
+        except (OSError, ValueError) as error:
+            raise SimulationError(f"cannot read what signoff gave: {error}") from None
+
+    def number(self, name):
+        try:
+            return float(self.params[name])
+        except (KeyError, ValueError):
+            raise SimulationError(f"the corner has no parameter {name}") from None
+
+
+def prepare(corner):
+    """Copy the header and write the netlist with every xhigh_po body scaled for this temperature."""
+    tc1, tc2 = kit.body_coefficients(kit.sheet_resistance(corner.header))
+    factor = kit.body_factor(tc1, tc2, corner.temp)
+    text, count = kit.rewrite(corner.netlist)
+    if not count:
+        raise SimulationError("the netlist holds no xhigh_po, so the temperature step found nothing to scale")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    (corner.folder / "header.spice").write_text(corner.header)
+    (corner.folder / "netlist.spice").write_text(text)
+    (corner.folder / "step.spice").write_text(f".param rtc = {factor:.6f}\n")
+    return [f"* xhigh_po body factor {factor:.4f} at {corner.temp:g} C (tc1 {tc1:.4e}, tc2 {tc2:.2e}), {count} instances"]
+
+
+def simulate(corner, deck, minutes=20):
+    return run((DECKS / deck).read_text(), corner.folder, minutes=minutes)
+
+
+def waveform(corner, name, vectors):
+    path = corner.folder / name
+    try:
+        text = path.read_text()
+    except OSError:
+        raise measure.MeasureError(f"ngspice wrote no {name}") from None
+    return measure.parse_columns(text, vectors)
+
+
+def khz(value):
+    return f"{value / 1e3:.4f}"
+
+
+def tuning(corner):
+    lines = prepare(corner)
+    low, high = corner.number("vctrl_min"), corner.number("vctrl_max")
+    simulate(corner, "tuning.sp")
+    frequencies = {}
+    for point in POINTS + ["raw"]:
+        vectors = ["out", "idd"] if point == "raw" else ["out", "idd", "n5", "sp", "nb"]
+        times, values = waveform(corner, f"point_{point}", vectors)
+        out = values["out"]
+        frequency = measure.frequency(times, out, corner.vdd)
+        frequencies[point] = frequency
+        if point == "raw":
+            continue
+        control = low + point * 0.05 * (high - low)
+        duty = measure.duty(times, out, corner.vdd)
+        if frequency is None or duty is None:
+            lines.append(f"* {control:.3f} V: no oscillation")
+            continue
+        lines.append(f"* {control:.3f} V: {khz(frequency)} kHz")
+        lines.append(f"duty_pct = {duty:.3f}")
+    if frequencies[0] is not None:
+        lines.append(f"f_low_khz = {khz(frequencies[0])}")
+    if frequencies[20] is not None:
+        lines.append(f"f_high_khz = {khz(frequencies[20])}")
+    if frequencies["raw"] is not None:
+        lines.append(f"f_low_no_step_khz = {khz(frequencies['raw'])}")
+    controls = [low + point * 0.05 * (high - low) for point in LINEAR]
+    try:
+        lines.append(f"nonlinearity_pct = {measure.nonlinearity(controls, [frequencies[point] for point in LINEAR]):.4f}")
+    except measure.MeasureError as error:
+        lines.append(f"* no non-linearity: {error}")
+    return lines
+
+
+def point(corner, control, trim=None):
+    text = f".param vctrl = {control:.6f}\n"
+    if trim is not None:
+        text += f".param trim = {trim}\n"
+    (corner.folder / "point.spice").write_text(text)
+
+
+def power(corner):
+    lines = prepare(corner)
+    low, high = corner.number("vctrl_min"), corner.number("vctrl_max")
+    target = corner.number("f_target")
+    found = {}
+
+    def frequency(control):
+        point(corner, control)
+        simulate(corner, "power.sp")
+        found[control] = waveform(corner, "power", ["out", "idd"])
+        times, values = found[control]
+        return measure.frequency(times, values["out"], corner.vdd)
+
+    start = [low + share * (high - low) for share in (0.4, 0.5)]
+    control, value, steps = measure.secant(frequency, target, *start, low=low, high=high)
+    times, values = found[control]
+    edges = [edge for edge in measure.crossings(times, values["out"], corner.vdd / 2) if edge > SETTLE]
+    current = -measure.mean_over_periods(times, values["idd"], edges)
+    lines += [f"* secant: {steps} runs", f"vctrl_v = {control:.4f}", f"f_khz = {khz(value)}", f"idd_ua = {current * 1e6:.4f}"]
+    return lines
+
+
+def design():
+    table = tomllib.loads(SIZES.read_text()).get("design", {})
+    try:
+        return float(table["vctrl"]), int(table["trim"])
+    except (KeyError, TypeError, ValueError):
+        raise SimulationError(f"{SIZES} gives no [design] vctrl and trim") from None
+
+
+def startup(corner):
+    lines = prepare(corner)
+    control, trim = design()
+    point(corner, control, trim)
+    simulate(corner, "startup.sp")
+    times, values = waveform(corner, "ramp", ["out"])
+    edges = measure.crossings(times, values["out"], corner.vdd / 2)
+    settle = measure.settling(edges, RAMP_END)
+    steady_times, steady = waveform(corner, "steady", ["out", "pg", "sx"])
+    steady_edges = measure.crossings(steady_times, steady["out"], corner.vdd / 2)
+    lines.append(f"* {control:g} V, trim code {trim}")
+    if len(edges) < 7 or len(steady_edges) < 7:
+        lines.append("* fewer than six periods in a run, so no settling time")
+        return lines
+    final = (edges[-1] - edges[-6]) / 5
+    steady_final = (steady_edges[-1] - steady_edges[-6]) / 5
+    lines.append(f"* final frequency {1 / final / 1e3:.3f} kHz from zero, {1 / steady_final / 1e3:.3f} kHz from the operating point")
+    if abs(final / steady_final - 1) > 0.01:
+        lines.append("* the two final frequencies differ by more than 1 %, so the start from zero ended elsewhere")
+        return lines
+    if settle is None:
+        lines.append("* the period never settled within 1 %")
+        return lines
+    lines.append(f"settle_us = {(settle - RAMP_END) * 1e6:.3f}")
+    return lines
+
+
+BENCHES = {"tuning": tuning, "power": power, "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m enalp.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    began = time.monotonic()
+    try:
+        lines = BENCHES[args.bench](Corner())
+    except (SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(f"runtime_s = {time.monotonic() - began:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
