@@ -44,12 +44,12 @@ Three characterisation runs stay outside CI. `make crossings` runs the primitive
 
 | folder | contents |
 |---|---|
-| enalp | generators, the build script, the benches' post scripts and enalp.measure |
+| enalp | generators, the build script, the benches' post scripts, enalp.measure and the xhigh_po temperature step (enalp.kit) |
 | cells/primitives.toml | the sizes of the signed-off instances |
 | benches/primitives | ngspice decks of the primitive rows and their characterisation |
 | signoff | configurations, the locked limits and the pending list |
 | tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
-| doc | the primitives' reference and results, and the design review |
+| doc | the primitives' reference and results, the temperature step (doc/kit.rst) and the design review |
 
 ## Results
 
