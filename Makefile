@@ -3,13 +3,18 @@ SIZES := cells/primitives.toml
 SOURCES := $(wildcard enalp/*.py)
 CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/corners.toml)
 
-.PHONY: all test unit layout signoff crossings plain-mirrors cascode-mirrors clean
+.PHONY: all test unit layout signoff schematic crossings plain-mirrors cascode-mirrors buffer clean
 
-all: build/primitives.done
+all: build/primitives.done cells/vco.spice
 
 build/primitives.done: $(SIZES) $(SOURCES)
 	$(PYTHON) -m enalp.build $(SIZES) build
 	touch $@
+
+cells/vco.spice: cells/vco_sizes.toml $(SOURCES)
+	$(PYTHON) -m enalp.vco cells/vco_sizes.toml $@
+
+schematic: cells/vco.spice
 
 unit: all
 	$(PYTHON) -m pytest -q
@@ -19,6 +24,7 @@ layout: all
 
 signoff: all
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
+	signoff run signoff/vco.toml || status=$$?; \
 	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'; \
 	exit $$status
 
@@ -40,6 +46,13 @@ cascode-mirrors: all
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/crossings/primitives.toml mirror_cascode --corner $$corner > /dev/null || exit 1; \
 	  echo "# $$corner"; $(PYTHON) -m enalp.post cascode build/signoff/primitives-crossings.sim.mirror_cascode/spec/mirror_cascode/$$corner/run.log || exit 1; \
+	done
+
+# sixth stage and output inverters alone, driven by the ring node of the tuning point nearest 200 kHz
+buffer: all
+	for corner in tt ff_hot; do \
+	  signoff sim signoff/vco.toml tuning --corner $$corner > /dev/null || exit 1; \
+	  echo "# $$corner"; $(PYTHON) -m enalp.buffer build/signoff/vco.sim.tuning/spec/tuning/$${corner}_trim_0 || exit 1; \
 	done
 
 clean:

@@ -16,6 +16,7 @@ POINTS = [0, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 20]  # in 5 % steps o
 LINEAR = POINTS[1:-1]
 RAMP_END = 10e-6
 SETTLE = 20e-6
+CONDUCTING = 0.5  # least source-gate voltage of the core's PMOS diode when it carries its current
 
 
 class Corner:
@@ -132,7 +133,20 @@ def power(corner):
     edges = [edge for edge in measure.crossings(times, values["out"], corner.vdd / 2) if edge > SETTLE]
     current = -measure.mean_over_periods(times, values["idd"], edges)
     lines += [f"* secant: {steps} runs", f"vctrl_v = {control:.4f}", f"f_khz = {khz(value)}", f"idd_ua = {current * 1e6:.4f}"]
-    return lines
+    return lines + branch(corner, control)
+
+
+def branch(corner, control):
+    """The tuning branch's current at the given control at 0 and 100 C, and its drift over that span."""
+    tc1, tc2 = kit.body_coefficients(kit.sheet_resistance(corner.header))
+    cold, hot = (kit.body_factor(tc1, tc2, temp) for temp in (0, 100))
+    point(corner, control)
+    (corner.folder / "temperatures.spice").write_text(f".param rtc_cold = {cold:.6f} rtc_hot = {hot:.6f}\n")
+    found = measure.measures(simulate(corner, "branch.sp"), ["branch_cold", "branch_hot"])
+    if min(found.values()) <= 0:
+        raise measure.MeasureError(f"the tuning branch carries no current at {control:.4f} V: {found}")
+    drift = (found["branch_hot"] / found["branch_cold"] - 1) * 100
+    return [f"branch_cold_na = {found['branch_cold'] * 1e9:.3f}", f"branch_hot_na = {found['branch_hot'] * 1e9:.3f}", f"branch_drift_pct = {drift:.3f}"]
 
 
 def design():
@@ -152,6 +166,9 @@ def startup(corner):
     edges = measure.crossings(times, values["out"], corner.vdd / 2)
     settle = measure.settling(edges, RAMP_END)
     steady_times, steady = waveform(corner, "steady", ["out", "pg", "sx"])
+    if corner.vdd - steady["pg"][0] < CONDUCTING:
+        lines.append(f"* the operating point found the core off (pg {steady['pg'][0]:.3f} V), so no settling time")
+        return lines
     steady_edges = measure.crossings(steady_times, steady["out"], corner.vdd / 2)
     lines.append(f"* {control:g} V, trim code {trim}")
     if len(edges) < 7 or len(steady_edges) < 7:
@@ -166,7 +183,7 @@ def startup(corner):
     if settle is None:
         lines.append("* the period never settled within 1 %")
         return lines
-    lines.append(f"settle_us = {(settle - RAMP_END) * 1e6:.3f}")
+    lines.append(f"settle_us = {settle * 1e6:.3f}")
     return lines
 
 

@@ -14,6 +14,7 @@ vt2 trim2 0 {vdd * floor(trim / 4)}
 xdut vdd vss vctrl trim0 trim1 trim2 out vco
 cl out vss {cload}
 ikick vss xdut.n1 pulse(0 {kick} 0 10n 10n 1u)
+.nodeset v(xdut.pg)={vdd - 1.1} v(xdut.ng)=0.7
 .control
 * every node starts at zero, so the core must start itself
 tran 10n 300u 0 20n uic
