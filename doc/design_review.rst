@@ -28,12 +28,14 @@ was fixed as the table records, and no limit was changed.
      - tc1 is evaluated from the model's expression at the corner's rs, and
        the shares and the trim are recomputed from the 64 % rise
        (architecture document, PTAT source and trim).
-     - Not written yet. A unit test will check a body factor of 0.819 at
-       res high and 100 C and I_P ratios of 0.852 and 1.491 at 0 and 100 C,
-       and a reader that returns -1.47e-3 must fail it. It comes with
-       enalp.hand and the temperature step in *issue 4, oscillator
-       schematic, hand equations and the first benches*.
-     - Fixed in the plan. Test not written yet.
+     - tests/test_kit.py reads tc1 from the kit at each sheet resistance,
+       checks a body factor of 0.8187 at res high and 100 C and I_P ratios of
+       0.8515 and 1.4906 at 0 and 100 C against 27 C, and simulates one
+       xhigh_po with the step against a plain resistor within 1 % at 0 and
+       100 C, typical and res high (0.010 % at most). With tc1 forced to
+       -1.47e-3 the comparison misses by 2.4 % to 9.5 %, so such a reader
+       fails the test (doc/kit.rst).
+     - Fixed and tested.
    * - 2
      - Only the tempco bench was to restore the resistor coefficient. At
        ff_hot the PTAT floor at vctrl_min then reads about 16 % low, so a top
@@ -46,12 +48,11 @@ was fixed as the table records, and no limit was changed.
        lengths in the netlist copy that is simulated, because alterparam
        does not reach the kit's parameter (architecture document, PTAT
        source and trim).
-     - Not written yet. The tuning bench will print f_low at ff_hot for
-       codes 0 and 7 with and without the step, and a unit test will check
-       the PTAT floor of 360 kHz times the share. Both come with the shared
-       xhigh_po temperature step and its test in *issue 4, oscillator
-       schematic, hand equations and the first benches*.
-     - Fixed in the plan. Tests not written yet.
+     - Every oscillator bench runs the step (enalp.bench). The tuning bench
+       prints f_low with and without it at every corner and code. At ff_hot
+       with code 7 it is 58.2 kHz with the step and 50.6 kHz without, 15 %
+       apart (doc/vco.rst, Results).
+     - Fixed and covered in CI.
    * - 3
      - The sweep that chose the triode degeneration ran the tuning branch at
        0.3 to 3.7 uA, 15 to 40 times the design current. At the design
@@ -62,13 +63,16 @@ was fixed as the table records, and no limit was changed.
        tt, ss and ff. The 200 kHz point must lie on the negative side at
        every corner, and xhigh_po in series with the chain sets the branch
        drift near -10 % per 100 K (architecture document, Tuning branch).
-     - Not written yet. The tempco bench will print the calibrated vctrl and
-       the branch current at 0 and 100 C. It comes with *issue 5,
-       temperature compensation study: trim table, tempco, supply and Monte
-       Carlo benches*. The repeated sweep (3.4 % to 3.6 % non-linear, -23 %
-       to -35 % per 100 K from 1.5 V up) was run before design work and is a
-       record, not a project test.
-     - Fixed in the plan. Bench not written yet.
+     - The power bench prints the vctrl for 200 kHz and the tuning branch's
+       current there at 0 and 100 C at every corner and code. The drift runs
+       from -3.6 % (ff_hot, code 7, at 1.17 V) to -16.5 % (ss_hot, code 0)
+       per 100 K with six xhigh_po segments in series with eighteen triode
+       devices (doc/vco.rst, Results). The tempco bench, which prints the
+       same at the calibrated vctrl, comes with *issue 5, temperature
+       compensation study: trim table, tempco, supply and Monte Carlo
+       benches*.
+     - Fixed and covered in CI. The ff corners sit within 0.1 V of the sign
+       change.
    * - 4
      - The trim range was to follow only the spread of the branch drift. The
        share that cancels the drift is I_P over the current for 200 kHz, and
@@ -112,12 +116,12 @@ was fixed as the table records, and no limit was changed.
        bench, jitter at tt only, and one row fewer in the bench table. That
        table is the time budget, at about 600 transients (architecture
        document, Benches).
-     - Partly covered today. CI prints the time of each group of the
-       primitive sign-off run and of the whole run. The run times of the
-       oscillator benches come with *issue 4, oscillator schematic, hand
-       equations and the first benches* and *issue 5, temperature
-       compensation study: trim table, tempco, supply and Monte Carlo
-       benches*. The first full CI run then replaces the estimate.
+     - Every oscillator bench prints its run time. A tuning run of 16
+       transients takes 50 s to 76 s, a power run 9 s to 12 s and a start-up
+       run 25 s to 29 s, so the schematic's benches and faults take about
+       30 core-minutes (doc/vco.rst, Benches). The benches of *issue 5,
+       temperature compensation study: trim table, tempco, supply and Monte
+       Carlo benches* are not written yet.
      - Fixed in the plan. Partly covered.
    * - 7
      - The mismatch budget left out the copy of I_P. A copy taken from the
@@ -157,11 +161,11 @@ was fixed as the table records, and no limit was changed.
      - The peak of the first inverter is held near 0.7 uA (a 0.42/20 NMOS),
        the sixth stage is listed, and the budget is 1030 nA (architecture
        document, Output buffer and Hand budget at 200 kHz, typical corner).
-     - Not written yet. A schematic bench of the sixth stage and the buffer
-       alone, driven by a ring-node waveform, will print the mean and peak
-       current at tt and ff_hot. It comes with *issue 4, oscillator
-       schematic, hand equations and the first benches*.
-     - Fixed in the plan. Bench not written yet.
+     - ``make buffer`` drives the sixth stage and the inverters alone with
+       the ring node of the tuning point nearest 200 kHz. The first inverter
+       peaks at 703 nA (tt) and 846 nA (ff_hot), and the sixth stage and
+       inverters take 169 nA and 239 nA in all (doc/vco.rst, Output buffer).
+     - Fixed. Run outside CI.
    * - 10
      - The start-up row passes when the PTAT core never starts. At any corner
        where vctrl is near its 200 kHz value and the start-up leg is too weak
@@ -178,13 +182,14 @@ was fixed as the table records, and no limit was changed.
        conducting operating point. It prints settle_us only when the two
        final frequencies agree within 1 %, and otherwise prints nothing, so
        the row fails (architecture document, Specification, startup row).
-     - Not written yet. The start-up bench, written in *issue 4, oscillator
-       schematic, hand equations and the first benches* or *issue 5,
-       temperature compensation study: trim table, tempco, supply and Monte
-       Carlo benches*, will carry a planted case with the start-up leg
-       removed, which must fail the row. Until then the case stands in
-       signoff/pending as enalp:miss:startup_dead_core.
-     - Rule set for the start-up bench. Test not written yet.
+     - The start-up bench follows the rule and also refuses an operating
+       point that finds the core off. The fault startup_dead_core removes the
+       injector and puts a 100 Mohm leak on the pair's diode, which makes
+       the zero-current state stable, and signoff's faults check finds that
+       it fails the startup row. Removing the injector alone does not stop
+       the core in simulation, because leakage starts it (doc/vco.rst,
+       Faults).
+     - Fixed and covered in CI.
 
 The cascoded current mirror was added to the plan after the first sign-off of
 the primitives, and the change went through the same review before it was
@@ -216,10 +221,10 @@ unit current the form met mirror_ratio at every corner tried.
      - The oscillator takes the bias from a branch that has its own start-up
        path, or gives bias one, and the start-up bench powers the block up
        with the chosen bias (doc/primitives.rst, Current mirror).
-     - Not written yet. The start-up bench comes with *issue 4, oscillator
-       schematic, hand equations and the first benches*. Until then the case
-       stands in signoff/pending as enalp:miss:cascode_bias_startup.
-     - Rule set. Bench not written yet.
+     - The oscillator uses no cascoded mirror (doc/vco.rst, Schematic), so
+       its start-up bench does not cover this case. It stands in
+       signoff/pending as enalp:miss:cascode_bias_startup for the primitive.
+     - Rule set. Not used in the oscillator.
    * - 12
      - The bias current was not bounded. With the first sizes the PMOS form
        misses by 2.8 % to 4.5 % at a quarter of the unit current, and by
@@ -243,10 +248,9 @@ unit current the form met mirror_ratio at every corner tried.
      - low
      - The bias legs enter enalp.hand's current budget, and where the
        cascoded form is used its unit is scaled below the starving current.
-     - Not written yet. The current budget comes with enalp.hand in *issue
-       4, oscillator schematic, hand equations and the first benches*, and
-       the power bench measures the total.
-     - Open until the oscillator is sized.
+     - The oscillator uses no cascoded mirror, so it has no bias legs. The
+       power bench measures at most 0.95 uA at 200 kHz (ff_hot, code 7).
+     - Not applicable to the oscillator.
    * - 14
      - The first sizes, used as the summing diode at 150 nA, are in moderate
        inversion (gm/I about 7.4 per V). With 12 mV um over 24 um2 the unit's
@@ -257,8 +261,8 @@ unit current the form met mirror_ratio at every corner tried.
      - The summing diode is sized by the mismatch budget, larger or more
        strongly inverted than the primitive instances, and the cascodes add
        little (0.02 % per mV against 0.37 % per mV of a mirror finger).
-     - Not written yet. The mismatch budget comes with enalp.hand in *issue
-       4, oscillator schematic, hand equations and the first benches*, and
-       the 300-sample comparison with *issue 5, temperature compensation
-       study: trim table, tempco, supply and Monte Carlo benches*.
-     - Open until the oscillator is sized.
+     - The summing diode is a stack of two 2/20 PMOS units at 100 nA, 80 um2
+       in all. The 300-sample comparison with the mismatch budget comes with
+       *issue 5, temperature compensation study: trim table, tempco, supply
+       and Monte Carlo benches*.
+     - Open until the Monte Carlo run.

@@ -1,0 +1,351 @@
+Retention oscillator
+====================
+
+The block ``vco`` is a five-stage current-starved ring that runs at 200 kHz
+from a stored control voltage. A tuning branch turns the control voltage into
+a current, a beta multiplier adds a PTAT share to it at a PMOS summing diode,
+and that one current is mirrored into the PMOS starving device of every stage
+and, through an NMOS bias branch, into every NMOS starving device. Each ring
+node carries one cap_mim_m3_1 unit, so the frequency follows
+f = I / (5 C VDD), where I is the starving current and C the capacitance of a
+node. A sixth stage on the same bias and three inverters drive the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vdd
+     - supply
+     - 3.0 V to 3.6 V, 3.3 V nominal
+   * - vss
+     - supply
+     - ground and substrate
+   * - vctrl
+     - analog input
+     - control voltage, 0.5 V to 2.5 V, gate of the tuning device only
+   * - trim0, trim1, trim2
+     - digital inputs
+     - RB trim code, static, full-swing CMOS levels; a high bit shorts its
+       segments of RB
+   * - out
+     - output
+     - clock, full swing, for a load of 50 fF
+
+Schematic
+---------
+
+The schematic is written from one table. ``cells/vco_sizes.toml`` lists each
+cell with its generator's parameters and the nets of each of its instances,
+and ``python3 -m enalp.vco`` (or ``make schematic``) writes
+``cells/vco.spice`` from it, with the subcircuit of every cell as its
+generator writes it. The block therefore holds only instances of the
+primitives, with no ideal element and no ``m=``. A unit test rebuilds the file
+and compares it with the committed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices (W/L in um)
+     - current at 200 kHz, tt
+   * - tuning branch
+     - NMOS 2/2 (gate vctrl), six xhigh_po segments 0.35 x 20, eighteen
+       NMOS 0.42/20 in series with their gates on vdd
+     - 88 nA
+   * - beta multiplier
+     - NMOS pair of 4/8 units, K = 8, RB of 25 xhigh_po segments 0.35 x 20 in
+       the source of the larger side; PMOS mirror of 1/20 units with copies
+       for the PTAT output and the start-up
+     - 2 x 25 nA
+   * - RB trim
+     - NMOS switches 1/0.5 across 4, 2 and 1 segments, gates on trim2,
+       trim1, trim0
+     - none
+   * - PTAT copy
+     - NMOS diode of two 0.42/20 in series, copy of four in series, so half
+       the core current joins the summing node
+     - 13 nA
+   * - summing diode and NMOS bias branch
+     - PMOS and NMOS stacks of two 2/20 units, each at half the starving
+       current
+     - 2 x 100 nA
+   * - ring and sixth stage
+     - ps 2/20, pi 4/0.5, ni 0.42/6, ns 2/20; one MIM unit 4 x 4 on each ring
+       node
+     - I = 200 nA while a node charges
+   * - output inverters
+     - 0.42/20 both devices, then 1/4 and 0.42/4, then 2/1 and 1/1
+     - see Output buffer
+   * - start-up
+     - PMOS injector 1/1 from vdd into the pair's diode, gate on sx; one MIM
+       unit from sx to vss
+     - none after start-up
+
+The summing diode and the NMOS bias branch run at half the starving current
+because their devices are stacks of two starving units in series, which saves
+about 200 nA against a 1:1 copy. The starving devices are 2 um wide, the
+finger of the mirror units that bias them, so a quarter-width device still has
+a legal width for the fault below. All copies are plain mirrors. A plain PMOS
+copy moves by several percent over its output range in weak inversion
+(doc/primitives.rst, Current mirror), but the units here run at 13 nA to
+200 nA, and the figures below meet the duty and tuning rows at every corner,
+so the cascoded form, with its bias legs and start-up hazard (design review,
+row 11), is not used.
+
+The start-up node sx starts at zero with the supply, so the injector conducts
+and lifts the pair's diode until the core's own copy has charged sx to vdd.
+The injector then carries no current. The node only discharges when the
+supply goes away, so a core that stopped after power-up would not be
+restarted.
+
+The xhigh_po body has a temperature coefficient that ngspice does not apply,
+so every bench scales the length of each xhigh_po instance for its own
+temperature before it runs (doc/kit.rst). The tuning bench prints f_low with
+and without this step: at ff_hot the step raises f_low by 15 % (58.2 kHz
+against 50.6 kHz with trim code 7), which matches the 16 % of the design
+review.
+
+Benches
+-------
+
+Each bench is an ngspice deck in ``benches/vco`` that ``enalp.bench`` runs as
+a signoff command. The runner reads the corner from signoff's environment,
+writes the netlist with the resistor step, runs the deck with one thread in
+the run folder and computes the figures with ``enalp.measure``. Frequency is
+taken between rising crossings of VDD/2 at out over at least five whole
+periods after 20 us, and a point that gives fewer prints no figure, so its row
+fails. Every transient starts from the operating point with the ring nodes
+held by ``.ic`` and then released, except the power-up run of the start-up
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - run time for one corner and code
+   * - tuning
+     - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps (400 us
+       at vctrl_min, 150 us up to 40 %, 70 us above), then vctrl_min without
+       the resistor step
+     - 50 s to 76 s
+   * - power
+     - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
+       the range, the mean supply current over whole periods of the last run,
+       then the tuning branch's current at that vctrl at 0 and 100 C
+     - 9 s to 12 s
+   * - startup
+     - a 10 us supply ramp from zero with every node at zero, 300 us, then
+       the same block from its conducting operating point, 60 us, at the
+       design table's vctrl = 1.35 V and trim code 3
+     - 25 s to 29 s
+
+The start-up bench prints settle_us only when the core is conducting at the
+operating point and both runs end within 1 % of the same frequency. The
+planted dead core (below) fails the row for that reason.
+
+Results
+-------
+
+The figures below are the schematic's, from the ``signoff run
+signoff/vco.toml`` of ``.ci/run`` on a fresh clone at commit 8504d6f, and the
+run times in the bench table come from the same run. Every row holds at every
+corner with trim codes 0 and 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - f_low (kHz)
+     - f_high (kHz)
+     - non-linearity (%)
+     - duty (%)
+     - supply (uA)
+     - vctrl for 200 kHz (V)
+     - branch drift at that vctrl (% per 100 K)
+   * - tt, 0
+     - 21.9
+     - 481.3
+     - 1.38
+     - 46.95 to 49.42
+     - 0.719
+     - 1.344
+     - -10.2
+   * - tt, 7
+     - 29.9
+     - 491.5
+     - 1.12
+     - 47.79 to 49.34
+     - 0.749
+     - 1.312
+     - -8.9
+   * - ss_cold, 0
+     - 16.3
+     - 419.1
+     - 1.91
+     - 47.57 to 50.06
+     - 0.611
+     - 1.467
+     - -13.2
+   * - ss_cold, 7
+     - 22.7
+     - 425.9
+     - 2.15
+     - 47.99 to 49.93
+     - 0.627
+     - 1.439
+     - -12.3
+   * - ss_hot, 0
+     - 32.2
+     - 306.1
+     - 3.10
+     - 47.41 to 49.13
+     - 0.704
+     - 1.611
+     - -16.5
+   * - ss_hot, 7
+     - 42.9
+     - 319.0
+     - 3.15
+     - 46.98 to 49.16
+     - 0.722
+     - 1.538
+     - -14.9
+   * - ff_cold, 0
+     - 21.8
+     - 656.0
+     - 1.05
+     - 47.09 to 49.13
+     - 0.809
+     - 1.211
+     - -5.9
+   * - ff_cold, 7
+     - 29.8
+     - 669.6
+     - 1.05
+     - 47.36 to 49.17
+     - 0.841
+     - 1.187
+     - -4.5
+   * - ff_hot, 0
+     - 45.1
+     - 481.4
+     - 1.23
+     - 46.95 to 48.62
+     - 0.905
+     - 1.230
+     - -6.9
+   * - ff_hot, 7
+     - 58.2
+     - 495.0
+     - 1.50
+     - 47.08 to 48.85
+     - 0.950
+     - 1.172
+     - -3.6
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - worst
+     - where
+     - margin
+   * - tuning_low
+     - at most 140 kHz
+     - 58.2 kHz
+     - ff_hot, code 7
+     - 58 %
+   * - tuning_high
+     - at least 260 kHz
+     - 306.1 kHz
+     - ss_hot, code 0
+     - 18 %
+   * - nonlinearity
+     - at most 5 %
+     - 3.15 %
+     - ss_hot, code 7
+     - 1.85 points
+   * - duty_cycle
+     - 45 % to 55 %
+     - 46.95 %
+     - tt, code 0, at vctrl_max
+     - 1.95 points
+   * - supply_current
+     - at most 1.5 uA
+     - 0.950 uA
+     - ff_hot, code 7
+     - 37 %
+   * - startup
+     - at most 100 us
+     - 20.7 us
+     - ss_cold
+     - 79 %
+
+The start-up times are 11.7 us (ff_cold), 15.6 us (tt), 15.8 us (ff_hot),
+19.7 us (ss_hot) and 20.7 us (ss_cold) after the end of the ramp.
+
+The 200 kHz point lies where the tuning branch drifts downward at every
+corner, so a PTAT share can cancel it. The drift is the branch current at
+0 C over that at 100 C at the corner's process, resistor corner and supply,
+and it runs from -3.6 % (ff_hot, code 7, 82 nA at 0 C) to -16.5 % (ss_hot,
+code 0, 95 nA at 0 C). The branch's drift changes sign near 1.1 V at the ff
+process, so the lowest 200 kHz point, 1.17 V at ff_hot with code 7, is the
+one to watch when the branch is reshaped for the temperature study.
+
+Output buffer
+-------------
+
+``make buffer`` runs the tuning bench at tt and ff_hot, takes the ring node
+n5 of the tuning point nearest 200 kHz with the bias voltages of that run,
+and drives the sixth stage and the inverters alone with it. It is a
+characterisation outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner (point)
+     - sixth stage, mean and peak (nA)
+     - first inverter, mean and peak (nA)
+     - second and output inverters with cload, mean (nA)
+     - cload VDD f by hand (nA)
+   * - tt (213 kHz)
+     - 61.6, 229
+     - 28.2, 703
+     - 79.3
+     - 35.2
+   * - ff_hot (192 kHz)
+     - 70.0, 252
+     - 45.9, 846
+     - 123.4
+     - 34.5
+
+The first inverter's peak is held near 0.7 uA by its 0.42/20 devices, as the
+design review asks (row 9), and the buffer takes 169 nA at tt and 239 nA at
+ff_hot.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+   * - one starving NMOS at a quarter of its width (0.5/20 in the third
+       stage)
+     - tests/faults/starving_nmos_quarter.patch
+     - spec:duty_cycle
+   * - the start-up injector removed and a 100 Mohm leak on the pair's
+       diode, which makes the zero-current state stable
+     - tests/faults/startup_dead_core.patch
+     - spec:startup
+
+Without the leak, removing the injector alone does not stop the core in
+simulation, because leakage starts it. In ``signoff sim`` runs of a patched
+copy the start-up bench then settled in 56 us at ss_cold and 12 us to 22 us
+at the other corners, against 21 us at ss_cold with the injector.

@@ -13,7 +13,7 @@ Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet
 | cap_mim_m3_1 unit array | enalp/caparray.py | built, signed off |
 | layout check (closed tap rings and array dummies, read back from the GDS) | enalp/layout_check.py | built, run on every instance |
 
-The oscillator itself is not designed yet. signoff/pending lists every open row and part.
+The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its layout, the temperature, Monte Carlo and supply studies and the hand-over views are not built yet. signoff/pending lists every open row and part.
 
 ## Running it
 
@@ -25,9 +25,9 @@ and everything is tested and signed off with
 
     PATH="$PWD/.venv/bin:$PATH" make test
 
-`make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml. `make test` runs the unit tests, then the layout check on every built instance (`make layout`), then `signoff run signoff/primitives.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
+`make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests, then the layout check on every built instance (`make layout`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
 
-Three characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), and `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners.
+Four characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, and `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot.
 
 ## Tools
 
@@ -44,13 +44,13 @@ Three characterisation runs stay outside CI. `make crossings` runs the primitive
 
 | folder | contents |
 |---|---|
-| enalp | generators, the build script, the benches' post scripts, enalp.measure and the xhigh_po temperature step (enalp.kit) |
-| cells/primitives.toml | the sizes of the signed-off instances |
-| benches/primitives | ngspice decks of the primitive rows and their characterisation |
+| enalp | generators, the build script, the oscillator's schematic writer (enalp.vco) and bench runner (enalp.bench), the benches' post scripts, enalp.measure and the xhigh_po temperature step (enalp.kit) |
+| cells | the sizes of the signed-off primitive instances, the oscillator's sizes table and its schematic |
+| benches | ngspice decks of the primitive rows and their characterisation (benches/primitives) and of the oscillator (benches/vco) |
 | signoff | configurations, the locked limits and the pending list |
 | tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
-| doc | the primitives' reference and results, the temperature step (doc/kit.rst) and the design review |
+| doc | the primitives' reference and results, the oscillator (doc/vco.rst), the temperature step (doc/kit.rst) and the design review |
 
 ## Results
 
-doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), the plain NMOS mirrors meet mirror_ratio (at most 1.86 %), and the cascoded mirrors meet it at 0.47 % (PMOS) and 0.42 % (NMOS). A plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output and misses at 7.5 % to 13.9 %, and doc/primitives.rst gives the rule for where the oscillator must use the cascoded form. Both MIM arrays meet cap_match (at most 0.103 %) and both xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/design_review.rst holds the review of the plan.
+doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), the plain NMOS mirrors meet mirror_ratio (at most 1.86 %), and the cascoded mirrors meet it at 0.47 % (PMOS) and 0.42 % (NMOS). A plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output and misses at 7.5 % to 13.9 %, and doc/primitives.rst gives the rule for where the oscillator must use the cascoded form. Both MIM arrays meet cap_match (at most 0.103 %) and both xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/vco.rst gives the oscillator's schematic figures at every corner and trim code. doc/design_review.rst holds the review of the plan.
