@@ -229,3 +229,18 @@ meas tran current avg i(vdd) from=first to=sixth
     assert measure.frequency(times, values["out"], 3.3) == pytest.approx(1 / period, rel=0.003)
     assert measure.duty(times, values["out"], 3.3) == pytest.approx(high / period * 100, abs=0.3)
     assert -measure.mean_over_periods(times, values["idd"], edges) == pytest.approx(-found["current"], rel=0.02)
+
+
+def test_a_missing_corner_parameter_is_a_failure(tmp_path):
+    found = environment(tmp_path)
+    del found["SIGNOFF_F_TARGET"]
+    with pytest.raises(spice.SimulationError, match="f_target"):
+        bench.Corner(found).number("f_target")
+
+
+def test_a_table_without_the_design_point_is_a_failure(tmp_path, monkeypatch):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text("[design]\nvctrl = 1.35\n")
+    monkeypatch.setattr(bench, "SIZES", sizes)
+    with pytest.raises(spice.SimulationError, match="trim"):
+        bench.design()
