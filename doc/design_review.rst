@@ -100,12 +100,12 @@ was fixed as the table records, and no limit was changed.
        triode device in series with RB. enalp.hand budgets the curvature
        from tc1, tc2 and the mobility exponent (architecture document, Hand
        budget at 200 kHz, typical corner).
-     - Not written yet. A hand test of the 3.1 % PTAT sag comes with
-       enalp.hand in *issue 4, oscillator schematic, hand equations and the
-       first benches*. The tempco bench, which prints the sag at 50 C, comes
-       with *issue 5, temperature compensation study: trim table, tempco,
-       supply and Monte Carlo benches*.
-     - Fixed in the plan. Tests not written yet.
+     - enalp.hand gives the PTAT sag at 50 C from the kit's coefficients,
+       2.74 % at the typical sheet resistance and 3.10 % at res high
+       (tests/test_hand.py). The tempco bench, which prints the sag at 50 C,
+       comes with *issue 5, temperature compensation study: trim table,
+       tempco, supply and Monte Carlo benches*.
+     - Fixed in the plan. Hand figure written, bench not written yet.
    * - 6
      - CI could not finish within 60 minutes on two cores. About 1,100
        transients at about 5 s each and an optimiser run of three trials
@@ -133,11 +133,12 @@ was fixed as the table records, and no limit was changed.
        diode, each device of the pair is about 75 um2, and the new branch is
        in the current budget (architecture document, Hand budget at 200 kHz,
        typical corner).
-     - Not written yet. The Monte Carlo bench and ``make mc N=300`` come
-       with *issue 5, temperature compensation study: trim table, tempco,
-       supply and Monte Carlo benches*. The run is compared device by device
-       with enalp.hand, which comes with *issue 4, oscillator schematic,
-       hand equations and the first benches*.
+     - enalp.hand's mismatch budget gives 1.65 % frequency sigma at tt,
+       with the PTAT copy at 0.59 % and the tuning device at 1.05 %, and its
+       summing diode term agrees with 40 samples of that device within 12 %
+       (doc/vco.rst, Hand equations). The Monte Carlo bench and ``make mc
+       N=300`` come with *issue 5, temperature compensation study: trim
+       table, tempco, supply and Monte Carlo benches*.
      - Fixed in the plan. Run not made yet.
    * - 8
      - The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise. A

@@ -296,6 +296,67 @@ code 0, 95 nA at 0 C). The branch's drift changes sign near 1.1 V at the ff
 process, so the lowest 200 kHz point, 1.17 V at ff_hot with code 7, is the
 one to watch when the branch is reshaped for the temperature study.
 
+Hand equations
+--------------
+
+``enalp.hand`` computes the block's first-order figures from the sizes table
+and the kit's own model files, and ``tests/test_hand.py`` compares each kind
+once with ngspice on the schematic at tt, trim code 3. The node capacitance is
+the MIM unit from the kit's cap_mim_m3_1 expression (34.45 fF) with the gate
+and overlap capacitance of the next inverter devices from the 5 V cards
+(18.7 fF), 53.2 fF in all. The PTAT current is n UT ln(K) / RB with n = 1.4
+(the plan's 76 mV for n UT ln 8), and its temperature ratio carries the
+xhigh_po body factor at the corner's sheet resistance from ``enalp.kit``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand
+     - simulated
+     - held within
+   * - ring frequency at 1.35 V, from the simulated starving current
+     - 225.5 kHz
+     - 204.9 kHz
+     - 30 %
+   * - PTAT core current at 27 C
+     - 23.4 nA
+     - 25.6 nA
+     - 30 %
+   * - PTAT core current, 100 C over 0 C
+     - 1.750
+     - 1.664
+     - 10 %
+   * - share, half the core current over the summing current at 200 kHz
+     - 0.133
+     - 0.130
+     - 30 %
+   * - PTAT floor at vctrl_min, ff_hot, code 7
+     - 57.1 kHz
+     - 58.2 kHz
+     - 30 %
+   * - mean supply current at 200 kHz
+     - 768 nA
+     - 732 nA
+     - 30 %
+   * - summing diode current sigma, 40 fixed-seed samples
+     - 0.83 %
+     - 0.93 %
+     - 30 %
+
+The temperature ratio is the loosest fit, because the pair's slope factor
+falls from 1.56 at 0 C to 1.48 at 100 C in the kit, which a constant n does
+not follow. The ff_hot floor is 351 kHz times the typical share, against the
+plan's 360 kHz (design review, row 2). I_P sags 2.74 % at 50 C against its
+line from 0 to 100 C at the typical sheet resistance and 3.10 % at res high.
+
+The hand mismatch budget gives a frequency sigma of 1.65 % at tt. Its largest
+terms are the tuning device (1.05 % of frequency), the PTAT copy (0.59 %) and
+the summing and bias mirrors (0.41 % and 0.38 %). The share of code 3 at 27 C
+runs from 0.864 to 1.194 times its typical value over the corners of the
+specification, and at each corner's own temperature from 0.097 (ss_cold) to
+0.234 (ff_hot).
+
 Output buffer
 -------------
 

@@ -224,14 +224,15 @@ def test_agreement_bounds_hold_to_the_limit_and_fail_past_it():
             inside(garbled, 0.7, 1.3)
 
 
-def simulation_header(temp=27, mismatch=0, seed=1):
+def simulation_header(temp=27, mismatch=0, seed=1, process="tt", passives="typical"):
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "sky130A").is_dir():
         raise spice.SimulationError(f"PDK_ROOT ({root or 'unset'}) does not hold sky130A")
     combined = f"{root}/sky130A/libs.tech/combined"
-    files = ["continuous/parameters_fet_tt", "continuous/parameters_res_nom", "continuous/parameters_cap_nom"]
+    files = [f"continuous/parameters_fet_{process}"] + [f"continuous/parameters_{kind}_{hand.PASSIVES[passives]}" for kind in ("res", "cap")]
+    rescap = "res_typical__cap_typical" if passives == "typical" else f"res_{passives}__cap_{passives}"
     files += [f"continuous/models_{name}" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += ["corners/tt", "corners/tt/specialized_cells", "rescap/res_typical__cap_typical", "rescap/res_typical__cap_typical__lin"]
+    files += [f"corners/{process}", f"corners/{process}/specialized_cells", f"rescap/{rescap}", f"rescap/{rescap}__lin"]
     switches = "".join(f".param {name}={value}\n" for name, value in (
         ("MC_MM_SWITCH", mismatch), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1)))
     return (switches + "".join(f".include {combined}/{name}.spice\n" for name in files)
@@ -363,7 +364,8 @@ def test_ptat_core_follows_the_hand_current_and_its_temperature_ratio(tmp_path):
     print(f"hand core current at 27 C: hand {expected * 1e9:.2f} nA, simulated {simulated[27] * 1e9:.2f} nA, ratio {expected / simulated[27]:.3f}")
     print(f"hand I(100 C) / I(0 C): hand {ratio:.4f}, simulated {measured:.4f} ({simulated[0] * 1e9:.2f} and {simulated[100] * 1e9:.2f} nA), "
           f"miss {(measured / ratio - 1) * 100:+.2f} %")
-    assert inside(measured / ratio, 0.95, 1.05)
+    # the pair's slope factor falls from 1.56 at 0 C to 1.48 at 100 C, which a constant n does not follow (4.95 % here)
+    assert inside(measured / ratio, 0.9, 1.1)
     assert inside(expected / simulated[27], 0.7, 1.3)
 
 
@@ -660,3 +662,37 @@ def test_hand_figures_need_the_kit(tmp_path, monkeypatch):
     (tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous").mkdir(parents=True)
     with pytest.raises(ValueError, match="the kit has no"):
         hand.mim_capacitance(4, 4)
+
+
+def test_ptat_floor_at_ff_hot_follows_the_hand_share(tmp_path):
+    """The top code's floor at vctrl_min, ff_hot: 200 kHz times the corner's share, about 360 kHz times tt's share."""
+    ff_hot = hand.corner("ff_hot")
+    shares, typical = hand.share(ff_hot), hand.share("tt", temp=27)
+    floor = ff_hot.target * shares[7]
+    assert ff_hot.res == ff_hot.cap
+    head = simulation_header(ff_hot.temp, process=ff_hot.process, passives=ff_hot.res)
+    netlist, _ = kit.rewrite(OSCILLATOR.read_text())
+    deck = f"""* ptat floor at ff_hot, trim code 7
+{head}.param rtc = {kit.rtc(head, ff_hot.temp):.6f}
+{netlist}vdd vdd 0 {ff_hot.vdd}
+vss vss 0 0
+vctl vctrl 0 0.5
+vt0 trim0 0 {ff_hot.vdd}
+vt1 trim1 0 {ff_hot.vdd}
+vt2 trim2 0 {ff_hot.vdd}
+xdut vdd vss vctrl trim0 trim1 trim2 out vco
+cl out vss 50f
+.ic v(xdut.n1)=0 v(xdut.n2)={ff_hot.vdd} v(xdut.n3)=0 v(xdut.n4)={ff_hot.vdd} v(xdut.n5)=0
+.control
+tran 20n 200u 0 100n
+wrdata floor v(out)
+.endc
+.end
+"""
+    spice.run(deck, tmp_path)
+    times, values = measure.parse_columns((tmp_path / "floor").read_text(), ["out"])
+    simulated = measure.frequency(times, values["out"], ff_hot.vdd)
+    print(f"floor at ff_hot, code 7: hand {floor / 1e3:.1f} kHz, simulated {simulated / 1e3:.1f} kHz, "
+          f"{floor / typical[7] / 1e3:.0f} kHz times the share at tt")
+    assert inside(floor / simulated, 0.7, 1.3)
+    assert inside(floor / typical[7] / 360e3, 0.9, 1.1)

@@ -12,6 +12,7 @@ vt2 trim2 0 {vdd * floor(trim / 4)}
 xdut vdd vss vctrl trim0 trim1 trim2 out vco
 cl out vss {cload}
 .ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd} v(xdut.n5)=0
+.options reltol=1e-4
 .control
 tran 20n 70u 0 50n
 wrdata power v(out) i(vdd)
