@@ -20,6 +20,25 @@ def models(process):
     return f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {process}"
 
 
+def header(process="tt", passives="typical", temp=None, mismatch=0, seed=1):
+    """The model part of a deck at one corner, as signoff writes it: switches, parameter files, models, corner files."""
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        raise SimulationError(f"PDK_ROOT ({root or 'unset'}) does not hold sky130A")
+    files = {"typical": "nom", "high": "high", "low": "low"}
+    if passives not in files:
+        raise SimulationError(f"passives are typical, high or low, not {passives!r}")
+    rescap = "res_typical__cap_typical" if passives == "typical" else f"res_{passives}__cap_{passives}"
+    names = [f"continuous/parameters_fet_{process}"] + [f"continuous/parameters_{kind}_{files[passives]}" for kind in ("res", "cap")]
+    names += [f"continuous/models_{name}" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    names += [f"corners/{process}", f"corners/{process}/specialized_cells", f"rescap/{rescap}", f"rescap/{rescap}__lin"]
+    switches = (("MC_MM_SWITCH", mismatch), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1))
+    text = "".join(f".param {name}={value}\n" for name, value in switches)
+    text += "".join(f".include {root}/sky130A/libs.tech/combined/{name}.spice\n" for name in names)
+    text += f".option seed={seed}\n"
+    return text + (f".temp {temp}\n" if temp is not None else "")
+
+
 def run(deck, folder, minutes=5):
     """Run a deck in its own folder with one thread. Returns ngspice's output; any error raises."""
     folder = Path(folder)

@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import pytest
@@ -164,22 +163,14 @@ def test_main_fails_on_a_missing_waveform(tmp_path, monkeypatch):
     assert bench.main(["tuning"]) == 1
 
 
-def typical_header():
-    combined = f"{os.environ.get('PDK_ROOT', '')}/sky130A/libs.tech/combined"
-    files = ["continuous/parameters_fet_tt", "continuous/parameters_res_nom", "continuous/parameters_cap_nom"]
-    files += [f"continuous/models_{name}" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += ["corners/tt", "corners/tt/specialized_cells", "rescap/res_typical__cap_typical", "rescap/res_typical__cap_typical__lin"]
-    switches = "".join(f".param {name}={value}\n" for name, value in (
-        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1)))
-    return switches + "".join(f".include {combined}/{name}.spice\n" for name in files)
+EDGES = "".join(f"meas tran rise{index} when v(out)=1.65 rise={index} td=20u\n" for index in range(2, 6))
+EDGES += "".join(f"meas tran fall{index} when v(out)=1.65 fall={index} td=20u\n" for index in range(1, 7))
 
 
 def test_frequency_duty_and_current_agree_with_ngspice_measures(tmp_path):
     """The project's figures against ngspice's own .meas on the same transient of the schematic at tt."""
     deck = f"""* second computation of the oscillator's figures
-{typical_header()}
-.temp 27
-.param rtc = 0.9951
+{spice.header(temp=27)}.param rtc = 0.9951
 .include {tmp_path / 'netlist.spice'}
 vdd vdd 0 3.3
 vc vctrl 0 1.35
@@ -194,17 +185,7 @@ tran 20n 70u 0 50n
 wrdata wave v(out) i(vdd)
 meas tran first when v(out)=1.65 rise=1 td=20u
 meas tran sixth when v(out)=1.65 rise=6 td=20u
-meas tran rise2 when v(out)=1.65 rise=2 td=20u
-meas tran rise3 when v(out)=1.65 rise=3 td=20u
-meas tran rise4 when v(out)=1.65 rise=4 td=20u
-meas tran rise5 when v(out)=1.65 rise=5 td=20u
-meas tran fall1 when v(out)=1.65 fall=1 td=20u
-meas tran fall2 when v(out)=1.65 fall=2 td=20u
-meas tran fall3 when v(out)=1.65 fall=3 td=20u
-meas tran fall4 when v(out)=1.65 fall=4 td=20u
-meas tran fall5 when v(out)=1.65 fall=5 td=20u
-meas tran fall6 when v(out)=1.65 fall=6 td=20u
-meas tran current avg i(vdd) from=first to=sixth
+{EDGES}meas tran current avg i(vdd) from=first to=sixth
 .endc
 .end
 """

@@ -225,18 +225,7 @@ def test_agreement_bounds_hold_to_the_limit_and_fail_past_it():
 
 
 def simulation_header(temp=27, mismatch=0, seed=1, process="tt", passives="typical"):
-    root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, "sky130A").is_dir():
-        raise spice.SimulationError(f"PDK_ROOT ({root or 'unset'}) does not hold sky130A")
-    combined = f"{root}/sky130A/libs.tech/combined"
-    files = [f"continuous/parameters_fet_{process}"] + [f"continuous/parameters_{kind}_{hand.PASSIVES[passives]}" for kind in ("res", "cap")]
-    rescap = "res_typical__cap_typical" if passives == "typical" else f"res_{passives}__cap_{passives}"
-    files += [f"continuous/models_{name}" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}", f"corners/{process}/specialized_cells", f"rescap/{rescap}", f"rescap/{rescap}__lin"]
-    switches = "".join(f".param {name}={value}\n" for name, value in (
-        ("MC_MM_SWITCH", mismatch), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1)))
-    return (switches + "".join(f".include {combined}/{name}.spice\n" for name in files)
-            + f".option seed={seed}\n.temp {temp}\n")
+    return spice.header(process, passives, temp, mismatch, seed)
 
 
 def oscillator(temp):

@@ -1,6 +1,5 @@
 """The xhigh_po temperature step: the kit's coefficients, the length rewrite, and ngspice against a plain resistor."""
 
-import os
 from pathlib import Path
 
 import pytest
@@ -269,20 +268,9 @@ def test_rewrite_refuses_a_continuation_without_a_statement():
 
 # ngspice against a plain resistor
 
-def header(fet, res, cap, corner, rescap):
-    root = os.environ.get("PDK_ROOT", "")
-    combined = f"{root}/sky130A/libs.tech/combined"
-    files = [f"continuous/parameters_fet_{fet}", f"continuous/parameters_res_{res}", f"continuous/parameters_cap_{cap}"]
-    files += [f"continuous/models_{name}" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{corner}", f"corners/{corner}/specialized_cells", f"rescap/{rescap}", f"rescap/{rescap}__lin"]
-    switches = "".join(f".param {name}={value}\n" for name, value in (
-        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1)))
-    return switches + "".join(f".include {combined}/{name}.spice\n" for name in files) + ".option seed=1\n"
-
-
 CORNERS = {
-    "typical": (header("tt", "nom", "nom", "tt", "res_typical__cap_typical"), -2.47e-3),
-    "res_high": (header("tt", "high", "high", "tt", "res_high__cap_high"), -2.62e-3),
+    "typical": (spice.header("tt", "typical"), -2.47e-3),
+    "res_high": (spice.header("tt", "high"), -2.62e-3),
 }
 
 
