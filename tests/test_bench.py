@@ -225,3 +225,13 @@ def test_a_table_without_the_design_point_is_a_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SIZES", sizes)
     with pytest.raises(spice.SimulationError, match="trim"):
         bench.design()
+
+
+def test_a_corner_header_needs_the_kit_and_a_known_passive_corner(monkeypatch):
+    assert ".include" in spice.header("ss", "high", temp=0) and ".temp 0" in spice.header("ss", "high", temp=0)
+    assert "res_high__cap_high__lin" in spice.header("ss", "high")
+    with pytest.raises(spice.SimulationError, match="passives"):
+        spice.header("tt", "nokit")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
+        spice.header()
