@@ -267,3 +267,69 @@ unit current the form met mirror_ratio at every corner tried.
        *issue 5, temperature compensation study: trim table, tempco, supply
        and Monte Carlo benches*.
      - Open until the Monte Carlo run.
+
+The first oscillator schematic went through the same review before its
+figures were taken as the design's. The reviewer had the statement of work,
+the specification, the schematic and its description, and worked the cases in
+plain ngspice with the resistor step applied at every temperature. Start-up
+after 10 us, 1 ms and 10 ms ramps and after brown-outs to 0 V, 1.0 V and
+1.5 V, the tuning device's headroom at 2.5 V, the duty cycle at the corner
+crossings (47.19 % to 50.05 %), the supply current at 3.6 V with cap high
+(1.041 uA), the trim switches' leakage at 100 C and 40 mismatch samples at tt
+(1.77 % sigma over mean, mean 205.7 kHz) all held. Rows 15 to 17 are its
+result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - 15
+     - temp_drift misses at tt and ss_cold. With vctrl set for 200 kHz at
+       27 C for each code and the frequency taken at 0, 50 and 100 C, the
+       best code at both corners is 7, the end of the range: 3.94 % p-p at
+       tt and 9.31 % at ss_cold, against 2 %. The summed current moves by
+       +1.4 % (tt) and -2.7 % (ss_cold) over 0 to 100 C, but the frequency
+       moves by about 5 % per 100 K less at every corner, so the ring has a
+       coefficient of its own that the plan's argument leaves out. ff_hot
+       passes with code 5 at 0.13 %.
+     - high
+     - The PTAT share is raised and the trim range widened to about 1.9:1 in
+       share (RB's 25:18 gives 1.39:1), with the ring's own coefficient in
+       enalp.hand's drift budget. By hand, ss_cold needs a share near 0.25
+       at its best code, against 0.124 now.
+     - The tempco bench and the trim table come with *issue 5, temperature
+       compensation study: trim table, tempco, supply and Monte Carlo
+       benches*. The review's figures stand in signoff/pending under
+       vco:spec:temp_drift.
+     - Open for the temperature study.
+   * - 16
+     - At the crossing ff, 100 C, 3.0 V with res and cap low, code 7, the
+       200 kHz point is 1.0745 V, where the tuning branch drifts upward
+       (55.99 nA at 0 C, 56.89 nA at 100 C, +1.6 %). Its sign changes at
+       1.094 V at that supply. The corners of the specification all drift
+       downward (-3.6 % to -16.5 %).
+     - medium
+     - The branch is reshaped so that the lowest 200 kHz point sits clear of
+       the sign change, and the crossing joins the tempco runs outside CI.
+     - Listed in signoff/pending as enalp:miss:branch_drift_ff_crossing.
+       The crossing runs come with *issue 5, temperature compensation
+       study: trim table, tempco, supply and Monte Carlo benches*.
+     - Open for the temperature study.
+   * - 17
+     - A settling time held to 1 % of the period needs a time step well
+       below 1 % of the period. At a 50 ns step the periods of a 235 kHz
+       ring scatter by about 1 %, and one brown-out run read 120 us where a
+       5 ns step gives 8.8 us.
+     - low
+     - The start-up bench steps at 20 ns at most, 0.3 % to 0.5 % of the
+       period. In a plain ngspice run at tt with that step the periods spread by
+       0.56 % peak to peak.
+     - The start-up bench's figures agree with the review's 10 us ramps
+       within 0.2 us at ss_cold, ss_hot and ff_hot (doc/vco.rst, Results).
+     - Fixed in the bench.

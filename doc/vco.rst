@@ -289,7 +289,9 @@ The start-up times are 11.7 us (ff_cold), 15.6 us (tt), 15.8 us (ff_hot),
 19.7 us (ss_hot) and 20.7 us (ss_cold) after the end of the ramp.
 
 The 200 kHz point lies where the tuning branch drifts downward at every
-corner, so a PTAT share can cancel it. The drift is the branch current at
+corner of the specification, so a PTAT share can cancel it. At the crossing
+ff, 100 C, 3.0 V with res and cap low it drifts upward (design review,
+row 16). The drift is the branch current at
 0 C over that at 100 C at the corner's process, resistor corner and supply,
 and it runs from -3.6 % (ff_hot, code 7, 82 nA at 0 C) to -16.5 % (ss_hot,
 code 0, 95 nA at 0 C). The branch's drift changes sign near 1.1 V at the ff
@@ -356,6 +358,17 @@ the summing and bias mirrors (0.41 % and 0.38 %). The share of code 3 at 27 C
 runs from 0.864 to 1.194 times its typical value over the corners of the
 specification, and at each corner's own temperature from 0.097 (ss_cold) to
 0.234 (ff_hot).
+
+Temperature drift
+-----------------
+
+The temp_drift row is not measured by a bench yet. The design review's runs
+(row 15) give 3.94 % p-p at tt and 9.31 % at ss_cold with code 7, the best
+code and the end of the trim range, against 2 %. The frequency falls by about
+5 % per 100 K more than the summed current at every corner, and the PTAT
+share of code 7 (0.12 to 0.14) is too small to cancel the branch and that
+term together. The share and the trim range are sized in the temperature
+study.
 
 Output buffer
 -------------
