@@ -53,7 +53,7 @@ and compares it with the committed one.
    * - tuning branch
      - NMOS 2/2 (gate vctrl), six xhigh_po segments 0.35 x 20, eighteen
        NMOS 0.42/20 in series with their gates on vdd
-     - 88 nA
+     - 86 nA
    * - beta multiplier
      - NMOS pair of 4/8 units, K = 8, RB of 25 xhigh_po segments 0.35 x 20 in
        the source of the larger side; PMOS mirror of 1/20 units with copies
@@ -134,7 +134,9 @@ bench.
    * - power
      - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
        the range, the mean supply current over whole periods of the last run,
-       then the tuning branch's current at that vctrl at 0 and 100 C
+       then the tuning branch's current at that vctrl at 0 and 100 C; the
+       transients run at reltol 1e-4, because at the default the output's
+       fast edges move the mean current by up to 5 %
      - 9 s to 12 s
    * - startup
      - a 10 us supply ramp from zero with every node at zero, 300 us, then
@@ -289,14 +291,15 @@ The start-up times are 11.7 us (ff_cold), 15.6 us (tt), 15.8 us (ff_hot),
 19.7 us (ss_hot) and 20.7 us (ss_cold) after the end of the ramp.
 
 The 200 kHz point lies where the tuning branch drifts downward at every
-corner of the specification, so a PTAT share can cancel it. At the crossing
-ff, 100 C, 3.0 V with res and cap low it drifts upward (design review,
-row 16). The drift is the branch current at
-0 C over that at 100 C at the corner's process, resistor corner and supply,
-and it runs from -3.6 % (ff_hot, code 7, 82 nA at 0 C) to -16.5 % (ss_hot,
-code 0, 95 nA at 0 C). The branch's drift changes sign near 1.1 V at the ff
-process, so the lowest 200 kHz point, 1.17 V at ff_hot with code 7, is the
-one to watch when the branch is reshaped for the temperature study.
+corner of the specification, so a PTAT share can cancel it. The drift is the
+change of the branch current from 0 C to 100 C at the corner's process,
+resistor corner and supply, and it runs from -3.6 % (ff_hot, code 7, 82 nA
+at 0 C) to -16.5 % (ss_hot, code 0, 95 nA at 0 C). The branch's drift changes
+sign near 1.1 V at the ff process, so the lowest 200 kHz point, 1.17 V at
+ff_hot with code 7, is the one to watch when the branch is reshaped for the
+temperature study. At the crossing ff, 100 C, 3.0 V with res and cap low the
+point falls to 1.07 V, where the branch drifts upward (design review,
+row 16).
 
 Hand equations
 --------------
@@ -399,7 +402,10 @@ characterisation outside CI.
 
 The first inverter's peak is held near 0.7 uA by its 0.42/20 devices, as the
 design review asks (row 9), and the buffer takes 169 nA at tt and 239 nA at
-ff_hot.
+ff_hot. enalp.hand's budget at 200 kHz and tt gives 70 nA for the sixth stage
+and 91 nA for the inverters with cload, against 62 nA and 108 nA here at
+213 kHz. The tuning runs behind the table were made with ``make buffer`` at
+commit 8504d6f.
 
 Faults
 ------
