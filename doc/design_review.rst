@@ -117,9 +117,10 @@ was fixed as the table records, and no limit was changed.
        table is the time budget, at about 600 transients (architecture
        document, Benches).
      - Every oscillator bench prints its run time. A tuning run of 16
-       transients takes 50 s to 76 s, a power run 9 s to 12 s and a start-up
-       run 25 s to 29 s, so the schematic's benches and faults take about
-       30 core-minutes (doc/vco.rst, Benches). The benches of *issue 5,
+       transients takes 47 s to 73 s, a power run 18 s to 32 s and a start-up
+       run 26 s to 30 s. On two cores the whole of ``.ci/run`` took 1140 s,
+       of which the oscillator's spec group took 498 s and its faults 539 s
+       (doc/vco.rst, Benches). The benches of *issue 5,
        temperature compensation study: trim table, tempco, supply and Monte
        Carlo benches* are not written yet.
      - Fixed in the plan. Partly covered.

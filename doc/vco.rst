@@ -130,19 +130,19 @@ bench.
      - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps (400 us
        at vctrl_min, 150 us up to 40 %, 70 us above), then vctrl_min without
        the resistor step
-     - 50 s to 76 s
+     - 47 s to 73 s
    * - power
      - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
        the range, the mean supply current over whole periods of the last run,
        then the tuning branch's current at that vctrl at 0 and 100 C; the
        transients run at reltol 1e-4, because at the default the output's
        fast edges move the mean current by up to 5 %
-     - 9 s to 12 s
+     - 18 s to 32 s
    * - startup
      - a 10 us supply ramp from zero with every node at zero, 300 us, then
        the same block from its conducting operating point, 60 us, at the
        design table's vctrl = 1.35 V and trim code 3
-     - 25 s to 29 s
+     - 26 s to 30 s
 
 The start-up bench prints settle_us only when the core is conducting at the
 operating point and both runs end within 1 % of the same frequency. The
@@ -152,8 +152,8 @@ Results
 -------
 
 The figures below are the schematic's, from the ``signoff run
-signoff/vco.toml`` of ``.ci/run`` on a fresh clone at commit 8504d6f, and the
-run times in the bench table come from the same run. Every row holds at every
+signoff/vco.toml`` of ``.ci/run`` on a fresh clone at commit 7fbe162, run on
+two cores, and the run times in the bench table come from the same run. Every row holds at every
 corner with trim codes 0 and 7.
 
 .. list-table::
@@ -172,7 +172,7 @@ corner with trim codes 0 and 7.
      - 481.3
      - 1.38
      - 46.95 to 49.42
-     - 0.719
+     - 0.723
      - 1.344
      - -10.2
    * - tt, 7
@@ -188,15 +188,15 @@ corner with trim codes 0 and 7.
      - 419.1
      - 1.91
      - 47.57 to 50.06
-     - 0.611
+     - 0.602
      - 1.467
-     - -13.2
+     - -13.1
    * - ss_cold, 7
      - 22.7
      - 425.9
      - 2.15
      - 47.99 to 49.93
-     - 0.627
+     - 0.622
      - 1.439
      - -12.3
    * - ss_hot, 0
@@ -204,7 +204,7 @@ corner with trim codes 0 and 7.
      - 306.1
      - 3.10
      - 47.41 to 49.13
-     - 0.704
+     - 0.693
      - 1.611
      - -16.5
    * - ss_hot, 7
@@ -212,23 +212,23 @@ corner with trim codes 0 and 7.
      - 319.0
      - 3.15
      - 46.98 to 49.16
-     - 0.722
-     - 1.538
+     - 0.727
+     - 1.537
      - -14.9
    * - ff_cold, 0
      - 21.8
      - 656.0
      - 1.05
      - 47.09 to 49.13
-     - 0.809
-     - 1.211
-     - -5.9
+     - 0.811
+     - 1.210
+     - -5.5
    * - ff_cold, 7
      - 29.8
      - 669.6
      - 1.05
      - 47.36 to 49.17
-     - 0.841
+     - 0.838
      - 1.187
      - -4.5
    * - ff_hot, 0
@@ -236,17 +236,17 @@ corner with trim codes 0 and 7.
      - 481.4
      - 1.23
      - 46.95 to 48.62
-     - 0.905
-     - 1.230
-     - -6.9
+     - 0.908
+     - 1.229
+     - -6.6
    * - ff_hot, 7
      - 58.2
      - 495.0
      - 1.50
      - 47.08 to 48.85
-     - 0.950
-     - 1.172
-     - -3.6
+     - 0.952
+     - 1.173
+     - -3.7
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ corner with trim codes 0 and 7.
      - 1.95 points
    * - supply_current
      - at most 1.5 uA
-     - 0.950 uA
+     - 0.952 uA
      - ff_hot, code 7
      - 37 %
    * - startup
