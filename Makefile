@@ -1,9 +1,12 @@
 PYTHON ?= python3
 SIZES := cells/primitives.toml
 SOURCES := $(wildcard enalp/*.py)
+N ?= 300
+MC_RUN := build/signoff/vco.sim.mc/spec/mc
+IDEAL_RUN := build/signoff/vco-ideal-ptat.sim.mc/spec/mc
 CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/corners.toml)
 
-.PHONY: all test unit layout signoff schematic crossings plain-mirrors cascode-mirrors buffer clean
+.PHONY: all test unit layout signoff schematic crossings plain-mirrors cascode-mirrors buffer mc clean
 
 all: build/primitives.done cells/vco.spice
 
@@ -54,6 +57,16 @@ buffer: all
 	  signoff sim signoff/vco.toml tuning --corner $$corner > /dev/null || exit 1; \
 	  echo "# $$corner"; $(PYTHON) -m enalp.buffer build/signoff/vco.sim.tuning/spec/tuning/$${corner}_trim_0 || exit 1; \
 	done
+
+# N fixed-seed samples at tt, on the schematic and on a copy in build/mcstudy whose PTAT copy is an ideal source;
+# signoff runs the samples side by side on every core that it may use, so taskset limits them on a shared machine
+mc: all
+	rm -rf build/signoff/vco.sim.mc build/signoff/vco-ideal-ptat.sim.mc
+	signoff sim signoff/vco.toml mc --corner tt --samples 0 | grep '^mc'
+	$(PYTHON) -m enalp.mcstudy ideal $(MC_RUN)/tt build/mcstudy
+	signoff sim build/mcstudy/ideal.toml mc --samples $(N) | grep '^row'
+	signoff sim signoff/vco.toml mc --samples $(N) | grep '^row'
+	$(PYTHON) -m enalp.mcstudy table $(MC_RUN) $(IDEAL_RUN) --samples $(N)
 
 clean:
 	rm -rf build spec

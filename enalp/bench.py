@@ -7,7 +7,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import kit, measure
+from . import kit, measure, vco
 from .spice import SimulationError, run
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "vco"
@@ -187,7 +187,114 @@ def startup(corner):
     return lines
 
 
-BENCHES = {"tuning": tuning, "power": power, "startup": startup}
+# operating currents of the mismatch budget's groups: (cell, port of the cell whose device carries it)
+PROBES = {
+    "ptat_core": ("core_mirror", "pg"),
+    "ptat_copy": ("ptat_copy", "sp"),
+    "tuning": ("tune", "sp"),
+    "summing": ("sum_mirror", "sp"),
+    "bias": ("sum_mirror", "nb"),
+}
+TRANSISTORS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+SUPPLIES = (3.0, 3.3, 3.6)
+
+
+def subcircuits(netlist):
+    """{name: (ports, [statement words])} of every subcircuit of a netlist."""
+    found, inside = {}, None
+    try:
+        lines = kit.statements(netlist)
+    except kit.KitError as error:
+        raise SimulationError(f"cannot read the netlist: {error}") from None
+    for _, statement in lines:
+        words = statement.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1]
+            found[inside] = (words[2:], [])
+        elif words[0] == ".ends":
+            inside = None
+        elif inside:
+            found[inside][1].append(words)
+    return found
+
+
+def probe(netlist, cell, port, top="vco", instance="xdut"):
+    """The ngspice vector of the drain current of the device on the given port of the block's one instance of cell."""
+    found = subcircuits(netlist)
+    name = vco.PREFIX + cell
+    if top not in found or name not in found:
+        raise SimulationError(f"the netlist has no subcircuit {top if top not in found else name}")
+    users = [words[0] for words in found[top][1] if words[0].startswith("x") and words[-1] == name]
+    if len(users) != 1:
+        raise SimulationError(f"{top} holds {len(users)} instances of {name}, not one")
+    ports, body = found[name]
+    if port not in ports:
+        raise SimulationError(f"{name} has no port {port}; its ports are {' '.join(ports)}")
+    devices = [words for words in body if len(words) > 5 and words[5] in TRANSISTORS and words[1] == port]
+    if len(devices) != 1:
+        raise SimulationError(f"{len(devices)} transistors of {name} have their drain on {port}, not one")
+    device = devices[0]
+    return f"@m.{instance}.{users[0]}.{device[0]}.m{device[5]}[id]"
+
+
+def operating(output, vectors):
+    """{name: A} of the magnitude of each named vector, which ngspice's 'print all' gave once as a number."""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            continue
+        for name, vector in vectors.items():
+            if words[0].lower() == vector.lower():
+                if name in found:
+                    raise measure.MeasureError(f"{vector} is printed twice")
+                found[name] = abs(measure.number(words[2], vector))
+    if missing := [vectors[name] for name in vectors if name not in found]:
+        raise measure.MeasureError(f"the operating point gives no {', '.join(missing)}")
+    return {name: found[name] for name in vectors}
+
+
+def mc(corner):
+    lines = prepare(corner)
+    control, trim = design()
+    point(corner, control, trim)
+    vectors = {name: probe(corner.netlist, *where) for name, where in PROBES.items()}
+    (corner.folder / "probes.spice").write_text("".join(f".save {vector}\n" for vector in vectors.values()) + ".save v(out)\n")
+    currents = operating(simulate(corner, "mc.sp"), vectors)
+    times, values = waveform(corner, "mc", ["out"])
+    frequency = measure.frequency(times, values["out"], corner.vdd)
+    lines.append(f"* {control:g} V, trim code {trim}")
+    if frequency is None:
+        lines.append("* no oscillation, so no frequency")
+    else:
+        lines.append(f"f_khz = {khz(frequency)}")
+    return lines + [f"{name}_na = {current * 1e9:.4f}" for name, current in currents.items()]
+
+
+def supply(corner):
+    lines = prepare(corner)
+    control, trim = design()
+    point(corner, control, trim)
+    simulate(corner, "supply.sp")
+    lines.append(f"* {control:g} V, trim code {trim}")
+    found = {}
+    for level in SUPPLIES:
+        times, values = waveform(corner, f"supply_{level:.1f}", ["out"])
+        found[level] = measure.frequency(times, values["out"], level)
+        if found[level] is None:
+            lines.append(f"* {level:.1f} V: no oscillation")
+        else:
+            label = f"{level:.1f}".replace(".", "v")
+            lines.append(f"f_{label}_khz = {khz(found[level])}")
+    if None in found.values():
+        lines.append("* a supply without a frequency, so no sensitivity")
+        return lines
+    low, middle, high = (found[level] for level in SUPPLIES)
+    lines.append(f"sensitivity_pct_per_v = {measure.supply_sensitivity(low, middle, high, SUPPLIES[-1] - SUPPLIES[0]):.4f}")
+    return lines
+
+
+BENCHES = {"tuning": tuning, "power": power, "startup": startup, "mc": mc, "supply": supply}
 
 
 def main(argv=None):

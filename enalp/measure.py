@@ -206,6 +206,15 @@ def duty(times, values, vdd, after=20e-6, periods=5):
     return sum(shares) / len(shares)
 
 
+def supply_sensitivity(low, middle, high, span):
+    """(f(high supply) - f(low supply)) / (span f(middle supply)) in % per V."""
+    for name, value in (("the low supply's frequency", low), ("the middle supply's frequency", middle),
+                        ("the high supply's frequency", high), ("the supply span", span)):
+        if finite(value, name) <= 0:
+            raise MeasureError(f"{name} is {value!r}, not positive")
+    return (high - low) / (span * middle) * 100
+
+
 def interpolate(times, values, time):
     index = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
     share = (time - times[index]) / (times[index + 1] - times[index])
