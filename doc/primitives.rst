@@ -147,11 +147,14 @@ copies a diode of two series devices.
 In the gated form every branch keeps its own gate. ``gates`` names the gate
 net of each branch, and a branch is diode connected only where that net is its
 own name. A net may be the drain of one branch and the source of another. The
-trim switches (switch_trim) are three such devices in series from r18 through
-r22 and r24 to vss, on trim2, trim1 and trim0. The triode chain of the tuning
-branch is one branch of many series devices whose gates are on vdd, although
-the cell is an NMOS one with its ring on vss (chain_n4 draws four of its
-0.42/20 devices).
+trim switches (switch_trim) are three 1/0.5 devices from s4, s2 and s1 to vss,
+on trim2, trim1 and trim0, and each of them takes one string of RB (res_trim)
+to vss. The triode chain of the tuning branch is one branch of many series
+devices whose gates are on vdd, although the cell is an NMOS one with its ring
+on vss (chain_n4 draws four of its 0.42/20 devices). The triode pair between
+the beta multiplier's source and RB (chain_n2_src) is two of these devices in
+series with their source on rt, so the dummy beside the source sits on rt and
+the one beside the drain on vss.
 
 In the cascoded form every finger is a mirror finger on the rail with a
 cascode finger of the same width above it, and the node between them is an
@@ -398,6 +401,12 @@ ends are shorted.
      - 10.74 x 18.07
      - 126.31 kohm
      - 126.17 kohm
+   * - res_trim
+     - 0.35, 80
+     - f = 11, a = 10, b = 19, c = 38
+     - 46.54 x 89.67
+     - 6488.14, 5898.31, 11206.80, 22413.60 kohm
+     - 6488.48, 5898.62, 11207.38, 22414.76 kohm
 
 The extracted figures are from the resarray bench at tt (``signoff sim
 signoff/primitives.toml resarray --corner tt``) on netlists with wire
@@ -408,6 +417,11 @@ signoff simulates: a body of ``2000 * (l - 0.0592) / wb`` ohm with ``wb = w -
 head of ``188.2 / (wb + 1.41)`` ohm at each end. The wiring adds about 43 ohm
 to a segment. Note that the older model under libs.tech/ngspice gives a
 res_rb group of 918.99 kohm, 22 % lower, so a hand value must name its model.
+
+res_trim is RB of the oscillator's PTAT core in the default interleaving. No
+bench reads it, and it is extracted without wire resistance, so its figures
+come from a plain ngspice run of the extracted netlist at tt and 25 C, where
+the body factor is 1. The wiring would add about 0.01 % to a group.
 
 MIM unit array
 --------------

@@ -4,10 +4,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from enalp import build, diffpair, mirror, mos, stage
+from enalp import build, diffpair, mirror, mos, stage, vco
 from enalp.tech import LABEL, LAYER
 
 SIZES = Path(__file__).parents[1] / "cells" / "primitives.toml"
+OSCILLATOR = Path(__file__).parents[1] / "cells" / "vco_sizes.toml"
 PMOS, NMOS = mos.MODEL["p"], mos.MODEL["n"]
 PAIR = {"type": "n", "w": 4, "l": 8, "fingers": 2, "branches": {"ng": 1, "pg": 8}, "sources": {"pg": "rb"}}
 SUMMING = {"type": "p", "w": 2, "l": 20, "fingers": 1, "branches": {"sp": 1, "nb": 1}, "series": {"sp": 2, "nb": 2}}
@@ -41,7 +42,7 @@ def region(layout, cell, name):
 def test_every_instance_is_built_as_one_flat_top_cell(built):
     out, names = built
     assert set(names) >= {"stage_ring", "stage_l16", "mirror_n12", "mirror_p12", "mirror_n16", "mirror_p16", "pair_n", "pair_p", "res_rb", "res_w069", "cap_match", "cap_ring",
-                          "mirror_pair_src", "mirror_ps2", "switch_trim", "chain_n4", "inv_l20"}
+                          "mirror_pair_src", "mirror_ps2", "switch_trim", "res_trim", "chain_n2_src", "chain_n4", "inv_l20"}
     for name in names:
         layout, cell = read(out / "gds" / f"{name}.gds")
         assert [top.name for top in layout.top_cells()] == [name]
@@ -285,6 +286,14 @@ def test_gated_trim_switches_chain_their_sources():
     ]
     _, row = mirror.rows(TRIM)
     assert [finger.gate for finger in row.fingers] == ["r22", "trim2", "trim1", "trim0", "vss"]
+
+
+@pytest.mark.parametrize("instance, cell", [("switch_trim", "core_trim"), ("res_trim", "core_rb"), ("chain_n2_src", "core_tri")])
+def test_rb_network_instances_draw_the_oscillator_cells(built, instance, cell):
+    out, _ = built
+    _, table = vco.read(OSCILLATOR)
+    generator, params = next((generator, params) for name, generator, params, _ in vco.cells(table) if name == cell)
+    assert devices((out / "spice" / f"{instance}.spice").read_text()) == devices(generator.netlist(instance, params))
 
 
 def test_gated_tuning_device_and_injector():
