@@ -3,7 +3,7 @@ SIZES := cells/primitives.toml
 SOURCES := $(wildcard enalp/*.py)
 CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/corners.toml)
 
-.PHONY: all test unit layout signoff schematic crossings plain-mirrors cascode-mirrors buffer clean
+.PHONY: all test unit layout signoff schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings clean
 
 all: build/primitives.done cells/vco.spice
 
@@ -53,6 +53,25 @@ buffer: all
 	for corner in tt ff_hot; do \
 	  signoff sim signoff/vco.toml tuning --corner $$corner > /dev/null || exit 1; \
 	  echo "# $$corner"; $(PYTHON) -m enalp.buffer build/signoff/vco.sim.tuning/spec/tuning/$${corner}_trim_0 || exit 1; \
+	done
+
+# tempco at the three process corners, then the currents behind each code
+STUDY := tt:tt:typical:3.3 ss_cold:ss:high:3.0 ff_hot:ff:low:3.6
+study: all
+	for item in $(STUDY); do \
+	  set -- $$(echo $$item | tr : ' '); \
+	  signoff sim signoff/vco.toml tempco --corner $$1 > /dev/null || exit 1; \
+	  echo "# $$1"; $(PYTHON) -m enalp.study build/signoff/vco.sim.tempco/spec/tempco/$$1/command.log $$2 $$3 $$4 --folder build/study/$$1 || exit 1; \
+	done
+
+# the oscillator's tempco and tuning benches at the crossings of signoff/crossings/vco_corners.toml
+VCO_CROSSINGS := ss_passives_low:ss:low:3.0 ff_hot_low_vdd:ff:low:3.0 ff_passives_high:ff:high:3.6
+vco-crossings: all
+	for item in $(VCO_CROSSINGS); do \
+	  set -- $$(echo $$item | tr : ' '); \
+	  signoff sim signoff/crossings/vco.toml tempco --corner $$1 | grep '^row'; \
+	  signoff sim signoff/crossings/vco.toml tuning --corner $$1 | grep '^row'; \
+	  echo "# $$1"; $(PYTHON) -m enalp.study build/signoff/vco-crossings.sim.tempco/spec/tempco/$$1/command.log $$2 $$3 $$4 --folder build/study/$$1 || exit 1; \
 	done
 
 clean:

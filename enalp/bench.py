@@ -136,17 +136,105 @@ def power(corner):
     return lines + branch(corner, control)
 
 
-def branch(corner, control):
+def branch(corner, control, trim=None):
     """The tuning branch's current at the given control at 0 and 100 C, and its drift over that span."""
     tc1, tc2 = kit.body_coefficients(kit.sheet_resistance(corner.header))
     cold, hot = (kit.body_factor(tc1, tc2, temp) for temp in (0, 100))
-    point(corner, control)
+    point(corner, control, trim)
     (corner.folder / "temperatures.spice").write_text(f".param rtc_cold = {cold:.6f} rtc_hot = {hot:.6f}\n")
     found = measure.measures(simulate(corner, "branch.sp"), ["branch_cold", "branch_hot"])
     if min(found.values()) <= 0:
         raise measure.MeasureError(f"the tuning branch carries no current at {control:.4f} V: {found}")
     drift = (found["branch_hot"] / found["branch_cold"] - 1) * 100
     return [f"branch_cold_na = {found['branch_cold'] * 1e9:.3f}", f"branch_hot_na = {found['branch_hot'] * 1e9:.3f}", f"branch_drift_pct = {drift:.3f}"]
+
+
+CALIBRATION = 27.0
+ENDS = (0.0, 100.0)
+MIDDLE = (25.0, 50.0, 75.0)
+CODES = range(8)
+SLOTS = 5
+
+
+def frequencies(corner, control, trim, temps, corrected=True):
+    """{temp: frequency or None} of one tempco run at a control voltage and code, with the resistor step at each temperature."""
+    if not 0 < len(temps) <= SLOTS:
+        raise SimulationError(f"a tempco run takes one to {SLOTS} temperatures, not {len(temps)}")
+    tc1, tc2 = kit.body_coefficients(kit.sheet_resistance(corner.header))
+    temps = list(temps)
+    slots = temps + [temps[-1]] * (SLOTS - len(temps))
+    factors = [kit.body_factor(tc1, tc2, temp) if corrected else 1.0 for temp in slots]
+    text = f".param count = {len(temps)}\n"
+    text += "".join(f".param t{index} = {temp:g} r{index} = {factor:.6f}\n" for index, (temp, factor) in enumerate(zip(slots, factors), 1))
+    (corner.folder / "temperatures.spice").write_text(text)
+    point(corner, control, trim)
+    simulate(corner, "tempco.sp")
+    found = {}
+    for index, temp in enumerate(temps, 1):
+        times, values = waveform(corner, f"run_{index}", ["out"])
+        found[temp] = measure.frequency(times, values["out"], corner.vdd)
+    return found
+
+
+def peak_to_peak(found, target):
+    """Peak-to-peak of a code's frequencies over the target, in %; None while any temperature gave no frequency."""
+    values = list(found.values())
+    if not values or any(value is None for value in values):
+        return None
+    return (max(values) - min(values)) / target * 100
+
+
+def tempco(corner):
+    lines = prepare(corner)
+    low, high = corner.number("vctrl_min"), corner.number("vctrl_max")
+    target = corner.number("f_target")
+    calibrated, drifts = {}, {}
+    start = [low + share * (high - low) for share in (0.4, 0.45)]
+    for code in CODES:
+        def frequency(control):
+            return frequencies(corner, control, code, [CALIBRATION])[CALIBRATION]
+
+        try:
+            control, value, steps = measure.secant(frequency, target, *start, low=low, high=high)
+        except measure.MeasureError as error:
+            lines.append(f"* code {code}: no control for {khz(target)} kHz ({error})")
+            continue
+        found = {CALIBRATION: value}
+        found.update(frequencies(corner, control, code, ENDS))
+        calibrated[code], drifts[code] = (control, found), peak_to_peak(found, target)
+        shown = " ".join("-" if found[temp] is None else khz(found[temp]) for temp in sorted(found))
+        lines.append(f"* code {code}: {control:.4f} V after {steps} runs, {shown} kHz at {', '.join(f'{temp:g}' for temp in sorted(found))} C")
+        start = [control, control - 0.02 if control - 0.02 >= low else control + 0.02]
+
+    ranked = sorted((drift, code) for code, drift in drifts.items() if drift is not None)
+    if len(ranked) < 2:
+        lines.append("* fewer than two codes gave a frequency at every temperature, so no drift")
+        return lines
+    best = None
+    for _, code in ranked[:2]:
+        control, found = calibrated[code]
+        found.update(frequencies(corner, control, code, MIDDLE))
+        drift = peak_to_peak(found, target)
+        lines.append(f"* code {code}: " + ", ".join(f"{'-' if found[temp] is None else khz(found[temp])} kHz at {temp:g} C" for temp in sorted(found)))
+        if drift is not None and (best is None or drift < best[0]):
+            best = (drift, code)
+    if best is None:
+        lines.append("* neither of the two best codes gave a frequency at every temperature, so no drift")
+        return lines
+
+    drift, code = best
+    control, found = calibrated[code]
+    if code in (CODES[0], CODES[-1]):
+        lines.append(f"* the best code is {code}, at the end of the trim range")
+    raw = frequencies(corner, control, code, [ENDS[0], 50.0, ENDS[1]], corrected=False)
+    lines += [f"drift_pp_pct = {drift:.4f}", f"best_code = {code}", f"vctrl_v = {control:.4f}",
+              f"sag_pct = {((found[ENDS[0]] + found[ENDS[1]]) / 2 - found[50.0]) / target * 100:.4f}"]
+    uncorrected = peak_to_peak(raw, target)
+    if uncorrected is None:
+        lines.append("* no frequency at some temperature without the resistor step")
+    else:
+        lines.append(f"drift_no_step_pct = {uncorrected:.4f}")
+    return lines + branch(corner, control, code)
 
 
 def design():
@@ -187,7 +275,7 @@ def startup(corner):
     return lines
 
 
-BENCHES = {"tuning": tuning, "power": power, "startup": startup}
+BENCHES = {"tuning": tuning, "power": power, "startup": startup, "tempco": tempco}
 
 
 def main(argv=None):

@@ -235,3 +235,85 @@ def test_a_corner_header_needs_the_kit_and_a_known_passive_corner(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
         spice.header()
+
+
+def fake_tempco(tmp_path, slopes, missing=()):
+    """A block whose 27 C frequency is 120 kHz per volt and whose drift per 100 K is slopes[code] %."""
+    runs = []
+
+    def simulate(corner, deck, minutes=20):
+        assert deck in ("tempco.sp", "branch.sp")
+        if deck == "branch.sp":
+            return "branch_cold = 1.0e-07\nbranch_hot = 9.5e-08\n"
+        point = dict(line.replace("=", " ").split()[1:] for line in (tmp_path / "point.spice").read_text().splitlines())
+        control, code = float(point["vctrl"]), int(point["trim"])
+        lines = (tmp_path / "temperatures.spice").read_text().splitlines()
+        count = int(lines[0].split("=")[1])
+        for index in range(1, count + 1):
+            fields = lines[index].replace("=", " ").split()
+            temp, factor = float(fields[2]), float(fields[4])
+            runs.append((code, temp, factor))
+            frequency = 120e3 * control * (1 + slopes[code] / 100 * (temp - 27) / 100 + 0.002 * ((temp - 50) / 50) ** 2)
+            text = flat(70e-6) if (code, temp) in missing else square(frequency, 70e-6)
+            (tmp_path / f"run_{index}").write_text(text)
+        return ""
+    return simulate, runs
+
+
+@pytest.mark.parametrize("slopes, best", [([-9, -6, -3, -0.5, 2, 5, 8, 11], 3), ([-9, -6, -3, 2, -0.5, 5, 8, 11], 4)])
+def test_tempco_reports_the_code_with_the_least_drift(tmp_path, monkeypatch, slopes, best):
+    simulate, runs = fake_tempco(tmp_path, slopes)
+    monkeypatch.setattr(bench, "simulate", simulate)
+    found = figures(bench.tempco(bench.Corner(environment(tmp_path))))
+    assert found["best_code"] == [best]
+    assert found["drift_pp_pct"][0] == pytest.approx(0.525, abs=0.07)
+    assert found["vctrl_v"][0] == pytest.approx(200 / 120, rel=0.01)
+    assert found["branch_drift_pct"] == [pytest.approx(-5)]
+    assert {temp for code, temp, factor in runs if code == best} == {0, 25, 27, 50, 75, 100}
+    assert {temp for code, temp, factor in runs if code not in (3, 4)} == {0, 27, 100}
+
+
+def test_tempco_restores_the_resistor_coefficient_at_each_temperature(tmp_path, monkeypatch):
+    simulate, runs = fake_tempco(tmp_path, [-9, -6, -3, -0.5, 2, 5, 8, 11])
+    monkeypatch.setattr(bench, "simulate", simulate)
+    found = figures(bench.tempco(bench.Corner(environment(tmp_path))))
+    corrected = {temp: factor for code, temp, factor in runs if factor != 1.0}
+    assert corrected[0] == pytest.approx(1.0672, abs=1e-4) and corrected[100] < 0.83
+    assert sorted(temp for code, temp, factor in runs if factor == 1.0 and temp != 25) == [0, 50, 100]
+    assert "drift_no_step_pct" in found
+
+
+def test_a_code_without_a_frequency_at_one_temperature_is_not_the_best(tmp_path, monkeypatch):
+    simulate, _ = fake_tempco(tmp_path, [-9, -6, -3, -0.5, 2, 5, 8, 11], missing={(3, 100.0)})
+    monkeypatch.setattr(bench, "simulate", simulate)
+    found = figures(bench.tempco(bench.Corner(environment(tmp_path))))
+    assert found["best_code"] == [4]
+
+
+def test_tempco_gives_no_drift_when_fewer_than_two_codes_run(tmp_path, monkeypatch):
+    missing = {(code, temp) for code in range(8) for temp in (0.0, 100.0) if code != 5}
+    simulate, _ = fake_tempco(tmp_path, [-9, -6, -3, -0.5, 2, 5, 8, 11], missing=missing)
+    monkeypatch.setattr(bench, "simulate", simulate)
+    lines = bench.tempco(bench.Corner(environment(tmp_path)))
+    assert "drift_pp_pct" not in figures(lines) and any("fewer than two codes" in line for line in lines)
+
+
+def test_the_best_code_at_the_end_of_the_range_is_named(tmp_path, monkeypatch):
+    simulate, _ = fake_tempco(tmp_path, [-0.2, 2, 4, 6, 8, 10, 12, 14])
+    monkeypatch.setattr(bench, "simulate", simulate)
+    lines = bench.tempco(bench.Corner(environment(tmp_path)))
+    assert figures(lines)["best_code"] == [0] and any("end of the trim range" in line for line in lines)
+
+
+@pytest.mark.parametrize("found, expected", [({0: 198e3, 100: 202e3}, 2.0), ({0: 202e3, 100: 198e3}, 2.0), ({0: 200e3, 100: None}, None), ({}, None)])
+def test_peak_to_peak_is_over_the_target(found, expected):
+    value = bench.peak_to_peak(found, 200e3)
+    assert value == (None if expected is None else pytest.approx(expected))
+
+
+def test_a_tempco_run_takes_one_to_five_temperatures(tmp_path):
+    corner = bench.Corner(environment(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        bench.frequencies(corner, 1.2, 3, [])
+    with pytest.raises(spice.SimulationError):
+        bench.frequencies(corner, 1.2, 3, [0, 20, 40, 60, 80, 100])
