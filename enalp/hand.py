@@ -2,11 +2,12 @@
 
 import functools
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, vco
+from . import kit, mirror, vco
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "cells" / "vco_sizes.toml"
@@ -338,7 +339,10 @@ def string_resistance(count, width, length, temp, res="typical"):
     return count * (body * body_factor(temp, sheet_resistance(res)) + heads)
 
 
-# trim
+# trim network
+
+FIXED_POINT = 30
+
 
 def check_code(code):
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 7:
@@ -346,41 +350,156 @@ def check_code(code):
     return code
 
 
+@dataclass(frozen=True)
+class String:
+    """One xhigh_po string of RB from its top net, either to vss or through the trim switch on one bit."""
+
+    name: str
+    segments: int
+    bit: int | None = None
+    switch: str | None = None
+
+
+def instance_nets(table, name):
+    """{port: net} of the one instance of a cell, with the ports its generator writes."""
+    found = {name: cell(table, name)}
+    try:
+        (_, generator, params, instances), = vco.cells(found)
+        ports = generator.netlist(name, params).splitlines()[0].split()[2:]
+    except ValueError as error:
+        raise HandError(f"[{name}] does not read: {error}") from None
+    if len(instances) != 1:
+        raise HandError(f"[{name}] has {len(instances)} instances, not one")
+    nets = instances[0]
+    if len(nets) != len(ports):
+        raise HandError(f"[{name}] joins {len(nets)} nets to {len(ports)} ports ({' '.join(ports)})")
+    return dict(zip(ports, nets))
+
+
+def branch_nets(table, name):
+    """{branch: (drain, gate, source)} nets of a mirror cell's instance."""
+    params = cell(table, name, "branches")
+    try:
+        parsed = mirror.parse(params)
+    except ValueError as error:
+        raise HandError(f"[{name}] does not read: {error}") from None
+    nets = instance_nets(table, name)
+    return {branch: (nets[branch], nets[parsed.gates[branch]], nets[parsed.sources[branch]]) for branch in parsed.branches}
+
+
+def triode_nets(table):
+    """(drain, source) of the triode pair between the pair's source and the top of RB."""
+    found = branch_nets(table, "core_tri")
+    if len(found) != 1:
+        raise HandError(f"[core_tri] has branches {', '.join(found)}, not one")
+    (branch, (drain, gate, source)), = found.items()
+    if gate != "vdd":
+        raise HandError(f"[core_tri] has its gate on {gate}, not vdd")
+    pair = branch_nets(table, "core_pair")
+    if "pg" not in pair or pair["pg"][2] != drain:
+        raise HandError(f"[core_tri] drains into {drain}, not the pair's source")
+    if source in (drain, "vss"):
+        raise HandError(f"[core_tri] runs from {drain} to {source}, not to the top of RB")
+    return drain, source
+
+
+def rb_network(table):
+    """The strings of RB, each from the triode pair's source net either to vss or to one trim switch's drain."""
+    top = triode_nets(table)[1]
+    groups = cell(table, "core_rb", "groups")["groups"]
+    if cell(table, "core_rb").get("taps"):
+        raise HandError("[core_rb] has taps, but every string of RB runs whole from its top")
+    nets = instance_nets(table, "core_rb")
+
+    switches, bits = {}, {}
+    for branch, (drain, gate, source) in branch_nets(table, "core_trim").items():
+        match = re.fullmatch(r"trim(\d)", gate)
+        if not match or int(match[1]) > 2:
+            raise HandError(f"switch {branch} of [core_trim] is driven by {gate}, not by trim0 to trim2")
+        bit = int(match[1])
+        if bit in bits:
+            raise HandError(f"{gate} drives switches {bits[bit]} and {branch}")
+        if source != "vss":
+            raise HandError(f"switch {branch} of [core_trim] runs from {drain} to {source}, not to vss")
+        bits[bit] = branch
+        switches[drain] = (branch, bit)
+
+    strings, taken = [], {}
+    for name, count in groups.items():
+        ends = [nets.get(f"{name}0"), nets.get(f"{name}{count}")]
+        if top not in ends:
+            raise HandError(f"string {name} of RB runs from {ends[0]} to {ends[1]} and does not reach {top}")
+        other = ends[1] if ends[0] == top else ends[0]
+        if other == "vss":
+            strings.append(String(name, count))
+        elif other in switches:
+            branch, bit = switches[other]
+            if branch in taken:
+                raise HandError(f"switch {branch} takes strings {taken[branch]} and {name}")
+            taken[branch] = name
+            strings.append(String(name, count, bit, branch))
+        else:
+            raise HandError(f"string {name} of RB runs from {top} to {other}, which is neither vss nor a trim switch")
+    for drain, (branch, _) in switches.items():
+        if branch not in taken:
+            raise HandError(f"switch {branch} on {drain} switches no string of RB")
+    if sorted(bits) != [0, 1, 2]:
+        raise HandError(f"the switches take {', '.join(f'trim{bit}' for bit in sorted(bits))}, not trim0 to trim2")
+    if all(string.bit is not None for string in strings):
+        raise HandError("RB has no fixed string, so code 0 leaves it open")
+    return strings
+
+
 def trim_steps(table):
-    """(segments never shorted, {bit: segments its switch shorts}) of RB."""
-    rb = cell(table, "core_rb", "groups", "taps")
-    trim = cell(table, "core_trim", "gates")
-    total, taps = rb["groups"].get("r"), rb["taps"].get("r")
-    if not isinstance(total, int) or not isinstance(taps, list) or not taps:
-        raise HandError("[core_rb] gives no segment count r and taps r")
-    nodes = {f"r{tap}": tap for tap in taps}
-    steps = {}
-    for drain, gate in trim["gates"].items():
-        source = trim.get("sources", {}).get(drain, "vss")
-        if drain not in nodes or (source != "vss" and source not in nodes) or not str(gate).startswith("trim"):
-            raise HandError(f"[core_trim] switch {drain} to {source} on {gate} does not short a tapped run of RB")
-        bit = int(gate[len("trim"):])
-        steps[bit] = (total if source == "vss" else nodes[source]) - nodes[drain]
-    if sorted(steps) != [0, 1, 2] or min(steps.values()) < 1:
-        raise HandError(f"the trim switches short {steps}, not a run for each of trim0 to trim2")
-    fixed = total - sum(steps.values())
-    if fixed != min(taps):
-        raise HandError(f"RB keeps {fixed} segments, but its first tap is {min(taps)}")
-    return fixed, steps
+    """(segments of each fixed string, {bit: segments of the string it switches in}) of RB."""
+    strings = rb_network(table)
+    return (tuple(string.segments for string in strings if string.bit is None),
+            {string.bit: string.segments for string in strings if string.bit is not None})
+
+
+def rb_strings(code, table=None):
+    """The strings of RB in circuit at a code: the fixed ones, and each one whose bit is high."""
+    check_code(code)
+    strings = rb_network(table if table is not None else sizes()[1])
+    return [string for string in strings if string.bit is None or code >> string.bit & 1]
 
 
 def rb_segments(code, table=None):
-    """Segments of RB in circuit: a bit high turns its switch on and shorts its segments."""
-    check_code(code)
-    fixed, steps = trim_steps(table if table is not None else sizes()[1])
-    return fixed + sum(count for bit, count in steps.items() if not code >> bit & 1)
+    """Segments of each string of RB in circuit, in the order of [core_rb]."""
+    return tuple(string.segments for string in rb_strings(code, table))
 
 
-def rb(code, temp=REFERENCE, res="typical", table=None):
-    """RB in ohm. The trim switches' on-resistance, kilohms against megohms, is left out."""
+def rb_parts(code, temp=REFERENCE, res="typical", table=None, vdd=None, process="tt"):
+    """{part: ohm} of RB: the parallel strings, each switched one with its switch, and the triode pair in series.
+
+    The triode pair carries I_P with its source on the strings, so it is taken at the I_P that it helps to set.
+    """
     table = table if table is not None else sizes()[1]
+    vdd = corner("tt").vdd if vdd is None else positive(vdd, "vdd")
     width, length = device_size(table, "core_rb")
-    return string_resistance(rb_segments(code, table), width, length, temp, res)
+    conductance = 0.0
+    for string in rb_strings(code, table):
+        resistance = string_resistance(string.segments, width, length, temp, res)
+        if string.switch is not None:
+            resistance += on_resistance(table, "core_trim", string.switch, vdd, temp, process)
+        conductance += 1 / resistance
+    strings = 1 / conductance
+
+    branch, = cell(table, "core_tri", "branches")["branches"]
+    voltage = SLOPE * thermal_voltage(temp) * math.log(pair_ratio(table))
+    triode_pair = on_resistance(table, "core_tri", branch, vdd, temp, process)
+    for _ in range(FIXED_POINT):
+        current = voltage / (strings + triode_pair)
+        following = on_resistance(table, "core_tri", branch, vdd, temp, process, current, current * strings)
+        if abs(following / triode_pair - 1) < 1e-12:
+            return {"strings": strings, "triode pair": following}
+        triode_pair = following
+    raise HandError(f"the triode pair's resistance does not settle in {FIXED_POINT} steps")
+
+
+def rb(code, temp=REFERENCE, res="typical", table=None, vdd=None, process="tt"):
+    """RB in ohm at the code, from the pair's source to vss."""
+    return sum(rb_parts(code, temp, res, table, vdd, process).values())
 
 
 # ptat
@@ -421,7 +540,17 @@ def core_current(code, corner, table=None, temp=None):
     """I_P at the corner's rs and trim code, at the corner's temperature unless temp is given."""
     table = table if table is not None else sizes()[1]
     temp = corner.temp if temp is None else temperature(temp)
-    return ptat_current(rb(code, temp, corner.res, table), pair_ratio(table), temp=temp)
+    return ptat_current(rb(code, temp, corner.res, table, corner.vdd, corner.process), pair_ratio(table), temp=temp)
+
+
+def copy_ratio(table):
+    """I_P's copy into the summing node over I_P: the output's units over its series count, against the diode's."""
+    found = cell(table, "ptat_copy", "branches")["branches"]
+    if len(found) != 2:
+        raise HandError(f"[ptat_copy] has branches {', '.join(found)}, not a diode and one output")
+    diode, output = found
+    return (positive(found[output], "the copy's units") / series(table, "ptat_copy", output)) / (
+        positive(found[diode], "the diode's units") / series(table, "ptat_copy", diode))
 
 
 # node capacitance
@@ -523,14 +652,15 @@ def node_capacitance(cap="typical", table=None):
 # share and trim table
 
 def share(corner, table=None, temp=None):
-    """[I_P / 2 over the summing current that runs the ring at the corner's target frequency] for codes 0 to 7.
+    """[I_P's copy over the summing current that runs the ring at the corner's target frequency] for codes 0 to 7.
 
     I_P is taken at the corner's temperature unless temp is given (27 C for the code that calibration picks).
     """
     corner = resolve(corner)
     table = table if table is not None else sizes()[1]
     summing = starving_current(corner.target, node_capacitance(corner.cap, table), corner.vdd) / 2
-    return [core_current(code, corner, table, temp) / 2 / summing for code in range(8)]
+    ratio = copy_ratio(table)
+    return [core_current(code, corner, table, temp) * ratio / summing for code in range(8)]
 
 
 def trim_table(path=LIMITS, table=None, temp=None):
@@ -580,6 +710,162 @@ def crowbar(table, current, capacitance, vdd, target):
 def node_load(table, name):
     """Gate capacitance (F) that the named inverter puts on its input."""
     return sum(gate(*device) + overlap(*device) for device in inverter_devices(table, name))
+
+
+# devices at temperature, from the binned cards
+
+# bsim4's band gap and intrinsic density at Tnom, which set the surface potential phi
+GAP = (1.16, 7.02e-4, 1108.0)
+INTRINSIC = (1.45e16, 300.15, 21.5565981)
+BINNED = ("vth0", "k1", "k2", "k3", "k3b", "w0", "u0", "ute", "ua", "ub", "uc", "ua1", "ub1", "uc1", "kt1", "kt1l", "kt2")
+# the offsets of dL and dW that the hand leaves out, and must be zero in the cards it reads
+OFFSETS = ("ll", "lw", "lwl", "wl", "ww", "wwl", "xl", "xw")
+
+
+@dataclass(frozen=True)
+class Bin:
+    """One device's card at a corner with every parameter the hand uses binned for the device's effective size."""
+
+    kind: str
+    weff: float
+    leff: float
+    cox: float
+    toxe: float
+    phi: float
+    tnom: float
+    delvto: float
+    values: dict
+
+    @property
+    def sign(self):
+        return 1 if self.kind == "n" else -1
+
+    def ratio(self, temp):
+        return (temperature(temp) + ZERO_CELSIUS) / self.tnom
+
+
+def device_bin(device, width, length, process="tt"):
+    """The Bin of a device of width and length in um at a process corner, read once for each kit file state."""
+    names = ("models_fet.spice", f"parameters_fet_{process}.spice", "models_global.spice")
+    return read_bin(tuple(stamp(name) for name in names), device, positive(width, "the width"), positive(length, "the length"), process)
+
+
+@functools.lru_cache(maxsize=64)
+def read_bin(stamped, device, width, length, process):
+    corner_scope = scope(process)
+    values = card(device, width, length, corner_scope)
+    for name in OFFSETS:
+        if name in values and parameter(values, name, corner_scope) != 0:
+            raise HandError(f"the {DEVICES[device]} card sets {name}, which the hand's effective size leaves out")
+    for name, expected in (("mobmod", 0), ("tempmod", 0)):
+        if name in values and parameter(values, name, corner_scope) != expected:
+            raise HandError(f"the {DEVICES[device]} card has {name} = {values[name]}, and the hand reads {name} {expected} only")
+    leff = length * 1e-6 - 2 * parameter(values, "lint", corner_scope)
+    weff = width * 1e-6 - 2 * parameter(values, "wint", corner_scope)
+    positive(leff, "the effective length")
+    positive(weff, "the effective width")
+    unit = 1e-6 if "binunit" in values and parameter(values, "binunit", corner_scope) == 1 else 1.0
+
+    binned = {}
+    for name in BINNED:
+        value = parameter(values, name, corner_scope) if name in values else 0.0
+        for prefix, scale in (("l", unit / leff), ("w", unit / weff), ("p", unit * unit / (leff * weff))):
+            if prefix + name in values:
+                value += parameter(values, prefix + name, corner_scope) * scale
+        binned[name] = value
+
+    tnom = optional(values, "tnom", 27.0, corner_scope) + ZERO_CELSIUS
+    thermal = BOLTZMANN * tnom / CHARGE
+    gap = GAP[0] - GAP[1] * tnom ** 2 / (tnom + GAP[2])
+    intrinsic = INTRINSIC[0] * (tnom / INTRINSIC[1]) ** 1.5 * math.exp(INTRINSIC[2] - gap / (2 * thermal))
+    doping = positive(parameter(values, "ndep", corner_scope), "ndep") * 1e6
+    phi = thermal * math.log(doping / intrinsic) + optional(values, "phin", 0.0, corner_scope) + 0.4
+    toxe = positive(parameter(values, "toxe", corner_scope), "toxe")
+    return Bin(device, weff, leff, oxide(device, width, length), toxe, phi, tnom, delvto(device, width, length, corner_scope), binned)
+
+
+def optional(values, name, default, corner_scope=None):
+    return parameter(values, name, corner_scope) if name in values else default
+
+
+def delvto(device, width, length, corner_scope):
+    """The corner's threshold shift (V) that the kit's subcircuit puts on its device line."""
+    values = instance_scope("models_fet.spice", DEVICES[device], corner_scope, w=width, l=length, mult=1)
+    lines = [statement for statement in read_subcircuit(stamp("models_fet.spice"), DEVICES[device]) if statement[0] in "mM"]
+    if len(lines) != 1:
+        raise HandError(f"{DEVICES[device]} has {len(lines)} device lines, not one")
+    words = lines[0].split(None, 6)
+    try:
+        found = kit.assignments(words[6], DEVICES[device]) if len(words) > 6 else {}
+    except kit.KitError as error:
+        raise HandError(str(error)) from None
+    return evaluate(found["delvto"], values) if "delvto" in found else 0.0
+
+
+def bin_threshold(found, temp, source=0.0):
+    """|Vth| (V) of a Bin whose source sits the given volts above its bulk."""
+    values, vbs = found.values, -source
+    if found.phi + source <= 0:
+        raise HandError(f"a source {source:g} V below the bulk")
+    body = values["k1"] * (math.sqrt(found.phi + source) - math.sqrt(found.phi)) - values["k2"] * vbs
+    width = (values["k3"] + values["k3b"] * vbs) * found.toxe * found.phi / (found.weff + values["w0"])
+    heat = (values["kt1"] + values["kt1l"] / found.leff + values["kt2"] * vbs) * (found.ratio(temp) - 1)
+    return found.sign * (values["vth0"] + found.delvto) + body + width + heat
+
+
+def threshold_at(device, width, length, temp=REFERENCE, process="tt", source=0.0):
+    """|Vth| (V) at temp: vth0 with the corner's delvto, the body and narrow-width terms, and kt1, kt1l and kt2."""
+    return bin_threshold(device_bin(device, width, length, process), temp, source)
+
+
+def bin_mobility(found, temp, drive=0.0, threshold_value=0.0, source=0.0):
+    """u0 (T / Tnom)^ute, degraded by ua, ub and uc at temp in the vertical field (drive + 2 Vth) / toxe."""
+    values, shift = found.values, found.ratio(temp) - 1
+    field = (drive + 2 * threshold_value) / found.toxe
+    linear = values["ua"] + values["ua1"] * shift + (values["uc"] + values["uc1"] * shift) * -source
+    square = values["ub"] + values["ub1"] * shift
+    return values["u0"] * found.ratio(temp) ** values["ute"] / (1 + linear * field + square * field ** 2)
+
+
+def beta_at(device, width, length, temp=REFERENCE, process="tt"):
+    """u0 (T / Tnom)^ute Cox Weff / Leff (A/V2) of one device near threshold."""
+    found = device_bin(device, width, length, process)
+    return bin_mobility(found, temp) * found.cox * found.weff / found.leff
+
+
+def gate_voltage(device, width, length, current, temp=REFERENCE, process="tt", source=0.0):
+    """|VGS| (V) that carries current at temp, on the curve behind gm_over_i, with Vth and u0 at temp."""
+    ut = thermal_voltage(temp)
+    specific = 2 * SLOPE * beta_at(device, width, length, temp, process) * ut ** 2
+    level = math.sqrt(1 + 4 * positive(current, "the current") / specific)
+    return threshold_at(device, width, length, temp, process, source) + SLOPE * ut * (level - 2 + math.log(level - 1))
+
+
+def triode(device, width, length, count, gate_level, temp=REFERENCE, process="tt", current=0.0, source=0.0):
+    """Resistance (ohm) of count devices in series, fully on with their gates at gate_level, carrying current.
+
+    The walk goes up from the bottom source, so each device sees its own source voltage in its drive and body term.
+    """
+    found = device_bin(device, width, length, process)
+    total, level = 0.0, source
+    for _ in range(count):
+        threshold_value = bin_threshold(found, temp, level)
+        drive = positive(gate_level - level - threshold_value, f"the gate drive of a {DEVICES[device]} {width:g}/{length:g}")
+        resistance = found.leff / (bin_mobility(found, temp, drive, threshold_value, level) * found.cox * found.weff * drive)
+        total += resistance
+        level += current * resistance
+    return total
+
+
+def on_resistance(table, name, branch, vdd, temp=REFERENCE, process="tt", current=0.0, source=0.0):
+    """A branch of a gated cell fully on with its gates at vdd, its series devices summed and its units in parallel."""
+    params = cell(table, name, "type", "branches")
+    width, length = device_size(table, name)
+    units = params["branches"].get(branch)
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise HandError(f"[{name}] has no branch {branch}")
+    count = series(table, name, branch)
+    return triode(params["type"], width, length, count, positive(vdd, "vdd"), temp, process, current / units, source) / units
 
 
 # current budget
@@ -639,12 +925,9 @@ def passive_sigma(name, width, length):
     return evaluate(values[name], values) / math.sqrt(positive(width, "the width") * positive(length, "the length"))
 
 
-def chain_resistance(table, vdd):
+def chain_resistance(table, vdd, temp=REFERENCE, process="tt", current=0.0):
     """The triode chain of the tuning branch, each device at its full gate drive."""
-    width, length = device_size(table, "tune_chain")
-    count = series(table, "tune_chain", "tr")
-    drive = vdd - threshold("n", width, length)
-    return count / (beta("n", width, length) * positive(drive, "the chain's gate drive"))
+    return on_resistance(table, "tune_chain", "tr", vdd, temp, process, current)
 
 
 def mismatch_budget(corner="tt", code=None, table=None):
@@ -661,7 +944,8 @@ def mismatch_budget(corner="tt", code=None, table=None):
     starving = starving_current(found.target, node_capacitance(found.cap, table), found.vdd)
     summing = starving / 2
     ptat = core_current(code, found, table)
-    part = ptat / 2 / summing
+    copy = ptat * copy_ratio(table)
+    part = copy / summing
 
     def stack(device, name, branch, current):
         width, length = device_size(table, name)
@@ -680,12 +964,12 @@ def mismatch_budget(corner="tt", code=None, table=None):
 
     # the source string divides the tuning device's gm by 1 + gm R
     width, length = device_size(table, "tune")
-    tuning = summing - ptat / 2
+    tuning = summing - copy
     gm = gm_over_i("n", width, length, tuning, temp=temp) * tuning
     rw, rl = device_size(table, "tune_res")
     segments = cell(table, "tune_res", "groups")["groups"].get("t", 0)
     string = string_resistance(segments, rw, rl, temp)
-    degeneration = string + chain_resistance(table, found.vdd)
+    degeneration = string + chain_resistance(table, found.vdd, temp, found.process, tuning)
     terms["tuning device"] = Term(threshold_sigma("n", width * length) * gm / tuning / (1 + gm * degeneration), 1 - part)
     body = passive_sigma(RESISTOR_MISMATCH, rw, rl)
     terms["tuning resistors"] = Term(body / math.sqrt(segments) * string * gm / (1 + gm * degeneration), 1 - part)
@@ -704,8 +988,22 @@ def mismatch_budget(corner="tt", code=None, table=None):
     nmos = coefficient("n") * math.sqrt(1 / (diode * cw * cl) + 1 / (copy * cw * cl)) * gm_over_i("n", cw, cl, ptat, diode, temp)
     terms["ptat copy"] = Term(math.hypot(error, nmos), part)
 
+    # each string's body spread over its segments, the strings in parallel, then their part of RB
     rw, rl = device_size(table, "core_rb")
-    terms["rb"] = Term(passive_sigma(RESISTOR_MISMATCH, rw, rl) / math.sqrt(rb_segments(code, table)), part)
+    body = passive_sigma(RESISTOR_MISMATCH, rw, rl)
+    network = rb_parts(code, temp, found.res, table, found.vdd, found.process)
+    conductances = [(1 / string_resistance(string.segments, rw, rl, temp, found.res), string.segments) for string in rb_strings(code, table)]
+    spread = math.sqrt(sum((conductance * body / math.sqrt(count)) ** 2 for conductance, count in conductances))
+    total = sum(network.values())
+    terms["rb"] = Term(spread / sum(conductance for conductance, _ in conductances) * network["strings"] / total, part)
+
+    # the triode pair's threshold spread over its gate drive, a small part of RB
+    width, length = device_size(table, "core_tri")
+    branch, = cell(table, "core_tri", "branches")["branches"]
+    count = series(table, "core_tri", branch)
+    drive = found.vdd - threshold_at("n", width, length, temp, found.process)
+    pair_spread = threshold_sigma("n", width * length) / drive / math.sqrt(count)
+    terms["rb triode pair"] = Term(pair_spread * network["triode pair"] / total, part)
 
     # each node's capacitance sets two of the ten edges of a period
     unit = cell(table, "ring_caps", "unit")["unit"]
@@ -714,3 +1012,166 @@ def mismatch_budget(corner="tt", code=None, table=None):
     terms["ring mim"] = Term(plate * parts["mim"] / sum(parts.values()), 1 / STAGES, STAGES)
 
     return terms, math.sqrt(sum(term.frequency ** 2 for term in terms.values()))
+
+
+# temperature drift
+
+DRIFT_SPAN = (0.0, 100.0)
+BISECTIONS = 60
+DOUBLINGS = 10
+
+
+def tuning_string(table, temp, res):
+    """The xhigh_po string in the tuning device's source (ohm) at temp."""
+    width, length = device_size(table, "tune_res")
+    segments = cell(table, "tune_res", "groups")["groups"].get("t")
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+        raise HandError(f"[tune_res] groups t is {segments!r}")
+    return string_resistance(segments, width, length, temp, res)
+
+
+def tuning_chain(table, temp, vdd, process, current=0.0):
+    branch, = cell(table, "tune_chain", "branches")["branches"]
+    return on_resistance(table, "tune_chain", branch, vdd, temp, process, current)
+
+
+def control_voltage(current, temp, found, table=None):
+    """vctrl (V) at which the tuning branch carries current at temp: VGS with the body term of its source, plus I R."""
+    found = resolve(found)
+    table = table if table is not None else sizes()[1]
+    width, length = device_size(table, "tune")
+    source = current * (tuning_string(table, temp, found.res) + tuning_chain(table, temp, found.vdd, found.process, current))
+    return source + gate_voltage("n", width, length, current, temp, found.process, source)
+
+
+def branch_current(current, temp, found, table=None):
+    """The tuning current (A) at temp with vctrl held where the branch carries current at 27 C.
+
+    I = (vctrl - VGS(I, T)) / R(I, T), solved by bisection.
+    """
+    found = resolve(found)
+    table = table if table is not None else sizes()[1]
+    width, length = device_size(table, "tune")
+    current, temp = positive(current, "the tuning current"), temperature(temp)
+    string = tuning_string(table, temp, found.res)
+
+    def control(value):
+        source = value * (string + tuning_chain(table, temp, found.vdd, found.process, value))
+        return source + gate_voltage("n", width, length, value, temp, found.process, source)
+
+    held = control_voltage(current, REFERENCE, found, table)
+    low, high = current * 1e-6, current
+    for _ in range(DOUBLINGS):
+        if control(high) >= held:
+            break
+        high *= 2
+    if control(low) >= held or control(high) < held:
+        raise HandError(f"no tuning current at {temp:g} C holds vctrl = {held:.4f} V")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        low, high = (middle, high) if control(middle) < held else (low, middle)
+    return (low + high) / 2
+
+
+def tuning_current(code, found, table=None):
+    """The tuning current (A) that completes the summing current for f_target at 27 C with the code's PTAT copy."""
+    found = resolve(found)
+    table = table if table is not None else sizes()[1]
+    part = share(found, table, REFERENCE)[check_code(code)]
+    if part >= 1:
+        raise HandError(f"the PTAT copy of code {code} alone exceeds the current for f_target at {found.name}")
+    return starving_current(found.target, node_capacitance(found.cap, table), found.vdd) / 2 * (1 - part)
+
+
+def calibrated_control(code, found, table=None):
+    """vctrl (V) for f_target at 27 C by hand."""
+    return control_voltage(tuning_current(code, found, table), REFERENCE, found, table)
+
+
+def ring_swing(temp, found, table=None):
+    """Travel (V) of one ring node in a period at temp.
+
+    A node moves from one rail until the next stage's other inner device lets go, at vdd - |Vtp| going up
+    and at Vtn going down, so the two edges together cover 2 vdd - Vtn - |Vtp| with the inner devices' Vth(T).
+    """
+    found = resolve(found)
+    table = table if table is not None else sizes()[1]
+    (_, wp, lp), (_, wn, ln) = inverter_devices(table, "stage")
+    swing = 2 * found.vdd - threshold_at("n", wn, ln, temp, found.process) - threshold_at("p", wp, lp, temp, found.process)
+    return positive(swing, "the ring's swing")
+
+
+@dataclass(frozen=True)
+class Drift:
+    """f(T) / f(27 C) of one trim code from the share at 27 C and each part's ratio to its own 27 C value.
+
+    f follows (share P + (1 - share) B) G, where P is I_P, B the tuning current at fixed vctrl and G the
+    ring's frequency over its current.
+    """
+
+    share: float
+    ptat: dict
+    branch: dict
+    ring: dict
+
+    def __post_init__(self):
+        if isinstance(self.share, bool) or not isinstance(self.share, (int, float)) or not 0 < self.share < 1:
+            raise HandError(f"a share of {self.share!r}, not between 0 and 1")
+        for name in ("ptat", "branch", "ring"):
+            ratios = getattr(self, name)
+            if not isinstance(ratios, dict) or any(temp not in ratios for temp in DRIFT_SPAN):
+                raise HandError(f"the {name} part gives no ratio at {DRIFT_SPAN[0]:g} and {DRIFT_SPAN[1]:g} C: {ratios!r}")
+            for temp, ratio in ratios.items():
+                positive(ratio, f"the {name} ratio at {temp} C")
+
+    def ratio(self, temp):
+        return (self.share * self.ptat[temp] + (1 - self.share) * self.branch[temp]) * self.ring[temp]
+
+    @property
+    def end(self):
+        """f(100 C) - f(0 C) over f(27 C)."""
+        return self.ratio(DRIFT_SPAN[1]) - self.ratio(DRIFT_SPAN[0])
+
+
+def drift(code, found, table=None, temps=DRIFT_SPAN):
+    """The parts of the frequency drift of a code at a corner's process, passives and vdd, calibrated at 27 C."""
+    found = resolve(found)
+    table = table if table is not None else sizes()[1]
+    part = share(found, table, REFERENCE)[check_code(code)]
+    tuning = tuning_current(code, found, table)
+    temps = sorted(set(DRIFT_SPAN) | {temperature(temp) for temp in temps})
+    reference = core_current(code, found, table, REFERENCE)
+    swing = ring_swing(REFERENCE, found, table)
+    return Drift(part,
+                 {temp: core_current(code, found, table, temp) / reference for temp in temps},
+                 {temp: branch_current(tuning, temp, found, table) / tuning for temp in temps},
+                 {temp: swing / ring_swing(temp, found, table) for temp in temps})
+
+
+def end_drift(code, found, table=None):
+    return drift(code, found, table).end
+
+
+def least(values):
+    """Index of the value nearest zero, the first one where two are equally near."""
+    values = list(values)
+    if not values:
+        raise HandError("no values to choose from")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise HandError(f"{value!r} is not a finite drift")
+    return min(range(len(values)), key=lambda index: abs(values[index]))
+
+
+def best_code(found, table=None):
+    """(code, end drift) of the code with the least predicted end drift at a corner."""
+    table = table if table is not None else sizes()[1]
+    drifts = [end_drift(code, found, table) for code in range(8)]
+    code = least(drifts)
+    return code, drifts[code]
+
+
+def best_codes(path=LIMITS, table=None):
+    """{corner: (code, end drift)} at every corner of the specification."""
+    table = table if table is not None else sizes()[1]
+    return {name: best_code(found, table) for name, found in corners(path).items()}

@@ -199,7 +199,7 @@ echo "plain above $&above"
 
 OSCILLATOR = Path(__file__).parents[1] / "cells" / "vco.spice"
 TRIM = 3
-CONTROLS = (1.30, 1.35)
+CONTROLS = (1.22, 1.30)
 SAMPLES = 40
 PLAN_PTAT = {0: 0.852, 100: 1.491}
 PLAN_TOLERANCE = 0.001
@@ -232,7 +232,7 @@ def oscillator(temp):
     """The schematic with every xhigh_po scaled for temp, under its header and the rtc of that temperature."""
     head = simulation_header(temp)
     netlist, count = kit.rewrite(OSCILLATOR.read_text())
-    assert count == 31
+    assert count == sum(sum(params["groups"].values()) for params in sizes_table().values() if params["generator"] == "resarray")
     return f"{head}.param rtc = {kit.rtc(head, temp):.6f}\n{netlist}"
 
 
@@ -250,7 +250,7 @@ cl out vss 50f
 
 
 OPERATING = f"""let summing = abs(@m.xdut.xsum_mirror0.x0_0.m{PMOS}[id])
-let copy = abs(@m.xdut.xptat_copy0.x1_3.m{NMOS}[id])
+let copy = abs(@m.xdut.xptat_copy0.x1_1.m{NMOS}[id])
 let core = abs(@m.xdut.xcore_mirror0.x0.m{PMOS}[id])
 """
 
@@ -297,13 +297,13 @@ def at_target(ring, target=200e3):
 
 
 def test_ring_frequency_follows_the_hand_equation(ring):
-    frequency, summing, *_ = ring[1.35]
+    frequency, summing, *_ = ring[CONTROLS[1]]
     parts = hand.capacitance_parts()
     capacitance = sum(parts.values())
     expected = hand.frequency(2 * summing, capacitance, VDD)
     ratio = expected / frequency
     print(f"hand node C {capacitance * 1e15:.2f} fF (" + ", ".join(f"{name} {value * 1e15:.2f}" for name, value in parts.items()) + ")")
-    print(f"hand ring at 1.35 V: hand {expected / 1e3:.2f} kHz from I = {2 * summing * 1e9:.1f} nA, simulated {frequency / 1e3:.2f} kHz, ratio {ratio:.3f}")
+    print(f"hand ring at {CONTROLS[1]} V: hand {expected / 1e3:.2f} kHz from I = {2 * summing * 1e9:.1f} nA, simulated {frequency / 1e3:.2f} kHz, ratio {ratio:.3f}")
     assert inside(ratio, 0.7, 1.3)
 
 
@@ -312,7 +312,7 @@ def test_share_at_200_khz_follows_the_hand_share(ring):
     expected = hand.share("tt")[TRIM]
     ratio = expected / (copy / summing)
     print(f"hand share at tt, trim {TRIM}, {control:.4f} V: hand {expected:.4f}, simulated {copy / summing:.4f} "
-          f"(I_P / 2 {copy * 1e9:.2f} nA over {summing * 1e9:.2f} nA), ratio {ratio:.3f}")
+          f"(copy {copy * 1e9:.2f} nA over {summing * 1e9:.2f} nA), ratio {ratio:.3f}")
     assert inside(ratio, 0.7, 1.3)
 
 
@@ -327,35 +327,65 @@ def test_supply_current_at_200_khz_follows_the_hand_budget(ring):
     assert inside(ratio, 0.7, 1.3)
 
 
-def core_currents(folder):
+@pytest.fixture(scope="module")
+def operating(tmp_path_factory):
+    """{temp: {name: value}} of the core and the tuning branch at tt, trim 3 and the design's vctrl, one deck a temperature."""
+    folder = tmp_path_factory.mktemp("operating")
+    control = hand.sizes()[0]["vctrl"]
     found = {}
     for temp in (0, 27, 100):
-        deck = f"""* core current at {temp} C
-{bench(temp, 1.35)}.control
+        deck = f"""* core and tuning branch at {temp} C
+{bench(temp, control)}.control
 op
-{OPERATING}echo "core {temp} $&core"
+{OPERATING}let tuning = @m.xdut.xtune0.x0.m{NMOS}[id]
+echo "core {temp} $&core $&tuning"
+echo "nodes {temp} $&v(xdut.rb) $&v(xdut.rt) $&v(xdut.ts) $&v(xdut.tr)"
 .endc
 .end
 """
-        (_, current), = measure.records(spice.run(deck, folder / str(temp)), "core", 1)
-        found[temp] = current
+        text = spice.run(deck, folder / str(temp))
+        (_, core, tuning), = measure.records(text, "core", 2)
+        (_, rb, rt, ts, tr), = measure.records(text, "nodes", 4)
+        found[temp] = {"core": core, "tuning": tuning, "rb": rb, "rt": rt, "ts": ts, "tr": tr}
     return found
 
 
-def test_ptat_core_follows_the_hand_current_and_its_temperature_ratio(tmp_path):
-    simulated = core_currents(tmp_path)
+def test_ptat_core_follows_the_hand_current_and_its_temperature_ratio(operating):
+    simulated = {temp: values["core"] for temp, values in operating.items()}
     tt = hand.corner("tt")
-    rs = hand.sheet_resistance(tt.res)
     expected = hand.core_current(TRIM, tt)
-    ratio = hand.ptat_ratio(100, rs) / hand.ptat_ratio(0, rs)
+    ratio = hand.core_current(TRIM, tt, temp=100) / hand.core_current(TRIM, tt, temp=0)
     measured = simulated[100] / simulated[0]
     print(f"hand n = {hand.SLOPE} (the plan's 76 mV for n UT ln 8 at 27 C), K = 8, RB = {hand.rb(TRIM) / 1e6:.4f} Mohm at trim {TRIM}")
     print(f"hand core current at 27 C: hand {expected * 1e9:.2f} nA, simulated {simulated[27] * 1e9:.2f} nA, ratio {expected / simulated[27]:.3f}")
     print(f"hand I(100 C) / I(0 C): hand {ratio:.4f}, simulated {measured:.4f} ({simulated[0] * 1e9:.2f} and {simulated[100] * 1e9:.2f} nA), "
           f"miss {(measured / ratio - 1) * 100:+.2f} %")
-    # the pair's slope factor falls from 1.56 at 0 C to 1.48 at 100 C, which a constant n does not follow (4.95 % here)
+    # the pair's slope factor falls from 1.56 at 0 C to 1.48 at 100 C, which a constant n does not follow (about 5 % here)
     assert inside(measured / ratio, 0.9, 1.1)
     assert inside(expected / simulated[27], 0.7, 1.3)
+
+
+def test_triode_devices_follow_the_operating_point(operating):
+    """The triode pair of RB and the tuning chain against their simulated voltage over current, and the branch drift."""
+    tt, table = hand.corner("tt"), sizes_table()
+    tuning = operating[27]["tuning"]
+    for temp, values in operating.items():
+        pair = (values["rb"] - values["rt"]) / values["core"]
+        chain = values["tr"] / values["tuning"]
+        expected_pair = hand.rb_parts(TRIM, temp, table=table)["triode pair"]
+        expected_chain = hand.tuning_chain(table, temp, tt.vdd, tt.process, values["tuning"])
+        print(f"hand triode pair at {temp} C: hand {expected_pair / 1e6:.4f} Mohm, simulated {pair / 1e6:.4f} Mohm; "
+              f"tuning chain: hand {expected_chain / 1e6:.4f} Mohm, simulated {chain / 1e6:.4f} Mohm")
+        assert inside(expected_pair / pair, 0.95, 1.05)
+        assert inside(expected_chain / chain, 0.95, 1.05)
+
+    # vctrl held where the branch carries the simulated 27 C current
+    hand_drift = hand.branch_current(tuning, 100, tt, table) / hand.branch_current(tuning, 0, tt, table) - 1
+    simulated_drift = operating[100]["tuning"] / operating[0]["tuning"] - 1
+    print(f"hand tuning branch drift at {tuning * 1e9:.2f} nA: hand {hand_drift * 100:+.2f} %, simulated {simulated_drift * 100:+.2f} % "
+          f"({operating[0]['tuning'] * 1e9:.2f} to {operating[100]['tuning'] * 1e9:.2f} nA); "
+          f"hand vctrl {hand.control_voltage(tuning, 27, tt, table):.4f} V against {hand.sizes()[0]['vctrl']} V")
+    assert abs(hand_drift - simulated_drift) <= 0.015
 
 
 def test_summing_diode_sigma_follows_the_hand_mismatch_term(tmp_path):
@@ -491,12 +521,23 @@ def test_sag_is_the_distance_below_the_line_at_50_c():
             hand.sag(garbled)
 
 
-def test_rb_follows_the_trim_code():
-    assert [hand.rb_segments(code) for code in range(8)] == [25, 24, 23, 22, 21, 20, 19, 18]
-    assert hand.rb(7) < hand.rb(3) < hand.rb(0)
-    segment = 2000 * (20 - 0.0592) / (0.35 - 0.056 - 0.0672 * 0.34) + 2 * 188.2 / (0.35 - 0.056 - 0.0672 * 0.34 + 1.41)
-    assert hand.rb(0, temp=25) == pytest.approx(25 * segment, rel=1e-6)
+def test_rb_is_the_parallel_strings_and_the_triode_pair():
+    table = sizes_table()
+    assert hand.trim_steps(table) == ((11,), {2: 10, 1: 19, 0: 38})
+    assert [hand.rb_segments(code) for code in range(8)] == [
+        (11,), (11, 38), (11, 19), (11, 19, 38), (11, 10), (11, 10, 38), (11, 10, 19), (11, 10, 19, 38)]
+    values = [hand.rb(code) for code in range(8)]
+    assert all(lower < higher for higher, lower in zip(values, values[1:]))
     assert hand.rb(0, temp=100) < hand.rb(0, temp=0)
+
+    # 0.35 x 80 segments of the kit's body and heads, the switches in series with their strings
+    body = 0.35 - 0.056 - 0.0672 * 0.34
+    segment = 2000 * (80 - 0.0592) / body + 2 * 188.2 / (body + 1.41)
+    switch = hand.on_resistance(table, "core_trim", "s1", 3.3, 25)
+    assert hand.rb_parts(0, temp=25)["strings"] == pytest.approx(11 * segment, rel=1e-6)
+    parallel = 1 / (1 / (11 * segment) + sum(1 / (count * segment + switch) for count in (10, 19, 38)))
+    assert hand.rb_parts(7, temp=25)["strings"] == pytest.approx(parallel, rel=1e-6)
+    assert 1e3 < switch < 1e4
     for code in (8, -1, True, 3.0, None):
         with pytest.raises(ValueError, match="trim code"):
             hand.rb_segments(code)
@@ -506,20 +547,39 @@ def sizes_table():
     return vco.read(Path(__file__).parents[1] / "cells" / "vco_sizes.toml")[1]
 
 
+def replace(name, key, value):
+    return lambda table: table[name].update({key: value})
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda table: table.pop("core_trim"), "no \\[core_trim\\]"),
-    (lambda table: table["core_trim"]["gates"].update(r18="trim3"), "not a run for each"),
-    (lambda table: table["core_trim"]["gates"].update(r18="vdd"), "does not short"),
-    (lambda table: table["core_trim"]["gates"].update(r19="trim2"), "does not short"),
-    (lambda table: table["core_rb"]["taps"].update(r=[17, 22, 24]), "does not short"),
-    (lambda table: table["core_rb"]["taps"].update(r=[10, 18, 22, 24]), "keeps 18 segments, but its first tap is 10"),
-    (lambda table: table["core_rb"].pop("taps"), "has no taps"),
+    (lambda table: table.pop("core_tri"), "no \\[core_tri\\]"),
+    (replace("core_rb", "instances", ["rt vss rt s4 rt s2 rt s9 vss"]), "string c of RB runs from rt to s9, which is neither vss nor a trim switch"),
+    (replace("core_rb", "instances", ["rt vss vss s4 rt s2 rt s1 vss"]), "string a of RB runs from vss to s4 and does not reach rt"),
+    (replace("core_rb", "instances", ["rt vss rt s4 rt s2 rt vss vss"]), "switch s1 on s1 switches no string"),
+    (replace("core_rb", "instances", ["rt vss rt s4 rt s1 rt s1 vss"]), "switch s1 takes strings b and c"),
+    (replace("core_trim", "instances", ["s4 s2 s1 trim2 trim1 trim1 vss"]), "trim1 drives switches s2 and s1"),
+    (replace("core_trim", "instances", ["s4 s2 s1 trim2 trim1 vdd vss"]), "driven by vdd, not by trim0 to trim2"),
+    (replace("core_trim", "instances", ["s4 s2 s1 trim2 trim1 trim3 vss"]), "driven by trim3"),
+    (replace("core_trim", "sources", {"s1": "s2"}), "switch s1 of \\[core_trim\\] runs from s1 to s2, not to vss"),
+    (lambda table: table.update(core_trim=dict(table["core_trim"], branches={"s4": 1, "s2": 1}, gates={"s4": "trim2", "s2": "trim1"},
+                                               instances=["s4 s2 trim2 trim1 vss"]),
+                                core_rb=dict(table["core_rb"], instances=["rt vss rt s4 rt s2 rt vss vss"])),
+     "the switches take trim1, trim2, not trim0 to trim2"),
+    (lambda table: table.update(core_rb=dict(table["core_rb"], groups={"a": 10, "b": 19, "c": 38}, instances=["rt s4 rt s2 rt s1 vss"])),
+     "RB has no fixed string"),
+    (replace("core_rb", "taps", {"c": [19]}), "has taps"),
+    (replace("core_rb", "instances", ["rt vss rt s4 rt s2 rt s1 vss"] * 2), "has 2 instances, not one"),
+    (replace("core_rb", "instances", ["rt vss rt s4 rt s2 rt s1"]), "joins 8 nets to 9 ports"),
+    (replace("core_rb", "groups", {"f": 11, "a": 10, "b": 19, "c": 0}), "does not read"),
+    (replace("core_tri", "instances", ["rb trim0 rt vss"]), "gate on trim0, not vdd"),
+    (replace("core_tri", "instances", ["rx vdd rt vss"]), "drains into rx, not the pair's source"),
 ])
-def test_a_trim_table_that_does_not_short_tapped_runs_fails(change, message):
+def test_a_trim_network_that_does_not_read_fails(change, message):
     table = sizes_table()
     change(table)
     with pytest.raises(ValueError, match=message):
-        hand.rb_segments(3, table)
+        hand.rb(3, table=table)
 
 
 def test_corners_are_read_from_the_limits_and_a_garbled_file_fails(tmp_path):
@@ -643,6 +703,34 @@ def test_a_garbled_fet_card_fails(tmp_path, monkeypatch, change, message):
         hand.oxide("n", 0.42, 20)
 
 
+@pytest.mark.parametrize("change, message", [
+    (lambda text: in_card(text, "nhv_model.50", "mobmod = 0", "mobmod = 1"), "reads mobmod 0 only"),
+    (lambda text: in_card(text, "nhv_model.50", "tempmod = 0", "tempmod = 1"), "reads tempmod 0 only"),
+    (lambda text: in_card(text, "nhv_model.50", "ll = 0", "ll = 1E-9"), "sets ll"),
+    (lambda text: in_card(text, "nhv_model.50", "ndep = 1.7E17", "ngep = 1.7E17"), "gives no ndep"),
+    (lambda text: in_card(text, "nhv_model.50", "wkt1 = -2.426118E-8", "wkt1 = -2.426118E-8x"), "unexpected 'x'"),
+])
+def test_a_garbled_card_fails_the_device_at_temperature(tmp_path, monkeypatch, change, message):
+    real = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "continuous", "models_fet.spice").read_text()
+    assert change(real) != real
+    fake_kit(tmp_path, monkeypatch, models_fet=change(real))
+    with pytest.raises(ValueError, match=message):
+        hand.threshold_at("n", 0.42, 20, 100)
+
+
+def test_binned_cards_follow_the_bins_own_terms():
+    # the 0.42/20 bin: kt1 -0.338429 with wkt1 -2.426118e-8 over Weff = 0.42 um less twice wint 2.1346e-8 at tt
+    weff = 0.42e-6 - 2 * 2.1346e-8
+    found = hand.device_bin("n", 0.42, 20)
+    assert found.values["kt1"] == pytest.approx(-0.338429 - 2.426118e-8 / weff)
+    assert found.weff == pytest.approx(weff) and found.leff == pytest.approx(20e-6 - 2 * 7.6507e-8)
+    cold, hot = hand.threshold_at("n", 0.42, 20, 0), hand.threshold_at("n", 0.42, 20, 100)
+    assert cold - hot == pytest.approx(-found.values["kt1"] * 100 / 303.15)
+    assert hand.threshold_at("n", 0.42, 20, 27, "ss") - hand.threshold_at("n", 0.42, 20, 27, "ff") > 0.03
+    assert hand.threshold_at("n", 2, 2, 27, source=0.3) > hand.threshold_at("n", 2, 2, 27) + 0.1
+    assert hand.beta_at("n", 0.42, 20, 100) < hand.beta_at("n", 0.42, 20, 0)
+
+
 def test_hand_figures_need_the_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     for figure in (lambda: hand.mim_capacitance(4, 4), lambda: hand.oxide("n", 2, 20), lambda: hand.rb(3), lambda: hand.coefficient("p")):
@@ -654,7 +742,11 @@ def test_hand_figures_need_the_kit(tmp_path, monkeypatch):
 
 
 def test_ptat_floor_at_ff_hot_follows_the_hand_share(tmp_path):
-    """The top code's floor at vctrl_min, ff_hot: 200 kHz times the corner's share, about 360 kHz times tt's share."""
+    """The top code's floor at vctrl_min, ff_hot: 200 kHz times the corner's share.
+
+    The plan gives it as about 360 kHz times tt's share from the strings' coefficient alone, and the triode pair,
+    which rises with temperature, brings it down to about 323 kHz.
+    """
     ff_hot = hand.corner("ff_hot")
     shares, typical = hand.share(ff_hot), hand.share("tt", temp=27)
     floor = ff_hot.target * shares[7]
@@ -681,7 +773,204 @@ wrdata floor v(out)
     spice.run(deck, tmp_path)
     times, values = measure.parse_columns((tmp_path / "floor").read_text(), ["out"])
     simulated = measure.frequency(times, values["out"], ff_hot.vdd)
+    hot, cool = hand.rb_parts(7, ff_hot.temp, ff_hot.res, vdd=ff_hot.vdd, process=ff_hot.process), hand.rb_parts(7, 27)
+    pair = sum(hot.values()) / hot["strings"] / (sum(cool.values()) / cool["strings"])
     print(f"floor at ff_hot, code 7: hand {floor / 1e3:.1f} kHz, simulated {simulated / 1e3:.1f} kHz, "
-          f"{floor / typical[7] / 1e3:.0f} kHz times the share at tt")
+          f"{floor / typical[7] / 1e3:.0f} kHz times the share at tt, {floor / typical[7] * pair / 1e3:.0f} kHz without the triode pair")
     assert inside(floor / simulated, 0.7, 1.3)
-    assert inside(floor / typical[7] / 360e3, 0.9, 1.1)
+    assert inside(floor / typical[7] * pair / 360e3, 0.9, 1.1)
+
+
+# temperature drift
+
+DRIFT_BOUND = 0.025
+SAG_BOUND = 0.003
+DRIFT_TEMPS = (27, 0, 50, 100)
+CALIBRATION_STEP = 0.1
+
+
+def agree(hand_values, simulated, bound):
+    """Whether every hand figure lies within bound of the simulated figure of the same key, bounds included."""
+    if not hand_values or set(hand_values) != set(simulated):
+        raise ValueError(f"hand keys {sorted(hand_values)} against simulated {sorted(simulated)}")
+    for value in list(hand_values.values()) + list(simulated.values()) + [bound]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{value!r} is not a finite number")
+    return all(abs(hand_values[key] - simulated[key]) <= bound for key in hand_values)
+
+
+def test_agreement_holds_to_the_bound_and_fails_past_it():
+    assert agree({0: 0.01, 7: -0.02}, {0: 0.035, 7: -0.02}, 0.025)
+    assert not agree({0: 0.01, 7: -0.02}, {0: 0.0351, 7: -0.02}, 0.025)
+    assert not agree({0: 0.01, 7: -0.02}, {0: 0.01, 7: 0.0051}, 0.025)
+    assert not agree({0: 0.0351, 7: -0.02}, {0: 0.01, 7: -0.02}, 0.025)
+    for hand_values, simulated in (({}, {}), ({0: 0.01}, {7: 0.01}), ({0: float("nan")}, {0: 0.01}), ({0: 0.01}, {0: None}),
+                                   ({0: "0.01"}, {0: 0.01}), ({0: True}, {0: 0.01})):
+        with pytest.raises(ValueError):
+            agree(hand_values, simulated, 0.025)
+
+
+def test_drift_parts_combine_into_the_end_drift():
+    # (0.25 * 0.8 + 0.75 * 1.05) * 1.02 at 0 C and (0.25 * 1.4 + 0.75 * 0.9) * 0.95 at 100 C
+    parts = hand.Drift(0.25, {0: 0.8, 100: 1.4}, {0: 1.05, 100: 0.9}, {0: 1.02, 100: 0.95})
+    assert parts.ratio(0) == pytest.approx(1.00725)
+    assert parts.ratio(100) == pytest.approx(0.97375)
+    assert parts.end == pytest.approx(-0.0335)
+    good = {0: 1.0, 100: 1.0}
+    for share, ptat, branch in ((0, good, good), (1, good, good), (float("nan"), good, good), (True, good, good), ("0.2", good, good),
+                                (0.2, {0: 1.0}, good), (0.2, good, {0: 1.0, 100: -1.0}), (0.2, good, {0: 1.0, 100: float("inf")}),
+                                (0.2, None, good)):
+        with pytest.raises(ValueError):
+            hand.Drift(share, ptat, branch, good)
+
+
+def test_least_drift_is_the_one_nearest_zero_in_either_order():
+    assert hand.least([0.02, -0.01, 0.03]) == 1
+    assert hand.least([-0.01, 0.02]) == 0 and hand.least([0.02, -0.01]) == 1
+    assert hand.least([0.01, -0.011]) == 0 and hand.least([-0.011, 0.01]) == 1
+    assert hand.least([0.01, -0.01]) == 0 and hand.least([-0.01, 0.01]) == 0
+    for garbled in ([], [float("nan")], [0.01, None], ["0.01"], [True]):
+        with pytest.raises(ValueError):
+            hand.least(garbled)
+
+
+def test_drift_rises_with_the_code_and_the_best_code_is_the_least():
+    best = hand.best_codes()
+    for name, (code, value) in best.items():
+        found = hand.corner(name)
+        drifts = [hand.end_drift(trim, found) for trim in range(8)]
+        print(f"hand end drift {name:8s} (% of f): " + " ".join(f"{value * 100:+.2f}" for value in drifts)
+              + f", best code {code} at {value * 100:+.2f} %")
+        assert all(lower < higher for lower, higher in zip(drifts, drifts[1:]))
+        assert value == drifts[code] and all(abs(value) <= abs(other) for other in drifts)
+
+
+def trim_alters(code):
+    return "".join(f"alter vt{bit} dc = {VDD * (code >> bit & 1)}\n" for bit in range(3))
+
+
+def drift_deck(title, body, rtc):
+    head = spice.header("tt", "typical")
+    netlist, _ = kit.rewrite(OSCILLATOR.read_text())
+    return f"""* {title}
+{head}.param rtc = {rtc:.6f}
+{netlist}vdd vdd 0 {VDD}
+vss vss 0 0
+vctl vctrl 0 0
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+xdut vdd vss vctrl trim0 trim1 trim2 out vco
+cl out vss 50f
+.ic v(xdut.n1)=0 v(xdut.n2)={VDD} v(xdut.n3)=0 v(xdut.n4)={VDD} v(xdut.n5)=0
+.control
+{body}.endc
+.end
+"""
+
+
+def ring_frequency(path):
+    times, values = measure.parse_columns(path.read_text(), ["out"])
+    found = measure.frequency(times, values["out"], VDD)
+    assert found is not None, f"no oscillation in {path.name}"
+    return found
+
+
+@pytest.fixture(scope="module")
+def drift_run(tmp_path_factory):
+    """{code: {temp: {name: value}}} at tt for codes 0, 7 and the hand's best, vctrl set for f_target at 27 C.
+
+    Two transients at 27 C place vctrl by interpolation from the hand's vctrl, then each temperature runs
+    an operating point and a transient. Temperature moves by alterparam rtc, reset and option temp.
+    """
+    folder = tmp_path_factory.mktemp("drift")
+    tt = hand.corner("tt")
+    head = spice.header("tt", "typical")
+    codes = sorted({0, hand.best_code(tt)[0], 7})
+    starts = {code: hand.calibrated_control(code, tt) for code in codes}
+
+    body = ""
+    for code in codes:
+        for index in range(2):
+            body += f"{trim_alters(code)}alter vctl dc = {starts[code] + index * CALIBRATION_STEP:.6f}\ntran 20n 60u 0 50n\nwrdata calibrate_{code}_{index} v(out)\n"
+    spice.run(drift_deck("calibration at 27 C", body, kit.rtc(head, 27)), folder)
+    controls = {}
+    for code in codes:
+        low, high = (ring_frequency(folder / f"calibrate_{code}_{index}") for index in range(2))
+        assert high > low
+        controls[code] = starts[code] + (tt.target - low) / (high - low) * CALIBRATION_STEP
+
+    body = ""
+    for temp in DRIFT_TEMPS:
+        body += f"alterparam rtc = {kit.rtc(head, temp):.6f}\nreset\noption temp = {temp}\n"
+        for code in codes:
+            body += f"""{trim_alters(code)}alter vctl dc = {controls[code]:.6f}
+op
+{OPERATING}let tuning = @m.xdut.xtune0.x0.m{NMOS}[id]
+echo "drift {code} {temp} $&summing $&copy $&core $&tuning"
+tran 20n 60u 0 50n
+wrdata drift_{code}_{temp} v(out)
+"""
+    text = spice.run(drift_deck("drift at 0, 27, 50 and 100 C", body, kit.rtc(head, 27)), folder)
+    found = {code: {"vctrl": controls[code]} for code in codes}
+    for code, temp, summing, copy, core, tuning in measure.records(text, "drift", 4, names=2):
+        found[int(code)][int(temp)] = {"summing": summing, "copy": copy, "core": core, "tuning": tuning,
+                                       "frequency": ring_frequency(folder / f"drift_{code}_{temp}")}
+    for code in codes:
+        assert all(temp in found[code] for temp in DRIFT_TEMPS), f"code {code} lacks a temperature"
+        assert abs(found[code][27]["frequency"] / tt.target - 1) < 0.01, f"code {code} misses f_target at 27 C"
+    return found
+
+
+def simulated_parts(run):
+    """(share at 27 C, {temp: ratio} of I_P, of the tuning current and of f over the summing current, end drift)."""
+    cold, middle, hot = (run[temp] for temp in (0, 27, 100))
+    ratio = {temp: {name: run[temp][name] / middle[name] for name in ("copy", "tuning")} for temp in (0, 100)}
+    ring = {temp: run[temp]["frequency"] / run[temp]["summing"] / (middle["frequency"] / middle["summing"]) for temp in (0, 100)}
+    return (middle["copy"] / middle["summing"], {temp: ratio[temp]["copy"] for temp in ratio},
+            {temp: ratio[temp]["tuning"] for temp in ratio}, ring, (hot["frequency"] - cold["frequency"]) / middle["frequency"])
+
+
+def mirrored(ratios):
+    """The same drift with its sign swapped: each ratio reflected about 1."""
+    return {temp: 2 - ratio for temp, ratio in ratios.items()}
+
+
+def test_end_drift_follows_a_plain_ngspice_run_at_tt(drift_run):
+    tt = hand.corner("tt")
+    predicted, simulated, parts, checks, sagging = {}, {}, {}, [], ({}, {})
+    for code, run in drift_run.items():
+        found = hand.drift(code, tt)
+        parts[code] = found
+        predicted[code] = found.end
+        share, ptat, branch, ring, simulated[code] = simulated_parts(run)
+        print(f"drift tt code {code}: vctrl hand {hand.calibrated_control(code, tt):.4f} V, simulated {run['vctrl']:.4f} V; "
+              f"share hand {found.share:.4f}, simulated {share:.4f}")
+        rises = {name: (getattr(found, name)[100] / getattr(found, name)[0] - 1, value[100] / value[0] - 1)
+                 for name, value in (("ptat", ptat), ("branch", branch), ("ring", ring))}
+        print("  100 C over 0 C, less 1: " + "; ".join(f"{name} hand {hand_value * 100:+.2f} %, simulated {simulated_value * 100:+.2f} %"
+                                                     for name, (hand_value, simulated_value) in rises.items()))
+        print(f"  end drift f(100 C) - f(0 C): hand {predicted[code] * 100:+.2f} %, simulated {simulated[code] * 100:+.2f} % of f(27 C) "
+              f"({run[0]['frequency'] / 1e3:.2f}, {run[27]['frequency'] / 1e3:.2f}, {run[100]['frequency'] / 1e3:.2f} kHz)")
+        curved = hand.drift(code, tt, temps=(0, 50, 100))
+        sags = {"I_P": (hand.sag(lambda temp: curved.ptat[temp]), hand.sag(lambda temp: run[temp]["copy"])),
+                "f": (hand.sag(curved.ratio), hand.sag(lambda temp: run[temp]["frequency"]))}
+        sagging[0][code], sagging[1][code] = sags["f"]
+        print("  sag at 50 C: " + "; ".join(f"{name} hand {hand_value * 100:+.3f} %, simulated {simulated_value * 100:+.3f} %"
+                                           for name, (hand_value, simulated_value) in sags.items()))
+        checks.append(inside(hand.calibrated_control(code, tt) / run["vctrl"], 0.9, 1.1))
+        # the hand's ring coefficient reads about 1.3 times the simulated one, so this catches a factor of 2 or a sign
+        checks.append(inside(rises["ring"][0] / rises["ring"][1], 0.6, 1.6))
+    assert all(checks)
+    assert agree(predicted, simulated, DRIFT_BOUND)
+    # the frequency's sag only, because the hand I_P sags about 1 % more than the simulated copy. The pair's
+    # voltage falls from 1.56 to 1.48 times UT ln K between 0 and 100 C in the kit, which a constant n does not follow.
+    assert agree(*sagging, SAG_BOUND)
+
+    # the same comparison fails once the hand's branch drift or its PTAT drift has its sign swapped
+    for name in ("branch", "ptat"):
+        swapped = {code: hand.Drift(found.share, *[mirrored(getattr(found, part)) if part == name else getattr(found, part)
+                                                   for part in ("ptat", "branch", "ring")]).end
+                   for code, found in parts.items()}
+        print(f"drift tt with the {name} drift swapped: " + ", ".join(f"code {code} {value * 100:+.2f} %" for code, value in swapped.items()))
+        assert not agree(swapped, simulated, DRIFT_BOUND)
