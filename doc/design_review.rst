@@ -83,11 +83,13 @@ was fixed as the table records, and no limit was changed.
      - The code table is derived from the share that each corner needs, the
        crossings included, and half a step adds at most 0.5 % p-p
        (architecture document, Hand budget at 200 kHz, typical corner).
-     - Not written yet. The tempco bench at ss_cold and ff_hot, the trim
-       table and the runs at both passive crossings outside CI come with
-       *issue 5, temperature compensation study: trim table, tempco, supply
-       and Monte Carlo benches*.
-     - Fixed in the plan. Bench not written yet.
+     - The tempco bench runs in CI at tt, ss_cold and ff_hot, and once at
+       three crossings outside CI. The needed shares run from 0.178 (ff_hot)
+       to 0.289 (ss_cold), below 0.187 at the ff, 3.0 V crossing, and RB's
+       parallel strings give 0.133 to 0.336 at tt (doc/tempco.rst). Half a
+       code step adds up to 1.5 % p-p, not 0.5 %, which is listed as
+       enalp:miss:trim_half_step.
+     - Fixed and covered in CI. The half-step bound is missed and listed.
    * - 5
      - Curvature had no budget. I_P sags 3.1 % at 50 C against its line
        from 0 to 100 C, and a branch whose drift of -20 % per 100 K comes
@@ -102,10 +104,11 @@ was fixed as the table records, and no limit was changed.
        budget at 200 kHz, typical corner).
      - enalp.hand gives the PTAT sag at 50 C from the kit's coefficients,
        2.74 % at the typical sheet resistance and 3.10 % at res high
-       (tests/test_hand.py). The tempco bench, which prints the sag at 50 C,
-       comes with *issue 5, temperature compensation study: trim table,
-       tempco, supply and Monte Carlo benches*.
-     - Fixed in the plan. Hand figure written, bench not written yet.
+       (tests/test_hand.py). Two triode NMOS in series with RB bring I_P's
+       sag to 0.61 % (code 0) and -0.16 % (code 7) at tt, and the tempco
+       bench prints sag_pct, -0.26 % to 0.05 % at the best codes
+       (doc/tempco.rst, Curvature).
+     - Fixed and covered in CI.
    * - 6
      - CI could not finish within 60 minutes on two cores. About 1,100
        transients at about 5 s each and an optimiser run of three trials
@@ -304,11 +307,12 @@ result.
        share (RB's 25:18 gives 1.39:1), with the ring's own coefficient in
        enalp.hand's drift budget. By hand, ss_cold needs a share near 0.25
        at its best code, against 0.124 now.
-     - The tempco bench and the trim table come with *issue 5, temperature
-       compensation study: trim table, tempco, supply and Monte Carlo
-       benches*. The review's figures stand in signoff/pending under
-       vco:spec:temp_drift.
-     - Open for the temperature study.
+     - The tempco bench in CI gives 0.12 % p-p at tt (code 3), 0.59 % at
+       ss_cold (code 6) and 0.99 % at ff_hot (code 1), with RB as four
+       parallel strings switched in by the trim bits, a triode pair in
+       series and the copy at the full core current (doc/tempco.rst). The
+       ring's coefficient is measured there, -4.4 % to -6.8 % per 100 K.
+     - Fixed and covered in CI.
    * - 16
      - At the crossing ff, 100 C, 3.0 V with res and cap low, code 7, the
        200 kHz point is 1.0745 V, where the tuning branch drifts upward
@@ -318,10 +322,11 @@ result.
      - medium
      - The branch is reshaped so that the lowest 200 kHz point sits clear of
        the sign change, and the crossing joins the tempco runs outside CI.
-     - Listed in signoff/pending as enalp:miss:branch_drift_ff_crossing.
-       The crossing runs come with *issue 5, temperature compensation
-       study: trim table, tempco, supply and Monte Carlo benches*.
-     - Open for the temperature study.
+     - The crossing runs (doc/tempco.rst, Crossings) put the calibrated
+       code there, 0, at 1.127 V, where the branch drifts -2.4 %. Code 7
+       falls to 0.850 V, where it drifts +41 %, and stays listed as
+       enalp:miss:branch_drift_ff_crossing.
+     - Fixed for the calibrated code. The code 7 case is listed.
    * - 17
      - A settling time held to 1 % of the period needs a time step well
        below 1 % of the period. At a 50 ns step the periods of a 235 kHz

@@ -27,8 +27,8 @@ node. A sixth stage on the same bias and three inverters drive the output.
      - control voltage, 0.5 V to 2.5 V, gate of the tuning device only
    * - trim0, trim1, trim2
      - digital inputs
-     - RB trim code, static, full-swing CMOS levels; a high bit shorts its
-       segments of RB
+     - RB trim code, static, full-swing CMOS levels; a high bit switches in
+       its string of RB and raises the PTAT share
    * - out
      - output
      - clock, full swing, for a load of 50 fF
@@ -53,20 +53,21 @@ and compares it with the committed one.
    * - tuning branch
      - NMOS 2/2 (gate vctrl), six xhigh_po segments 0.35 x 20, eighteen
        NMOS 0.42/20 in series with their gates on vdd
-     - 86 nA
+     - 75 nA
    * - beta multiplier
-     - NMOS pair of 4/8 units, K = 8, RB of 25 xhigh_po segments 0.35 x 20 in
-       the source of the larger side; PMOS mirror of 1/20 units with copies
-       for the PTAT output and the start-up
-     - 2 x 25 nA
-   * - RB trim
-     - NMOS switches 1/0.5 across 4, 2 and 1 segments, gates on trim2,
-       trim1, trim0
-     - none
+     - NMOS pair of 4/8 units, K = 8, in the source of the larger side two
+       NMOS 0.42/20 in triode (gates on vdd) and then RB; PMOS mirror of 1/20
+       units with copies for the PTAT output and the start-up
+     - 2 x 21 nA
+   * - RB and its trim
+     - four parallel strings of xhigh_po segments 0.35 x 80: 11 segments
+       always in, 10, 19 and 38 segments each switched to vss by an NMOS
+       1/0.5 on trim2, trim1, trim0
+     - none in the switches' gates
    * - PTAT copy
-     - NMOS diode of two 0.42/20 in series, copy of four in series, so half
+     - NMOS diode of two 0.42/20 in series and a copy of two in series, so
        the core current joins the summing node
-     - 13 nA
+     - 22 nA
    * - summing diode and NMOS bias branch
      - PMOS and NMOS stacks of two 2/20 units, each at half the starving
        current
@@ -141,7 +142,348 @@ bench.
    * - startup
      - a 10 us supply ramp from zero with every node at zero, 300 us, then
        the same block from its conducting operating point, 60 us, at the
-       design table's vctrl = 1.35 V and trim code 3
+       design table's vctrl = 1.257 V and trim code 3
+     - 26 s to 30 s
+
+The start-up bench prints settle_us only when the core is conducting at the
+operating point and both runs end within 1 % of the same frequency. The
+planted dead core (below) fails the row for that reason.
+
+Results
+-------
+
+The figures below are the schematic's, from the ``signoff run
+signoff/vco.toml`` of ``.ci/run`` on a fresh clone at commit 7fbe162, run on
+two cores, and the run times in the bench table come from the same run. Every row holds at every
+corner with trim codes 0 and 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - f_low (kHz)
+     - f_high (kHz)
+     - non-linearity (%)
+     - duty (%)
+     - supply (uA)
+     - vctrl for 200 kHz (V)
+     - branch drift at that vctrl (% per 100 K)
+   * - tt, 0
+     - 21.9
+     - 481.3
+     - 1.38
+     - 46.95 to 49.42
+     - 0.723
+     - 1.344
+     - -10.2
+   * - tt, 7
+     - 29.9
+     - 491.5
+     - 1.12
+     - 47.79 to 49.34
+     - 0.749
+     - 1.312
+     - -8.9
+   * - ss_cold, 0
+     - 16.3
+     - 419.1
+     - 1.91
+     - 47.57 to 50.06
+     - 0.602
+     - 1.467
+     - -13.1
+   * - ss_cold, 7
+     - 22.7
+     - 425.9
+     - 2.15
+     - 47.99 to 49.93
+     - 0.622
+     - 1.439
+     - -12.3
+   * - ss_hot, 0
+     - 32.2
+     - 306.1
+     - 3.10
+     - 47.41 to 49.13
+     - 0.693
+     - 1.611
+     - -16.5
+   * - ss_hot, 7
+     - 42.9
+     - 319.0
+     - 3.15
+     - 46.98 to 49.16
+     - 0.727
+     - 1.537
+     - -14.9
+   * - ff_cold, 0
+     - 21.8
+     - 656.0
+     - 1.05
+     - 47.09 to 49.13
+     - 0.811
+     - 1.210
+     - -5.5
+   * - ff_cold, 7
+     - 29.8
+     - 669.6
+     - 1.05
+     - 47.36 to 49.17
+     - 0.838
+     - 1.187
+     - -4.5
+   * - ff_hot, 0
+     - 45.1
+     - 481.4
+     - 1.23
+     - 46.95 to 48.62
+     - 0.908
+     - 1.229
+     - -6.6
+   * - ff_hot, 7
+     - 58.2
+     - 495.0
+     - 1.50
+     - 47.08 to 48.85
+     - 0.952
+     - 1.173
+     - -3.7
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - worst
+     - where
+     - margin
+   * - tuning_low
+     - at most 140 kHz
+     - 58.2 kHz
+     - ff_hot, code 7
+     - 58 %
+   * - tuning_high
+     - at least 260 kHz
+     - 306.1 kHz
+     - ss_hot, code 0
+     - 18 %
+   * - nonlinearity
+     - at most 5 %
+     - 3.15 %
+     - ss_hot, code 7
+     - 1.85 points
+   * - duty_cycle
+     - 45 % to 55 %
+     - 46.95 %
+     - tt, code 0, at vctrl_max
+     - 1.95 points
+   * - supply_current
+     - at most 1.5 uA
+     - 0.952 uA
+     - ff_hot, code 7
+     - 37 %
+   * - startup
+     - at most 100 us
+     - 20.7 us
+     - ss_cold
+     - 79 %
+
+The start-up times are 11.7 us (ff_cold), 15.6 us (tt), 15.8 us (ff_hot),
+19.7 us (ss_hot) and 20.7 us (ss_cold) after the end of the ramp.
+
+The 200 kHz point lies where the tuning branch drifts downward at every
+corner of the specification, so a PTAT share can cancel it. The drift is the
+change of the branch current from 0 C to 100 C at the corner's process,
+resistor corner and supply, and it runs from -3.6 % (ff_hot, code 7, 82 nA
+at 0 C) to -16.5 % (ss_hot, code 0, 95 nA at 0 C). The branch's drift changes
+sign near 1.1 V at the ff process, so the lowest 200 kHz point, 1.17 V at
+ff_hot with code 7, is the one to watch when the branch is reshaped for the
+temperature study. At the crossing ff, 100 C, 3.0 V with res and cap low the
+point falls to 1.07 V, where the branch drifts upward (design review,
+row 16).
+
+Hand equations
+--------------
+
+``enalp.hand`` computes the block's first-order figures from the sizes table
+and the kit's own model files, and ``tests/test_hand.py`` compares each kind
+once with ngspice on the schematic at tt, trim code 3, with the resistor step
+at every temperature. The figures below come from ``pytest -s
+tests/test_hand.py`` at commit 4f48feb.
+
+The node capacitance is the MIM unit from the kit's cap_mim_m3_1 expression
+(34.45 fF) with the gate and overlap capacitance of the next inverter devices
+from the 5 V cards (18.7 fF), 53.2 fF in all. The PTAT current is
+n UT ln(K) / RB with n = 1.4 (the plan's 76 mV for n UT ln 8). RB is the four
+parallel strings of 0.35 x 80 segments, each switched string with its switch,
+in series with the triode pair at the current that it carries. The drift
+model takes each device at temperature from its 5 V card, binned for its
+effective width and length. The threshold carries the corner's delvto, the
+body term from k1, k2 and the surface potential from ndep, the narrow-width
+term k3, and kt1 and kt2. A triode device's mobility carries ute and the field
+terms ua, ub and uc with their temperature coefficients, and a stack is taken
+device by device from its own source voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand
+     - simulated
+     - held within
+   * - ring frequency at 1.30 V, from the simulated starving current
+     - 233.0 kHz
+     - 212.2 kHz
+     - 30 %
+   * - PTAT core current at 27 C
+     - 19.39 nA
+     - 21.42 nA
+     - 30 %
+   * - PTAT core current, 100 C over 0 C
+     - 1.603
+     - 1.522
+     - 10 %
+   * - share, PTAT copy over the summing current at 200 kHz
+     - 0.221
+     - 0.231
+     - 30 %
+   * - PTAT floor at vctrl_min, ff_hot, code 7
+     - 106.5 kHz
+     - 106.4 kHz
+     - 30 %
+   * - mean supply current at 200 kHz
+     - 756 nA
+     - 719 nA
+     - 30 %
+   * - summing diode current sigma, 40 fixed-seed samples
+     - 0.83 %
+     - 0.93 %
+     - 30 %
+   * - triode pair of RB at 27 C
+     - 0.428 Mohm
+     - 0.426 Mohm
+     - 5 %
+   * - tuning chain at 27 C
+     - 4.00 Mohm
+     - 3.98 Mohm
+     - 5 %
+   * - tuning branch drift at 74.4 nA, 100 C over 0 C
+     - -6.48 %
+     - -6.53 %
+     - 1.5 points
+   * - end drift f(100 C) - f(0 C), codes 0, 2 and 7
+     - -6.05 %, -0.83 %, +8.97 %
+     - -7.76 %, -2.24 %, +7.57 %
+     - 2.5 points
+   * - frequency sag at 50 C, codes 0, 2 and 7
+     - +0.17 %, -0.02 %, -0.53 %
+     - +0.14 %, +0.02 %, -0.32 %
+     - 0.3 points
+   * - ring frequency over current, 100 C over 0 C
+     - -6.5 %
+     - -5.5 % to -4.7 %
+     - a factor of 0.6 to 1.6
+
+The frequency drift of a code is predicted at the vctrl that gives 200 kHz at
+27 C. The PTAT current follows n UT ln K over RB, the tuning current solves
+I = (vctrl - VGS(I, T)) / R(I, T), and the ring's frequency over its current
+follows the travel 2 VDD - Vtn - |Vtp| of a node in one period, the three
+parts weighted by the share at 27 C. With the branch drift's sign swapped the
+hand gives +6.6 % at code 0, and with the PTAT drift's sign swapped about
+-20 %, so either swap fails the 2.5-point bound, and the test holds both
+cases.
+
+The hand end drift reads 1.4 to 1.7 points high, so its best code at tt is 2
+where the tempco bench finds 3. The constant n lets I_P rise 8 to 13 points
+more than in the kit, where the pair's voltage falls from 1.56 to 1.48 times
+UT ln K between 0 and 100 C, and the hand I_P sags 1.1 % at 50 C at code 3
+where the kit gives 0.25 %. The hand ring coefficient is 1.2 to 1.4 times the
+simulated one, because the swing model does not follow the current level.
+The hand frequency equation needs about 10 % less current than the ring, so
+the hand tuning branch runs at a lower current and drifts 2.3 to 2.8 points
+less than at the simulated point. The ff_hot floor is 323 kHz times the
+typical share, or 351 kHz without the triode pair, against the plan's
+360 kHz (design review, row 2).
+
+The hand mismatch budget gives a frequency sigma of 1.85 % at tt. Its largest
+terms are the PTAT copy (1.08 % of frequency), the tuning device (0.85 %),
+the PTAT mirror and pair (0.46 % and 0.45 %) and the bias mirror and diode
+(0.41 % and 0.38 %). The share of code 3 at 27 C runs from 0.852 to 1.202
+times its typical value over the corners of the specification.
+
+Temperature drift
+-----------------
+
+The tempco bench measures temp_drift at tt, ss_cold and ff_hot, and the
+study behind the PTAT share, the curvature and the trim strings is in
+doc/tempco.rst. The best codes give 0.12 % p-p at tt (code 3), 0.59 % at
+ss_cold (code 6) and 0.99 % at ff_hot (code 1).
+
+Output buffer
+   * - start-up
+     - PMOS injector 1/1 from vdd into the pair's diode, gate on sx; one MIM
+       unit from sx to vss
+     - none after start-up
+
+The summing diode and the NMOS bias branch run at half the starving current
+because their devices are stacks of two starving units in series, which saves
+about 200 nA against a 1:1 copy. The starving devices are 2 um wide, the
+finger of the mirror units that bias them, so a quarter-width device still has
+a legal width for the fault below. All copies are plain mirrors. A plain PMOS
+copy moves by several percent over its output range in weak inversion
+(doc/primitives.rst, Current mirror), but the units here run at 13 nA to
+200 nA, and the figures below meet the duty and tuning rows at every corner,
+so the cascoded form, with its bias legs and start-up hazard (design review,
+row 11), is not used.
+
+The start-up node sx starts at zero with the supply, so the injector conducts
+and lifts the pair's diode until the core's own copy has charged sx to vdd.
+The injector then carries no current. The node only discharges when the
+supply goes away, so a core that stopped after power-up would not be
+restarted.
+
+The xhigh_po body has a temperature coefficient that ngspice does not apply,
+so every bench scales the length of each xhigh_po instance for its own
+temperature before it runs (doc/kit.rst). The tuning bench prints f_low with
+and without this step: at ff_hot the step raises f_low by 15 % (58.2 kHz
+against 50.6 kHz with trim code 7), which matches the 16 % of the design
+review.
+
+Benches
+-------
+
+Each bench is an ngspice deck in ``benches/vco`` that ``enalp.bench`` runs as
+a signoff command. The runner reads the corner from signoff's environment,
+writes the netlist with the resistor step, runs the deck with one thread in
+the run folder and computes the figures with ``enalp.measure``. Frequency is
+taken between rising crossings of VDD/2 at out over at least five whole
+periods after 20 us, and a point that gives fewer prints no figure, so its row
+fails. Every transient starts from the operating point with the ring nodes
+held by ``.ic`` and then released, except the power-up run of the start-up
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - run time for one corner and code
+   * - tuning
+     - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps (400 us
+       at vctrl_min, 150 us up to 40 %, 70 us above), then vctrl_min without
+       the resistor step
+     - 47 s to 73 s
+   * - power
+     - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
+       the range, the mean supply current over whole periods of the last run,
+       then the tuning branch's current at that vctrl at 0 and 100 C; the
+       transients run at reltol 1e-4, because at the default the output's
+       fast edges move the mean current by up to 5 %
+     - 18 s to 32 s
+   * - startup
+     - a 10 us supply ramp from zero with every node at zero, 300 us, then
+       the same block from its conducting operating point, 60 us, at the
+       design table's vctrl = 1.257 V and trim code 3
      - 26 s to 30 s
 
 The start-up bench prints settle_us only when the core is conducting at the
