@@ -117,32 +117,37 @@ def root_sum_square(values):
     return math.sqrt(sum(value ** 2 for value in values))
 
 
+CORE_TERMS = ("ptat pair", "ptat mirror", "rb", "rb triode pair")
+PTAT_TERMS = CORE_TERMS + ("ptat copy",)
+TUNING_TERMS = ("tuning device", "tuning resistors")
+RING_TERMS = ("bias diode", "starving pmos", "starving nmos", "ring mim")
+
+
 def groups(terms):
     """[(group, measured quantity, its hand sigma, its weight in f, hand terms)] of the budget at the design point.
 
     The summing diode's threshold moves the nb branch's current with it, so it enters the bias branch's ratio,
     and the other half of its weight, through the P starving devices, is left in f over the currents.
     """
-    try:
-        part = terms["ptat pair"].weight
-        rows = [
-            ("ptat core", "core", root_sum_square([terms[name].sigma for name in ("ptat pair", "ptat mirror", "rb")]),
-             part, "ptat pair, ptat mirror, rb"),
-            ("ptat copy", "copy", terms["ptat copy"].sigma, part, "ptat copy"),
-            ("tuning", "tuning", root_sum_square([terms[name].sigma for name in ("tuning device", "tuning resistors")]),
-             terms["tuning device"].weight, "tuning device, tuning resistors"),
-            ("bias branch", "bias", root_sum_square([terms[name].sigma for name in ("bias mirror", "summing diode")]),
-             terms["bias mirror"].weight, "bias mirror, summing diode"),
-            ("ring", "ring", root_sum_square([terms["summing diode"].sigma * terms["summing diode"].weight / 2]
-                                             + [terms[name].frequency for name in ("bias diode", "starving pmos", "starving nmos", "ring mim")]),
-             1.0, "half the summing diode, bias diode, starving pmos, starving nmos, ring mim"),
-        ]
-    except KeyError as missing:
-        raise StudyError(f"the hand budget has no term {missing}") from None
-    return rows
+    named = set(PTAT_TERMS + TUNING_TERMS + RING_TERMS + ("bias mirror", "summing diode"))
+    if missing := sorted(named - set(terms)):
+        raise StudyError(f"the hand budget has no term {', '.join(repr(name) for name in missing)}")
+    if unknown := sorted(set(terms) - named):
+        raise StudyError(f"the hand budget's terms {', '.join(unknown)} belong to no group")
+    part = terms["ptat pair"].weight
+    diode = terms["summing diode"]
+    return [
+        ("ptat core", "core", root_sum_square([terms[name].sigma for name in CORE_TERMS]), part, ", ".join(CORE_TERMS)),
+        ("ptat copy", "copy", terms["ptat copy"].sigma, part, "ptat copy"),
+        ("tuning", "tuning", root_sum_square([terms[name].sigma for name in TUNING_TERMS]),
+         terms["tuning device"].weight, ", ".join(TUNING_TERMS)),
+        ("bias branch", "bias", root_sum_square([terms["bias mirror"].sigma, diode.sigma]),
+         terms["bias mirror"].weight, "bias mirror, summing diode"),
+        ("ring", "ring", root_sum_square([diode.sigma * diode.weight / 2] + [terms[name].frequency for name in RING_TERMS]),
+         1.0, "half the summing diode, " + ", ".join(RING_TERMS)),
+    ]
 
 
-PTAT_TERMS = ("ptat pair", "ptat mirror", "ptat copy", "rb")
 QUANTITIES = {
     "core": "I_P, core mirror pg",
     "copy": "copy over I_P",

@@ -109,7 +109,7 @@ def test_spread_is_the_sample_sigma_over_the_mean():
 def terms(**sigmas):
     """A budget whose every term has current sigma 1 % unless given, at a PTAT share of 0.2."""
     names = ["summing diode", "bias mirror", "bias diode", "starving pmos", "starving nmos", "tuning device",
-             "tuning resistors", "ptat pair", "ptat mirror", "ptat copy", "rb", "ring mim"]
+             "tuning resistors", "ptat pair", "ptat mirror", "ptat copy", "rb", "rb triode pair", "ring mim"]
     weights = {"summing diode": 1.0, "bias mirror": 0.5, "bias diode": 0.5, "starving pmos": 0.1, "starving nmos": 0.1,
                "tuning device": 0.8, "tuning resistors": 0.8, "ring mim": 0.2}
     counts = {"starving pmos": 5, "starving nmos": 5, "ring mim": 5}
@@ -125,7 +125,7 @@ def rows(samples, found, total, ideal=None):
 def test_each_group_is_compared_with_its_own_hand_terms():
     found, total = terms(ptat_pair=0.03, ptat_mirror=0.04, tuning_device=0.02, bias_mirror=0.005)
     groups = {group: (expected, weight) for group, _, expected, weight, _ in mcstudy.groups(found)}
-    assert groups["ptat core"] == (pytest.approx(math.sqrt(0.03 ** 2 + 0.04 ** 2 + 0.01 ** 2)), 0.2)
+    assert groups["ptat core"] == (pytest.approx(math.sqrt(0.03 ** 2 + 0.04 ** 2 + 2 * 0.01 ** 2)), 0.2)
     assert groups["ptat copy"] == (pytest.approx(0.01), 0.2)
     assert groups["tuning"] == (pytest.approx(math.sqrt(0.02 ** 2 + 0.01 ** 2)), 0.8)
     assert groups["bias branch"] == (pytest.approx(math.sqrt(0.005 ** 2 + 0.01 ** 2)), 0.5)
@@ -133,6 +133,14 @@ def test_each_group_is_compared_with_its_own_hand_terms():
     assert groups["ring"] == (pytest.approx(ring), 1.0)
     with pytest.raises(mcstudy.StudyError, match="no term 'rb'"):
         mcstudy.groups({name: term for name, term in found.items() if name != "rb"})
+    with pytest.raises(mcstudy.StudyError, match="core trim belong to no group"):
+        mcstudy.groups(dict(found, **{"core trim": hand.Term(0.01, 0.2)}))
+
+
+def test_the_groups_hold_every_term_of_the_design_budget_once():
+    found, _ = hand.mismatch_budget()
+    names = [name for *_, names in mcstudy.groups(found) for name in names.replace("half the ", "").split(", ")]
+    assert sorted(names) == sorted(list(found) + ["summing diode"])
 
 
 def test_the_table_gives_each_measured_sigma_beside_its_hand_figure():
