@@ -339,3 +339,69 @@ result.
      - The start-up bench's figures agree with the review's 10 us ramps
        within 0.2 us at ss_cold, ss_hot and ff_hot (doc/vco.rst, Results).
      - Fixed in the bench.
+
+The change of the PTAT trim (RB as four parallel strings, the triode pair and
+the full-current copy) went through the same review, by a reviewer given the
+specification, the plan and the change alone, with plain ngspice runs at the
+corners and crossings. Start-up at every code and corner, the triode pair at
+low supply, tuning_low at ff_hot with code 7 (106.6 kHz), tuning_high with
+code 0 and the supply current (at most 1.03 uA at ff, res high, 100 C) held.
+Rows 18 to 23 are its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - 18
+     - At the crossing ss, 3.6 V, res and cap high the needed code is about
+       8.2, past the range; code 7 gives 1.67 % p-p. At ff, 3.0 V it is
+       about -0.06 and code 0 gives 0.46 %. One code moves the drift by 1.3 %
+       to 3.8 %, so half a step is 0.65 % to 1.9 %, against the plan's 0.5 %.
+     - medium
+     - Finer steps or a wider range; three bits cannot give both.
+     - Listed as enalp:miss:trim_range_ss_high_vdd and
+       enalp:miss:trim_half_step.
+     - Open.
+   * - 19
+     - Five periods after 20 us from the DC operating point catch the ring
+       still starting and read 1.45 % at tt code 3 instead of 0.12 %.
+     - medium
+     - Start the ring from held nodes.
+     - Every bench holds the ring nodes with .ic, and the tempco bench reads
+       0.118 % at tt code 3, the reviewer's settled figure.
+     - Covered by the benches' start.
+   * - 20
+     - The PTAT copy dominates mismatch: copied current sigma 7.3 % in 40
+       seeds, 1.7 % of the frequency sigma at a share of 0.23.
+     - medium
+     - A larger copy path.
+     - ``make mc N=300`` gives 4.67 % for the copy's ratio to I_P and 1.98 %
+       for f; listed as enalp:miss:ptat_copy_mismatch.
+     - Open. mc_sigma holds.
+   * - 21
+     - The 10/19/38 strings are not exactly binary, so the step from code 3
+       to 4 is about 25 % smaller than its neighbours.
+     - low
+     - Strings of 10, 20 and 40 segments.
+     - The study's end drifts by code (doc/tempco.rst).
+     - Open.
+   * - 22
+     - An off switch leaks 65 pA at ff, 3.6 V, 100 C, 1 % of I_P at code 0,
+       only when hot.
+     - low
+     - A longer switch.
+     - None yet.
+     - Open.
+   * - 23
+     - A core held off with sx charged stays off while the ring runs on the
+       tuning current alone.
+     - low
+     - None; every power-up and dip restarts it.
+     - The reviewer's power-up and dip runs.
+     - Accepted.

@@ -12,8 +12,8 @@ picks it. Calibration then restores 200 kHz through vctrl, so every code has
 its own control voltage and its own branch drift.
 
 The figures of this chapter come from the tempco bench at the three corners
-of the temp_drift row (``signoff run signoff/vco.toml``, the run recorded
-in the closing note of the study, commit 3bbf894), from the same bench at the
+of the temp_drift row (``signoff run signoff/vco.toml`` at commit 3bbf894,
+on a shared machine), from the same bench at the
 crossings (``signoff sim signoff/crossings/vco.toml tempco --corner NAME``)
 and from ``python3 -m enalp.study`` on each of those runs' logs (``make
 study`` and ``make vco-crossings``). The study runs an operating point at 0,

@@ -126,24 +126,38 @@ bench.
 
    * - bench
      - what it runs
-     - run time for one corner and code
+     - transients for one corner and code
    * - tuning
      - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps (400 us
        at vctrl_min, 150 us up to 40 %, 70 us above), then vctrl_min without
        the resistor step
-     - 47 s to 73 s
+     - 16
    * - power
      - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
        the range, the mean supply current over whole periods of the last run,
        then the tuning branch's current at that vctrl at 0 and 100 C; the
        transients run at reltol 1e-4, because at the default the output's
        fast edges move the mean current by up to 5 %
-     - 18 s to 32 s
+     - 2 to 6, and two operating points
    * - startup
      - a 10 us supply ramp from zero with every node at zero, 300 us, then
        the same block from its conducting operating point, 60 us, at the
        design table's vctrl = 1.257 V and trim code 3
-     - 26 s to 30 s
+     - 2
+   * - tempco
+     - for each code a secant search for 200 kHz at 27 C, then 0 and 100 C;
+       the best two codes also at 25, 50 and 75 C, and the best code at 0, 50
+       and 100 C without the resistor step (doc/tempco.rst); at tt, ss_cold
+       and ff_hot
+     - 40 to 45, and two operating points
+   * - mc
+     - one transient at the design table's vctrl and code, with the operating
+       currents of the mismatch budget's groups; 40 fixed-seed samples at tt
+     - 1 a sample
+   * - supply
+     - the design table's vctrl and code at 3.0, 3.3 and 3.6 V; prints the
+       stretch figure (f(3.6 V) - f(3.0 V)) / (0.6 V f(3.3 V))
+     - 3
 
 The start-up bench prints settle_us only when the core is conducting at the
 operating point and both runs end within 1 % of the same frequency. The
@@ -152,10 +166,11 @@ planted dead core (below) fails the row for that reason.
 Results
 -------
 
-The figures below are the schematic's, from the ``signoff run
-signoff/vco.toml`` of ``.ci/run`` on a fresh clone at commit 7fbe162, run on
-two cores, and the run times in the bench table come from the same run. Every row holds at every
-corner with trim codes 0 and 7.
+The figures below are the schematic's, from a ``signoff run
+signoff/vco.toml`` at commit 3bbf894 on three cores of a shared machine, with
+the sizes that CI signs off. Every row holds at every corner with trim codes 0
+and 7. Each bench prints its own run time (runtime_s), and CI prints the time
+of each signoff group; the shared machine's times are not a measure of CI.
 
 .. list-table::
    :header-rows: 1
@@ -169,85 +184,85 @@ corner with trim codes 0 and 7.
      - vctrl for 200 kHz (V)
      - branch drift at that vctrl (% per 100 K)
    * - tt, 0
-     - 21.9
-     - 481.3
-     - 1.38
-     - 46.95 to 49.42
-     - 0.723
-     - 1.344
-     - -10.2
+     - 25.4
+     - 486.5
+     - 1.08
+     - 47.27 to 49.39
+     - 0.691
+     - 1.330
+     - -9.6
    * - tt, 7
-     - 29.9
-     - 491.5
-     - 1.12
-     - 47.79 to 49.34
-     - 0.749
-     - 1.312
-     - -8.9
+     - 65.4
+     - 532.4
+     - 0.54
+     - 47.53 to 49.19
+     - 0.751
+     - 1.177
+     - -2.1
    * - ss_cold, 0
-     - 16.3
-     - 419.1
-     - 1.91
-     - 47.57 to 50.06
-     - 0.602
-     - 1.467
-     - -13.1
+     - 19.1
+     - 420.2
+     - 1.83
+     - 47.99 to 50.01
+     - 0.579
+     - 1.455
+     - -12.8
    * - ss_cold, 7
-     - 22.7
-     - 425.9
-     - 2.15
-     - 47.99 to 49.93
-     - 0.622
-     - 1.439
-     - -12.3
+     - 51.5
+     - 458.9
+     - 1.66
+     - 47.80 to 49.83
+     - 0.623
+     - 1.318
+     - -8.0
    * - ss_hot, 0
-     - 32.2
-     - 306.1
-     - 3.10
-     - 47.41 to 49.13
-     - 0.693
-     - 1.611
-     - -16.5
+     - 34.1
+     - 308.5
+     - 3.24
+     - 47.49 to 49.18
+     - 0.651
+     - 1.598
+     - -16.2
    * - ss_hot, 7
-     - 42.9
-     - 319.0
-     - 3.15
-     - 46.98 to 49.16
-     - 0.727
-     - 1.537
-     - -14.9
+     - 78.2
+     - 357.1
+     - 3.17
+     - 47.13 to 49.08
+     - 0.715
+     - 1.307
+     - -7.5
    * - ff_cold, 0
-     - 21.8
-     - 656.0
-     - 1.05
-     - 47.09 to 49.13
-     - 0.811
-     - 1.210
-     - -5.5
+     - 26.1
+     - 664.7
+     - 1.11
+     - 47.22 to 49.16
+     - 0.780
+     - 1.198
+     - -5.1
    * - ff_cold, 7
-     - 29.8
-     - 669.6
-     - 1.05
-     - 47.36 to 49.17
-     - 0.838
-     - 1.187
-     - -4.5
+     - 68.0
+     - 708.1
+     - 1.02
+     - 47.15 to 49.16
+     - 0.841
+     - 1.076
+     - +3.3
    * - ff_hot, 0
-     - 45.1
-     - 481.4
-     - 1.23
-     - 46.95 to 48.62
-     - 0.908
-     - 1.229
-     - -6.6
+     - 49.2
+     - 486.6
+     - 0.81
+     - 47.02 to 48.55
+     - 0.853
+     - 1.211
+     - -5.8
    * - ff_hot, 7
-     - 58.2
-     - 495.0
-     - 1.50
-     - 47.08 to 48.85
-     - 0.952
-     - 1.173
-     - -3.7
+     - 106.4
+     - 548.2
+     - 1.24
+     - 46.99 to 48.51
+     - 0.945
+     - 0.971
+     - +15.7
 
 .. list-table::
    :header-rows: 1
@@ -259,48 +274,48 @@ corner with trim codes 0 and 7.
      - margin
    * - tuning_low
      - at most 140 kHz
-     - 58.2 kHz
+     - 106.4 kHz
      - ff_hot, code 7
-     - 58 %
+     - 24 %
    * - tuning_high
      - at least 260 kHz
-     - 306.1 kHz
+     - 308.5 kHz
      - ss_hot, code 0
-     - 18 %
+     - 19 %
    * - nonlinearity
      - at most 5 %
-     - 3.15 %
-     - ss_hot, code 7
-     - 1.85 points
+     - 3.24 %
+     - ss_hot, code 0
+     - 1.76 points
    * - duty_cycle
      - 45 % to 55 %
-     - 46.95 %
-     - tt, code 0, at vctrl_max
-     - 1.95 points
+     - 46.99 %
+     - ff_hot, code 7
+     - 1.99 points
    * - supply_current
      - at most 1.5 uA
-     - 0.952 uA
+     - 0.945 uA
      - ff_hot, code 7
      - 37 %
+   * - temp_drift
+     - at most 2 %
+     - 0.99 %
+     - ff_hot, best code 1
+     - 1.01 points
    * - startup
      - at most 100 us
-     - 20.7 us
+     - 21.7 us
      - ss_cold
-     - 79 %
+     - 78 %
 
-The start-up times are 11.7 us (ff_cold), 15.6 us (tt), 15.8 us (ff_hot),
-19.7 us (ss_hot) and 20.7 us (ss_cold) after the end of the ramp.
+The start-up times are 12.5 us (ff_cold), 16.1 us (tt), 15.8 us (ff_hot),
+19.5 us (ss_hot) and 21.7 us (ss_cold) after the end of the ramp.
 
-The 200 kHz point lies where the tuning branch drifts downward at every
-corner of the specification, so a PTAT share can cancel it. The drift is the
-change of the branch current from 0 C to 100 C at the corner's process,
-resistor corner and supply, and it runs from -3.6 % (ff_hot, code 7, 82 nA
-at 0 C) to -16.5 % (ss_hot, code 0, 95 nA at 0 C). The branch's drift changes
-sign near 1.1 V at the ff process, so the lowest 200 kHz point, 1.17 V at
-ff_hot with code 7, is the one to watch when the branch is reshaped for the
-temperature study. At the crossing ff, 100 C, 3.0 V with res and cap low the
-point falls to 1.07 V, where the branch drifts upward (design review,
-row 16).
+With code 7 at the ff corners the 200 kHz point falls below 1.1 V, where the
+tuning branch drifts upward (+3.3 % at ff_cold, +15.7 % at ff_hot). Code 7
+is not the calibrated code there (doc/tempco.rst), and the calibrated codes
+all sit where the branch drifts downward, from -2.4 % to -13.6 %. The case
+stays listed as enalp:miss:branch_drift_ff_crossing (design review, row 16).
 
 Hand equations
 --------------
@@ -467,24 +482,38 @@ bench.
 
    * - bench
      - what it runs
-     - run time for one corner and code
+     - transients for one corner and code
    * - tuning
      - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps (400 us
        at vctrl_min, 150 us up to 40 %, 70 us above), then vctrl_min without
        the resistor step
-     - 47 s to 73 s
+     - 16
    * - power
      - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
        the range, the mean supply current over whole periods of the last run,
        then the tuning branch's current at that vctrl at 0 and 100 C; the
        transients run at reltol 1e-4, because at the default the output's
        fast edges move the mean current by up to 5 %
-     - 18 s to 32 s
+     - 2 to 6, and two operating points
    * - startup
      - a 10 us supply ramp from zero with every node at zero, 300 us, then
        the same block from its conducting operating point, 60 us, at the
        design table's vctrl = 1.257 V and trim code 3
-     - 26 s to 30 s
+     - 2
+   * - tempco
+     - for each code a secant search for 200 kHz at 27 C, then 0 and 100 C;
+       the best two codes also at 25, 50 and 75 C, and the best code at 0, 50
+       and 100 C without the resistor step (doc/tempco.rst); at tt, ss_cold
+       and ff_hot
+     - 40 to 45, and two operating points
+   * - mc
+     - one transient at the design table's vctrl and code, with the operating
+       currents of the mismatch budget's groups; 40 fixed-seed samples at tt
+     - 1 a sample
+   * - supply
+     - the design table's vctrl and code at 3.0, 3.3 and 3.6 V; prints the
+       stretch figure (f(3.6 V) - f(3.0 V)) / (0.6 V f(3.3 V))
+     - 3
 
 The start-up bench prints settle_us only when the core is conducting at the
 operating point and both runs end within 1 % of the same frequency. The

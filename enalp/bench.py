@@ -378,7 +378,10 @@ def supply(corner):
         lines.append("* a supply without a frequency, so no sensitivity")
         return lines
     low, middle, high = (found[level] for level in SUPPLIES)
-    lines.append(f"sensitivity_pct_per_v = {measure.supply_sensitivity(low, middle, high, SUPPLIES[-1] - SUPPLIES[0]):.4f}")
+    # the row bounds the size of the change, so the signed value is printed apart
+    sensitivity = measure.supply_sensitivity(low, middle, high, SUPPLIES[-1] - SUPPLIES[0])
+    lines.append(f"signed_sensitivity_pct_per_v = {sensitivity:.4f}")
+    lines.append(f"sensitivity_pct_per_v = {abs(sensitivity):.4f}")
     return lines
 
 

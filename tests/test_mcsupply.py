@@ -137,8 +137,9 @@ def test_supply_gives_the_sensitivity_with_its_sign(tmp_path, monkeypatch, frequ
     found = figures(bench.supply(bench.Corner(environment(tmp_path))))
     assert [found[name][0] for name in ("f_3v0_khz", "f_3v3_khz", "f_3v6_khz")] == [pytest.approx(value / 1e3, rel=1e-3) for value in frequencies]
     low, middle, high = (found[name][0] for name in ("f_3v0_khz", "f_3v3_khz", "f_3v6_khz"))
-    assert found["sensitivity_pct_per_v"] == [pytest.approx((high - low) / (0.6 * middle) * 100, abs=1e-3)]
-    assert found["sensitivity_pct_per_v"] == [pytest.approx(expected, rel=0.01)]
+    assert found["signed_sensitivity_pct_per_v"] == [pytest.approx((high - low) / (0.6 * middle) * 100, abs=1e-3)]
+    assert found["signed_sensitivity_pct_per_v"] == [pytest.approx(expected, rel=0.01)]
+    assert found["sensitivity_pct_per_v"] == [pytest.approx(abs(expected), rel=0.01)]
 
 
 @pytest.mark.parametrize("missing", [0, 1, 2])
@@ -231,5 +232,6 @@ meas tran last when v(out)={level / 2} rise=last td=20u
           f"{found['sensitivity_pct_per_v']:.3f} %/V; .meas {measured[3.0]:.3f}, {measured[3.3]:.3f}, {measured[3.6]:.3f} kHz, {sensitivity:.3f} %/V")
     for level, name in zip(bench.SUPPLIES, ("f_3v0_khz", "f_3v3_khz", "f_3v6_khz")):
         assert found[name] == pytest.approx(measured[level], rel=0.002)
-    assert found["sensitivity_pct_per_v"] == pytest.approx(sensitivity, abs=0.2)
-    assert math.copysign(1, found["sensitivity_pct_per_v"]) == math.copysign(1, sensitivity)
+    assert found["signed_sensitivity_pct_per_v"] == pytest.approx(sensitivity, abs=0.2)
+    assert math.copysign(1, found["signed_sensitivity_pct_per_v"]) == math.copysign(1, sensitivity)
+    assert found["sensitivity_pct_per_v"] == pytest.approx(abs(sensitivity), abs=0.2)

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_calibrations_read_every_code_of_a_tempco_log():
-    found = study.calibrations((CASES / "tempco_tt.log").read_text())
+    found = study.calibrations((CASES / "tempco_tt.txt").read_text())
     assert sorted(found) == list(range(8))
     control, frequencies = found[3]
     assert control == pytest.approx(1.2575)
@@ -18,7 +18,7 @@ def test_calibrations_read_every_code_of_a_tempco_log():
 
 
 def test_the_middle_temperatures_of_a_best_code_are_not_a_calibration_line():
-    text = (CASES / "tempco_tt.log").read_text() + "* code 3: 199.8978 kHz at 0 C, 200.0392 kHz at 25 C\n"
+    text = (CASES / "tempco_tt.txt").read_text() + "* code 3: 199.8978 kHz at 0 C, 200.0392 kHz at 25 C\n"
     assert study.calibrations(text)[3][1][0.0] == pytest.approx(199.8978)
 
 
