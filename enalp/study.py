@@ -5,14 +5,12 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit, measure
+from . import bench, kit, measure, vco
 from .spice import SimulationError, header, run
 
 TEMPS = (0.0, 25.0, 50.0, 75.0, 100.0)
 CODE = re.compile(r"^\* code (\d): (\S+) V after \d+ runs, (.+) kHz at (.+) C$")
 PROBES = {"tune": ("vco_tune", "sp"), "copy": ("vco_ptat_copy", "sp"), "sum": ("vco_sum_mirror", "sp"), "core": ("vco_core_mirror", "pg")}
-INSTANCE = {"vco_tune": "xtune0", "vco_ptat_copy": "xptat_copy0", "vco_sum_mirror": "xsum_mirror0", "vco_core_mirror": "xcore_mirror0"}
-MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 
 
 class StudyError(ValueError):
@@ -61,15 +59,11 @@ def needed(codes, drifts, shares):
 
 
 def device(netlist, cell, drain):
-    """The top device on the drain net of a subcircuit, as an ngspice vector name under xdut."""
-    match = re.search(rf"^\.subckt {cell} .*?^\.ends", netlist, re.M | re.S)
-    if not match:
-        raise StudyError(f"the netlist has no subcircuit {cell}")
-    for line in match.group(0).splitlines()[1:]:
-        words = line.split()
-        if len(words) > 5 and words[1] == drain and words[5] in MODELS.values():
-            return f"@m.xdut.{INSTANCE[cell]}.{words[0]}.m{words[5]}[id]"
-    raise StudyError(f"no device of {cell} has its drain on {drain}")
+    """The vector of the device on a drain net of one of the block's subcircuits, as the mc bench finds it."""
+    try:
+        return bench.probe(netlist, cell.removeprefix(vco.PREFIX), drain)
+    except SimulationError as error:
+        raise StudyError(str(error)) from None
 
 
 def currents_deck(process, passives, vdd, code, control, netlist):
@@ -120,7 +114,7 @@ def study(log, process, passives, vdd, target_khz, netlist, folder):
         found = currents(process, passives, vdd, code, control, netlist, Path(folder) / f"code_{code}")
         if min(min(values) for values in found.values()) <= 0:
             raise StudyError(f"code {code}: a branch carries no current {found}")
-        shares[code] = found["copy"][1] / found["sum"][1] if TEMPS[1] == 25.0 else None
+        shares[code] = found["copy"][TEMPS.index(25.0)] / found["sum"][TEMPS.index(25.0)]
         ring = None
         if frequencies.get(0.0) and frequencies.get(100.0):
             ring = ((frequencies[100.0] / found["sum"][-1]) / (frequencies[0.0] / found["sum"][0]) - 1) * 100
