@@ -68,7 +68,7 @@ study: all
 	done
 
 # the oscillator's tempco and tuning benches at the crossings of signoff/crossings/vco_corners.toml
-VCO_CROSSINGS := ss_passives_low:ss:low:3.0 ff_hot_low_vdd:ff:low:3.0 ff_passives_high:ff:high:3.6
+VCO_CROSSINGS := ss_passives_low:ss:low:3.0 ff_hot_low_vdd:ff:low:3.0 ff_passives_high:ff:high:3.6 ss_cold_high_vdd:ss:high:3.6
 vco-crossings: all
 	for item in $(VCO_CROSSINGS); do \
 	  set -- $$(echo $$item | tr : ' '); \

@@ -291,7 +291,12 @@ Crossings
 The tuning, power, start-up and tempco benches were run once at three
 crossings outside CI (``signoff sim signoff/crossings/vco.toml BENCH --corner
 NAME``, corners in signoff/crossings/vco_corners.toml, at commit 3bbf894).
-Every row holds there.
+Every row holds there. The fourth crossing, the slowest ring at vctrl_min
+(doc/vco.rst, Slow corners), was run at f6b8f78 with the same benches. Its
+tempco run fails: ngspice prints an expression error in one Newton iteration
+of code 6 at 50 C, and the bench fails on every error line. The case is
+listed as enalp:miss:tempco_expression_error, and design review row 18 gives
+that crossing's needed code from the study.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +333,14 @@ Every row holds there.
      - 1.018
      - 13.5
      - 0.36 (code 5)
+   * - ss, 0 C, 3.6 V, res and cap high
+     - 42.1
+     - 410.2
+     - 1.11 to 1.14
+     - 47.90 to 49.69
+     - 0.842
+     - 20.0
+     - no figure
 
 The ff, 3.0 V crossing is the tight one. Its best code is code 0, the end of
 the range, and code 7 leaves 13 kHz of margin on tuning_low. With code 7 its

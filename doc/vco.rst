@@ -116,10 +116,21 @@ a signoff command. The runner reads the corner from signoff's environment,
 writes the netlist with the resistor step, runs the deck with one thread in
 the run folder and computes the figures with ``enalp.measure``. Frequency is
 taken between rising crossings of VDD/2 at out over at least five whole
-periods after 20 us, and a point that gives fewer prints no figure, so its row
-fails. Every transient starts from the operating point with the ring nodes
-held by ``.ic`` and then released, except the power-up run of the start-up
-bench.
+periods after 20 us. Every transient starts from the operating point with the
+ring nodes held by ``.ic`` and then released, except the power-up run of the
+start-up bench.
+
+``enalp.measure.ring`` sorts each record in one of three ways. A ring has
+stopped when no rising crossing follows 20 us, or when the record runs on
+more than two periods past its last crossing. A record of a ring that still
+runs but holds fewer than five whole periods is short. Only a running record
+gives a frequency and a duty cycle. The bench prints which case it saw, with
+the count of whole periods and the time they span. At a tuning point whose
+record is short, the bench runs that point once more (``tuning_long.sp``)
+for 20 us plus eight periods of the first run, and takes its figures from the
+second record. A stopped ring is not run again, nor is a record with one
+rising crossing in all, which gives no period. A second record that is still
+short gives no figure. In each of these cases the row fails.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +142,7 @@ bench.
      - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps (400 us
        at vctrl_min, 150 us up to 40 %, 70 us above), then vctrl_min without
        the resistor step
-     - 16
+     - 16, and one more for each short record
    * - power
      - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
        the range, the mean supply current over whole periods of the last run,
@@ -317,6 +328,43 @@ is not the calibrated code there (doc/tempco.rst), and the calibrated codes
 all sit where the branch drifts downward, from -2.4 % to -13.6 %. The case
 stays listed as enalp:miss:branch_drift_ff_crossing (design review, row 16).
 
+Slow corners
+~~~~~~~~~~~~
+
+The slowest ring at vctrl_min is the one with the least PTAT current: ss,
+cold, res high, with code 0 (the highest RB). The crossing ss, 0 C, 3.6 V,
+res and cap high is kept in signoff/crossings/vco_corners.toml and runs with
+the other crossings (``make vco-crossings``). The runs below are ``signoff
+sim signoff/crossings/vco.toml tuning --corner ss_cold_high_vdd`` outside CI,
+with the bench of this section, on a shared machine with other runs beside
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizes
+     - first record at vctrl_min, code 0
+     - f_low, code 0 (kHz)
+     - f_low without the step (kHz)
+     - bench run time (s)
+   * - before the trim change (23d743b)
+     - 4 whole periods of 75.4 us, short; run again to 623.1 us
+     - 13.27
+     - 14.14
+     - 105
+   * - present (f6b8f78)
+     - 5 whole periods, running, just at the count
+     - 15.81
+     - 16.80
+     - 228
+
+Before the two-record rule, the first row printed no f_low, and the row
+failed at a corner where the ring runs. The second record was checked once
+against a longer first record: the present design's 400 us record at this
+corner was cut to 280 us, which left 3 whole periods, and the second run of
+526 us gave 15.814 kHz, against 15.814 kHz from the whole 400 us record. The
+run without the step gave 16.797 kHz against 16.799 kHz.
+
 Hand equations
 --------------
 
@@ -472,10 +520,21 @@ a signoff command. The runner reads the corner from signoff's environment,
 writes the netlist with the resistor step, runs the deck with one thread in
 the run folder and computes the figures with ``enalp.measure``. Frequency is
 taken between rising crossings of VDD/2 at out over at least five whole
-periods after 20 us, and a point that gives fewer prints no figure, so its row
-fails. Every transient starts from the operating point with the ring nodes
-held by ``.ic`` and then released, except the power-up run of the start-up
-bench.
+periods after 20 us. Every transient starts from the operating point with the
+ring nodes held by ``.ic`` and then released, except the power-up run of the
+start-up bench.
+
+``enalp.measure.ring`` sorts each record in one of three ways. A ring has
+stopped when no rising crossing follows 20 us, or when the record runs on
+more than two periods past its last crossing. A record of a ring that still
+runs but holds fewer than five whole periods is short. Only a running record
+gives a frequency and a duty cycle. The bench prints which case it saw, with
+the count of whole periods and the time they span. At a tuning point whose
+record is short, the bench runs that point once more (``tuning_long.sp``)
+for 20 us plus eight periods of the first run, and takes its figures from the
+second record. A stopped ring is not run again, nor is a record with one
+rising crossing in all, which gives no period. A second record that is still
+short gives no figure. In each of these cases the row fails.
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +546,7 @@ bench.
      - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps (400 us
        at vctrl_min, 150 us up to 40 %, 70 us above), then vctrl_min without
        the resistor step
-     - 16
+     - 16, and one more for each short record
    * - power
      - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
        the range, the mean supply current over whole periods of the last run,

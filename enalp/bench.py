@@ -16,6 +16,7 @@ POINTS = [0, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 20]  # in 5 % steps o
 LINEAR = POINTS[1:-1]
 RAMP_END = 10e-6
 SETTLE = 20e-6
+LONG_PERIODS = 8  # a second run's length in periods of the first, three over the five that a figure needs
 CONDUCTING = 0.5  # least source-gate voltage of the core's PMOS diode when it carries its current
 
 
@@ -78,33 +79,51 @@ def tuning(corner):
     low, high = corner.number("vctrl_min"), corner.number("vctrl_max")
     simulate(corner, "tuning.sp")
     frequencies = {}
-    for point in POINTS + ["raw"]:
-        vectors = ["out", "idd"] if point == "raw" else ["out", "idd", "n5", "sp", "nb"]
-        times, values = waveform(corner, f"point_{point}", vectors)
-        out = values["out"]
+    for index in POINTS + ["raw"]:
+        vectors = ["out", "idd"] if index == "raw" else ["out", "idd", "n5", "sp", "nb"]
+        times, values = waveform(corner, f"point_{index}", vectors)
+        control = low if index == "raw" else low + index * 0.05 * (high - low)
+        label = f"{control:.3f} V" + (" without the step" if index == "raw" else "")
+        times, out, notes = running(corner, control, times, values["out"], raw=index == "raw")
+        lines += [f"* {label}: {note}" for note in notes]
         frequency = measure.frequency(times, out, corner.vdd)
-        frequencies[point] = frequency
-        if point == "raw":
+        frequencies[index] = frequency
+        if frequency is None or index == "raw":
             continue
-        control = low + point * 0.05 * (high - low)
-        duty = measure.duty(times, out, corner.vdd)
-        if frequency is None or duty is None:
-            lines.append(f"* {control:.3f} V: no oscillation")
-            continue
-        lines.append(f"* {control:.3f} V: {khz(frequency)} kHz")
-        lines.append(f"duty_pct = {duty:.3f}")
+        lines.append(f"* {label}: {khz(frequency)} kHz")
+        lines.append(f"duty_pct = {measure.duty(times, out, corner.vdd):.3f}")
     if frequencies[0] is not None:
         lines.append(f"f_low_khz = {khz(frequencies[0])}")
     if frequencies[20] is not None:
         lines.append(f"f_high_khz = {khz(frequencies[20])}")
     if frequencies["raw"] is not None:
         lines.append(f"f_low_no_step_khz = {khz(frequencies['raw'])}")
-    controls = [low + point * 0.05 * (high - low) for point in LINEAR]
+    controls = [low + index * 0.05 * (high - low) for index in LINEAR]
     try:
-        lines.append(f"nonlinearity_pct = {measure.nonlinearity(controls, [frequencies[point] for point in LINEAR]):.4f}")
+        lines.append(f"nonlinearity_pct = {measure.nonlinearity(controls, [frequencies[index] for index in LINEAR]):.4f}")
     except measure.MeasureError as error:
         lines.append(f"* no non-linearity: {error}")
     return lines
+
+
+def running(corner, control, times, out, raw=False):
+    """The record to measure at one point, with notes: a short first record is run again for LONG_PERIODS of its period."""
+    found = measure.ring(times, out, corner.vdd)
+    if found.state == "running":
+        return times, out, []
+    notes = [found.describe()]
+    if found.state == "stopped" or found.period is None:
+        return times, out, notes
+    stop = SETTLE + LONG_PERIODS * found.period
+    notes[0] += f", so again for {LONG_PERIODS} periods of {found.period * 1e6:.1f} us to {stop * 1e6:.1f} us"
+    point(corner, control)
+    (corner.folder / "long.spice").write_text(f".csparam stop = {stop:.6e}\n.csparam raw = {int(raw)}\n")
+    simulate(corner, "tuning_long.sp")
+    times, values = waveform(corner, "long", ["out", "idd"])
+    found = measure.ring(times, values["out"], corner.vdd)
+    if found.state != "running":
+        notes.append(f"second run {found.describe()}")
+    return times, values["out"], notes
 
 
 def point(corner, control, trim=None):
@@ -353,7 +372,7 @@ def mc(corner):
     frequency = measure.frequency(times, values["out"], corner.vdd)
     lines.append(f"* {control:g} V, trim code {trim}")
     if frequency is None:
-        lines.append("* no oscillation, so no frequency")
+        lines.append(f"* {measure.ring(times, values['out'], corner.vdd).describe()}, so no frequency")
     else:
         lines.append(f"f_khz = {khz(frequency)}")
     return lines + [f"{name}_na = {current * 1e9:.4f}" for name, current in currents.items()]
@@ -370,7 +389,7 @@ def supply(corner):
         times, values = waveform(corner, f"supply_{level:.1f}", ["out"])
         found[level] = measure.frequency(times, values["out"], level)
         if found[level] is None:
-            lines.append(f"* {level:.1f} V: no oscillation")
+            lines.append(f"* {level:.1f} V: {measure.ring(times, values['out'], level).describe()}")
         else:
             label = f"{level:.1f}".replace(".", "v")
             lines.append(f"f_{label}_khz = {khz(found[level])}")

@@ -3,6 +3,7 @@
 import bisect
 import math
 import re
+import typing
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -170,19 +171,62 @@ def crossings(times, values, level, rising=True):
     return found
 
 
-def rising_after(times, values, vdd, after, periods):
-    """Rising crossings of vdd/2 later than after, or None when they give fewer than periods whole periods."""
+class Ring(typing.NamedTuple):
+    """What a record shows after its start: running with enough whole periods, short of them, or stopped."""
+
+    state: str
+    rising: list
+    period: float | None
+    after: float
+    end: float
+    periods: int
+
+    def describe(self):
+        """One line for the bench's log: how many whole periods in what time, or where the crossings end."""
+        span = (self.end - self.after) * 1e6
+        if self.state == "stopped" and not self.rising:
+            return f"stopped: no rising crossing in the {span:.1f} us after {self.after * 1e6:g} us"
+        if self.state == "stopped":
+            return (f"stopped: the rising crossings end at {self.rising[-1] * 1e6:.1f} us, "
+                    f"{(self.end - self.rising[-1]) * 1e6:.1f} us before the record ends, over two periods of {self.period * 1e6:.1f} us")
+        whole = max(len(self.rising) - 1, 0)
+        text = f"{whole} whole periods in the {span:.1f} us after {self.after * 1e6:g} us"
+        return text if self.state == "running" else f"too few periods: {text}, fewer than {self.periods}"
+
+
+def ring(times, values, vdd, after=20e-6, periods=5):
+    """Sort a record of out into a running ring, a short record of a ring that runs, or a ring that stops.
+
+    A ring has stopped when no rising crossing of vdd/2 follows after, or when the record runs on more than two
+    periods past its last crossing. The period is the mean spacing of the crossings after the start, or with one
+    such crossing the spacing before it; a lone crossing in the whole record leaves a short record.
+    """
     if finite(vdd, "vdd") <= 0:
         raise MeasureError(f"vdd is {vdd!r}, not positive")
     finite(after, "the start of the measurement")
     if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
         raise MeasureError(f"{periods!r} periods")
-    found = [time for time in crossings(times, values, vdd / 2) if time > after]
-    if len(found) < periods + 1:
-        return None
-    # a ring that stops keeps its early crossings, so the record must not run on past two periods
-    period = (found[-1] - found[0]) / (len(found) - 1)
-    return None if times[-1] - found[-1] > 2 * period else found
+    times, values = waveform(times, values)
+    every = crossings(times, values, vdd / 2)
+    found = [time for time in every if time > after]
+    period = None
+    if len(found) >= 2:
+        period = (found[-1] - found[0]) / (len(found) - 1)
+    elif len(every) >= 2 and found:
+        period = every[-1] - every[-2]
+    if not found or (period is not None and times[-1] - found[-1] > 2 * period):
+        state = "stopped"
+    elif len(found) < periods + 1:
+        state = "short"
+    else:
+        state = "running"
+    return Ring(state, found, period, after, times[-1], periods)
+
+
+def rising_after(times, values, vdd, after, periods):
+    """Rising crossings of vdd/2 later than after, or None unless the ring runs for periods whole periods."""
+    found = ring(times, values, vdd, after, periods)
+    return found.rising if found.state == "running" else None
 
 
 def frequency(times, values, vdd, after=20e-6, periods=5):

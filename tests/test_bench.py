@@ -91,13 +91,92 @@ def test_a_point_that_does_not_run_gives_no_duty_and_no_nonlinearity(tmp_path, m
     found = figures(lines)
     assert len(found["duty_pct"]) == 14
     assert "nonlinearity_pct" not in found
-    assert any("no oscillation" in line for line in lines)
+    assert any("stopped: no rising crossing" in line for line in lines)
 
 
 def test_no_oscillation_at_the_ends_prints_no_tuning_figure(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "simulate", fake_tuning(tmp_path, missing=(0, 20)))
     found = figures(bench.tuning(bench.Corner(environment(tmp_path))))
     assert "f_low_khz" not in found and "f_high_khz" not in found
+
+
+def fake_slow(folder, case, long_stop=None):
+    """The tuning deck with point 0 from a committed ring case, and the second run a ring of 75 us up to the asked stop or long_stop."""
+    runs = []
+
+    def simulate(corner, deck, minutes=20):
+        if deck == "tuning_long.sp":
+            settings = dict(line.split()[1::2] for line in (folder / "long.spice").read_text().splitlines())
+            runs.append(float(settings["stop"]))
+            stop = long_stop if long_stop is not None else runs[-1]
+            (folder / "long").write_text(square(1 / 75e-6, stop, 50.0, (1e-6,)))
+            return ""
+        fake_tuning(folder)(corner, deck, minutes)
+        rows = []
+        for line in (CASES / "ring" / f"{case}.txt").read_text().splitlines():
+            time, out = line.split()
+            rows.append(f"{time} {out}" + f" {time} 1e-6 {time} 0 {time} 0 {time} 0")
+        (folder / "point_0").write_text("\n".join(rows) + "\n")
+        return ""
+    return simulate, runs
+
+
+def test_four_periods_at_vctrl_min_give_no_figure_from_them_but_a_second_run_of_eight(tmp_path, monkeypatch):
+    simulate, runs = fake_slow(tmp_path, "four_periods")
+    monkeypatch.setattr(bench, "simulate", simulate)
+    lines = bench.tuning(bench.Corner(environment(tmp_path)))
+    assert runs == [pytest.approx(20e-6 + 8 * 75e-6)]
+    assert any("0.500 V: too few periods: 4 whole periods in the 380.0 us after 20 us, fewer than 5, so again for 8 periods" in line
+               for line in lines)
+    assert figures(lines)["f_low_khz"] == [pytest.approx(13.333, rel=2e-3)]
+
+
+def test_a_second_run_still_short_prints_how_many_periods_and_no_figure(tmp_path, monkeypatch):
+    simulate, runs = fake_slow(tmp_path, "four_periods", long_stop=330e-6)
+    monkeypatch.setattr(bench, "simulate", simulate)
+    lines = bench.tuning(bench.Corner(environment(tmp_path)))
+    assert len(runs) == 1 and "f_low_khz" not in figures(lines)
+    assert any("second run too few periods: 3 whole periods in the 310.0 us after 20 us" in line for line in lines)
+
+
+@pytest.mark.parametrize("case, said", [("none", "stopped: no rising crossing"), ("stops_halfway", "stopped: the rising crossings end")])
+def test_a_ring_that_stops_at_vctrl_min_is_not_run_again_and_gives_no_figure(tmp_path, monkeypatch, case, said):
+    simulate, runs = fake_slow(tmp_path, case)
+    monkeypatch.setattr(bench, "simulate", simulate)
+    lines = bench.tuning(bench.Corner(environment(tmp_path)))
+    assert runs == [] and "f_low_khz" not in figures(lines)
+    assert any(line.startswith(f"* 0.500 V: {said}") for line in lines)
+
+
+def test_five_periods_at_vctrl_min_give_the_figure_from_the_first_run(tmp_path, monkeypatch):
+    simulate, runs = fake_slow(tmp_path, "at_count")
+    monkeypatch.setattr(bench, "simulate", simulate)
+    assert runs == [] and figures(bench.tuning(bench.Corner(environment(tmp_path))))["f_low_khz"] == [pytest.approx(1 / 75e-3, rel=1e-5)]
+
+
+def test_a_second_run_without_a_record_is_a_failure(tmp_path, monkeypatch):
+    simulate, runs = fake_slow(tmp_path, "four_periods")
+
+    def lost(corner, deck, minutes=20):
+        simulate(corner, deck, minutes)
+        if deck == "tuning_long.sp":
+            (tmp_path / "long").unlink()
+        return ""
+    monkeypatch.setattr(bench, "simulate", lost)
+    with pytest.raises(measure.MeasureError):
+        bench.tuning(bench.Corner(environment(tmp_path)))
+
+
+def test_a_garbled_first_record_is_a_failure(tmp_path, monkeypatch):
+    simulate, runs = fake_slow(tmp_path, "four_periods")
+
+    def garbled(corner, deck, minutes=20):
+        simulate(corner, deck, minutes)
+        (tmp_path / "point_0").write_text("0.0 0.0 0.0\n")
+        return ""
+    monkeypatch.setattr(bench, "simulate", garbled)
+    with pytest.raises(measure.MeasureError):
+        bench.tuning(bench.Corner(environment(tmp_path)))
 
 
 def fake_startup(folder, final, pg):

@@ -98,7 +98,7 @@ def test_mc_gives_no_frequency_for_a_ring_that_does_not_run(tmp_path, monkeypatc
     monkeypatch.setattr(bench, "simulate", fake_mc(tmp_path, None))
     lines = bench.mc(bench.Corner(mc_environment(tmp_path)))
     assert "f_khz" not in figures(lines) and "ptat_core_na" in figures(lines)
-    assert any("no oscillation" in line for line in lines)
+    assert any(line.startswith("* stopped: ") and line.endswith(", so no frequency") for line in lines)
 
 
 def test_mc_fails_on_a_missing_current(tmp_path, monkeypatch):

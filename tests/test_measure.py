@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -511,3 +512,59 @@ def test_parse_columns_refuses_bad_names():
     for columns in ([], ["out", "out"]):
         with pytest.raises(measure.MeasureError):
             measure.parse_columns(WRDATA, columns)
+
+
+RINGS = Path(__file__).parent / "cases" / "ring"
+
+
+def ring_case(name):
+    times, values = measure.parse_columns((RINGS / f"{name}.txt").read_text(), ["out"])
+    return measure.ring(times, values["out"], 3.0)
+
+
+def test_four_periods_in_the_window_are_too_few_and_give_no_frequency():
+    found = ring_case("four_periods")
+    assert found.state == "short" and found.period == pytest.approx(75e-6)
+    assert "too few periods: 4 whole periods in the 380.0 us after 20 us, fewer than 5" in found.describe()
+    times, values = measure.parse_columns((RINGS / "four_periods.txt").read_text(), ["out"])
+    assert measure.frequency(times, values["out"], 3.0) is None
+
+
+def test_exactly_five_periods_give_a_frequency():
+    found = ring_case("at_count")
+    assert found.state == "running" and len(found.rising) == 6
+    times, values = measure.parse_columns((RINGS / "at_count.txt").read_text(), ["out"])
+    assert measure.frequency(times, values["out"], 3.0) == pytest.approx(1 / 75e-6)
+
+
+def test_a_record_without_a_crossing_after_the_start_is_a_stop():
+    found = ring_case("none")
+    assert found.state == "stopped" and found.rising == []
+    assert found.describe() == "stopped: no rising crossing in the 380.0 us after 20 us"
+
+
+def test_crossings_that_end_halfway_are_a_stop_not_a_short_record():
+    found = ring_case("stops_halfway")
+    assert found.state == "stopped" and found.period == pytest.approx(20e-6)
+    assert "the rising crossings end at 185.1 us, 215.0 us before the record ends" in found.describe()
+
+
+def test_a_lone_crossing_after_the_start_takes_its_period_from_the_one_before():
+    times, values = square([(12e-6, 17e-6), (22e-6, 27e-6)], 30e-6)
+    found = measure.ring(times, values, VDD)
+    assert found.state == "short" and found.period == pytest.approx(10e-6)
+    times, values = square([(12e-6, 17e-6), (22e-6, 27e-6)], 43e-6)
+    assert measure.ring(times, values, VDD).state == "stopped"
+
+
+def test_a_lone_crossing_in_the_whole_record_has_no_period():
+    times, values = square([(22e-6, 27e-6)], 30e-6)
+    found = measure.ring(times, values, VDD)
+    assert found.state == "short" and found.period is None
+
+
+@pytest.mark.parametrize("text", ["", "0.0 0.0\n1.0e-6 nan\n", "0.0 0.0\n1.0e-6\n", "0.0 0.0 1.0\n"])
+def test_a_missing_or_garbled_ring_record_fails(text):
+    with pytest.raises(measure.MeasureError):
+        times, values = measure.parse_columns(text, ["out"])
+        measure.ring(times, values["out"], 3.0)
