@@ -483,327 +483,6 @@ doc/tempco.rst. The best codes give 0.12 % p-p at tt (code 3), 0.59 % at
 ss_cold (code 6) and 0.99 % at ff_hot (code 1).
 
 Output buffer
-   * - start-up
-     - PMOS injector 1/1 from vdd into the pair's diode, gate on sx; one MIM
-       unit from sx to vss
-     - none after start-up
-
-The summing diode and the NMOS bias branch run at half the starving current
-because their devices are stacks of two starving units in series, which saves
-about 200 nA against a 1:1 copy. The starving devices are 2 um wide, the
-finger of the mirror units that bias them, so a quarter-width device still has
-a legal width for the fault below. All copies are plain mirrors. A plain PMOS
-copy moves by several percent over its output range in weak inversion
-(doc/primitives.rst, Current mirror), but the units here run at 13 nA to
-200 nA, and the figures below meet the duty and tuning rows at every corner,
-so the cascoded form, with its bias legs and start-up hazard (design review,
-row 11), is not used.
-
-The start-up node sx starts at zero with the supply, so the injector conducts
-and lifts the pair's diode until the core's own copy has charged sx to vdd.
-The injector then carries no current. The node only discharges when the
-supply goes away, so a core that stopped after power-up would not be
-restarted.
-
-The xhigh_po body has a temperature coefficient that ngspice does not apply,
-so every bench scales the length of each xhigh_po instance for its own
-temperature before it runs (doc/kit.rst). The tuning bench prints f_low with
-and without this step: at ff_hot the step raises f_low by 15 % (58.2 kHz
-against 50.6 kHz with trim code 7), which matches the 16 % of the design
-review.
-
-Benches
--------
-
-Each bench is an ngspice deck in ``benches/vco`` that ``enalp.bench`` runs as
-a signoff command. The runner reads the corner from signoff's environment,
-writes the netlist with the resistor step, runs the deck with one thread in
-the run folder and computes the figures with ``enalp.measure``. Frequency is
-taken between rising crossings of VDD/2 at out over at least five whole
-periods after 20 us. Every transient starts from the operating point with the
-ring nodes held by ``.ic`` and then released, except the power-up run of the
-start-up bench.
-
-``enalp.measure.ring`` sorts each record in one of three ways. A ring has
-stopped when no rising crossing follows 20 us, or when the record runs on
-more than two periods past its last crossing. A record of a ring that still
-runs but holds fewer than five whole periods is short. Only a running record
-gives a frequency and a duty cycle. The bench prints which case it saw, with
-the count of whole periods and the time they span. At a tuning point whose
-record is short, the bench runs that point once more (``tuning_long.sp``)
-for 20 us plus eight periods of the first run, and takes its figures from the
-second record. A stopped ring is not run again, nor is a record with one
-rising crossing in all, which gives no period. A second record that is still
-short gives no figure. In each of these cases the row fails.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - what it runs
-     - transients for one corner and code
-   * - tuning
-     - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps (400 us
-       at vctrl_min, 150 us up to 40 %, 70 us above), then vctrl_min without
-       the resistor step
-     - 16, and one more for each short record
-   * - power
-     - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
-       the range, the mean supply current over whole periods of the last run,
-       then the tuning branch's current at that vctrl at 0 and 100 C; the
-       transients run at reltol 1e-4, because at the default the output's
-       fast edges move the mean current by up to 5 %
-     - 2 to 6, and two operating points
-   * - startup
-     - a 10 us supply ramp from zero with every node at zero, 300 us, then
-       the same block from its conducting operating point, 60 us, at the
-       design table's vctrl = 1.257 V and trim code 3
-     - 2
-   * - tempco
-     - for each code a secant search for 200 kHz at 27 C, then 0 and 100 C;
-       the best two codes also at 25, 50 and 75 C, and the best code at 0, 50
-       and 100 C without the resistor step (doc/tempco.rst); at tt, ss_cold
-       and ff_hot
-     - 40 to 45, and two operating points
-   * - mc
-     - one transient at the design table's vctrl and code, with the operating
-       currents of the mismatch budget's groups; 40 fixed-seed samples at tt
-     - 1 a sample
-   * - supply
-     - the design table's vctrl and code at 3.0, 3.3 and 3.6 V; prints the
-       stretch figure (f(3.6 V) - f(3.0 V)) / (0.6 V f(3.3 V))
-     - 3
-
-The start-up bench prints settle_us only when the core is conducting at the
-operating point and both runs end within 1 % of the same frequency. The
-planted dead core (below) fails the row for that reason.
-
-Results
--------
-
-The figures below are the schematic's, from the ``signoff run
-signoff/vco.toml`` of ``.ci/run`` on a fresh clone at commit 7fbe162, run on
-two cores, and the run times in the bench table come from the same run. Every row holds at every
-corner with trim codes 0 and 7.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner, code
-     - f_low (kHz)
-     - f_high (kHz)
-     - non-linearity (%)
-     - duty (%)
-     - supply (uA)
-     - vctrl for 200 kHz (V)
-     - branch drift at that vctrl (% per 100 K)
-   * - tt, 0
-     - 21.9
-     - 481.3
-     - 1.38
-     - 46.95 to 49.42
-     - 0.723
-     - 1.344
-     - -10.2
-   * - tt, 7
-     - 29.9
-     - 491.5
-     - 1.12
-     - 47.79 to 49.34
-     - 0.749
-     - 1.312
-     - -8.9
-   * - ss_cold, 0
-     - 16.3
-     - 419.1
-     - 1.91
-     - 47.57 to 50.06
-     - 0.602
-     - 1.467
-     - -13.1
-   * - ss_cold, 7
-     - 22.7
-     - 425.9
-     - 2.15
-     - 47.99 to 49.93
-     - 0.622
-     - 1.439
-     - -12.3
-   * - ss_hot, 0
-     - 32.2
-     - 306.1
-     - 3.10
-     - 47.41 to 49.13
-     - 0.693
-     - 1.611
-     - -16.5
-   * - ss_hot, 7
-     - 42.9
-     - 319.0
-     - 3.15
-     - 46.98 to 49.16
-     - 0.727
-     - 1.537
-     - -14.9
-   * - ff_cold, 0
-     - 21.8
-     - 656.0
-     - 1.05
-     - 47.09 to 49.13
-     - 0.811
-     - 1.210
-     - -5.5
-   * - ff_cold, 7
-     - 29.8
-     - 669.6
-     - 1.05
-     - 47.36 to 49.17
-     - 0.838
-     - 1.187
-     - -4.5
-   * - ff_hot, 0
-     - 45.1
-     - 481.4
-     - 1.23
-     - 46.95 to 48.62
-     - 0.908
-     - 1.229
-     - -6.6
-   * - ff_hot, 7
-     - 58.2
-     - 495.0
-     - 1.50
-     - 47.08 to 48.85
-     - 0.952
-     - 1.173
-     - -3.7
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - bound
-     - worst
-     - where
-     - margin
-   * - tuning_low
-     - at most 140 kHz
-     - 58.2 kHz
-     - ff_hot, code 7
-     - 58 %
-   * - tuning_high
-     - at least 260 kHz
-     - 306.1 kHz
-     - ss_hot, code 0
-     - 18 %
-   * - nonlinearity
-     - at most 5 %
-     - 3.15 %
-     - ss_hot, code 7
-     - 1.85 points
-   * - duty_cycle
-     - 45 % to 55 %
-     - 46.95 %
-     - tt, code 0, at vctrl_max
-     - 1.95 points
-   * - supply_current
-     - at most 1.5 uA
-     - 0.952 uA
-     - ff_hot, code 7
-     - 37 %
-   * - startup
-     - at most 100 us
-     - 20.7 us
-     - ss_cold
-     - 79 %
-
-The start-up times are 11.7 us (ff_cold), 15.6 us (tt), 15.8 us (ff_hot),
-19.7 us (ss_hot) and 20.7 us (ss_cold) after the end of the ramp.
-
-The 200 kHz point lies where the tuning branch drifts downward at every
-corner of the specification, so a PTAT share can cancel it. The drift is the
-change of the branch current from 0 C to 100 C at the corner's process,
-resistor corner and supply, and it runs from -3.6 % (ff_hot, code 7, 82 nA
-at 0 C) to -16.5 % (ss_hot, code 0, 95 nA at 0 C). The branch's drift changes
-sign near 1.1 V at the ff process, so the lowest 200 kHz point, 1.17 V at
-ff_hot with code 7, is the one to watch when the branch is reshaped for the
-temperature study. At the crossing ff, 100 C, 3.0 V with res and cap low the
-point falls to 1.07 V, where the branch drifts upward (design review,
-row 16).
-
-Hand equations
---------------
-
-``enalp.hand`` computes the block's first-order figures from the sizes table
-and the kit's own model files, and ``tests/test_hand.py`` compares each kind
-once with ngspice on the schematic at tt, trim code 3. The node capacitance is
-the MIM unit from the kit's cap_mim_m3_1 expression (34.45 fF) with the gate
-and overlap capacitance of the next inverter devices from the 5 V cards
-(18.7 fF), 53.2 fF in all. The PTAT current is n UT ln(K) / RB with n = 1.4
-(the plan's 76 mV for n UT ln 8), and its temperature ratio carries the
-xhigh_po body factor at the corner's sheet resistance from ``enalp.kit``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - hand
-     - simulated
-     - held within
-   * - ring frequency at 1.35 V, from the simulated starving current
-     - 225.5 kHz
-     - 204.9 kHz
-     - 30 %
-   * - PTAT core current at 27 C
-     - 23.4 nA
-     - 25.6 nA
-     - 30 %
-   * - PTAT core current, 100 C over 0 C
-     - 1.750
-     - 1.664
-     - 10 %
-   * - share, half the core current over the summing current at 200 kHz
-     - 0.133
-     - 0.130
-     - 30 %
-   * - PTAT floor at vctrl_min, ff_hot, code 7
-     - 57.1 kHz
-     - 58.2 kHz
-     - 30 %
-   * - mean supply current at 200 kHz
-     - 768 nA
-     - 732 nA
-     - 30 %
-   * - summing diode current sigma, 40 fixed-seed samples
-     - 0.83 %
-     - 0.93 %
-     - 30 %
-
-The temperature ratio is the loosest fit, because the pair's slope factor
-falls from 1.56 at 0 C to 1.48 at 100 C in the kit, which a constant n does
-not follow. The ff_hot floor is 351 kHz times the typical share, against the
-plan's 360 kHz (design review, row 2). I_P sags 2.74 % at 50 C against its
-line from 0 to 100 C at the typical sheet resistance and 3.10 % at res high.
-
-The hand mismatch budget gives a frequency sigma of 1.65 % at tt. Its largest
-terms are the tuning device (1.05 % of frequency), the PTAT copy (0.59 %) and
-the summing and bias mirrors (0.41 % and 0.38 %). The share of code 3 at 27 C
-runs from 0.864 to 1.194 times its typical value over the corners of the
-specification, and at each corner's own temperature from 0.097 (ss_cold) to
-0.234 (ff_hot).
-
-Temperature drift
------------------
-
-The temp_drift row is not measured by a bench yet. The design review's runs
-(row 15) give 3.94 % p-p at tt and 9.31 % at ss_cold with code 7, the best
-code and the end of the trim range, against 2 %. The frequency falls by about
-5 % per 100 K more than the summed current at every corner, and the PTAT
-share of code 7 (0.12 to 0.14) is too small to cancel the branch and that
-term together. The share and the trim range are sized in the temperature
-study.
-
-Output buffer
 -------------
 
 ``make buffer`` runs the tuning bench at tt and ff_hot, takes the ring node
