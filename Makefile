@@ -6,7 +6,7 @@ MC_RUN := build/signoff/vco.sim.mc/spec/mc
 IDEAL_RUN := build/signoff/vco-ideal-ptat.sim.mc/spec/mc
 CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/corners.toml)
 
-.PHONY: all test unit layout signoff schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc clean
+.PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc optimise clean
 
 all: build/primitives.done cells/vco.spice
 
@@ -31,7 +31,13 @@ signoff: all
 	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'; \
 	exit $$status
 
-test: unit layout signoff
+# one trial of the sizing study at one corner through spicelib, and the chosen point re-simulated at tt
+sizing-check: all
+	rm -rf build/optimise/check build/resim/check
+	$(PYTHON) -m enalp.optimise --trials 1 --corners ss_hot --folder build/optimise/check --record build/optimise/check.txt
+	$(PYTHON) -m enalp.resim cells/vco_optimise.txt --corners tt --folder build/resim/check
+
+test: unit layout sizing-check signoff
 
 # outside CI
 crossings: all
@@ -86,6 +92,14 @@ mc: all
 	signoff sim build/mcstudy/ideal.toml mc --samples $(N) | grep '^row'
 	signoff sim signoff/vco.toml mc --samples $(N) | grep '^row'
 	$(PYTHON) -m enalp.mcstudy table $(MC_RUN) $(IDEAL_RUN) --samples $(N)
+
+# the sizing study, its re-simulation at every corner, then the chosen point into the sizes table where it beats them
+optimise: all
+	rm -rf build/optimise/study build/resim/study
+	$(PYTHON) -m enalp.optimise --folder build/optimise/study --record cells/vco_optimise.txt
+	$(PYTHON) -m enalp.resim cells/vco_optimise.txt --folder build/resim/study --out build/resim/study.json
+	$(PYTHON) -m enalp.optimise --record cells/vco_optimise.txt --adopt build/resim/study.json
+	$(PYTHON) -m enalp.vco cells/vco_sizes.toml cells/vco.spice
 
 clean:
 	rm -rf build spec

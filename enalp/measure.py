@@ -283,28 +283,30 @@ def mean_over_periods(times, values, crossings_list):
     return area / (last - first)
 
 
-def nonlinearity(controls, frequencies):
+def nonlinearity(controls, frequencies, count=13):
     """Largest distance of the curve from its least-squares line, in % of the fitted span.
 
-    The span is the line at the last control less the line at the first. The curve is the oscillator's
-    13 points from 20 % to 80 % of the control range.
+    The span is the line at the last control less the line at the first. The tuning bench's curve is 13 points
+    from 20 % to 80 % of the control range; the sizing study takes 5 points over the same span.
     """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 3:
+        raise MeasureError(f"a curve of {count!r} points")
     if controls is None or frequencies is None:
         raise MeasureError("no tuning curve")
     controls, frequencies = list(controls), list(frequencies)
-    if len(controls) != 13 or len(frequencies) != 13:
-        raise MeasureError(f"{len(controls)} controls and {len(frequencies)} frequencies, not 13 of each")
+    if len(controls) != count or len(frequencies) != count:
+        raise MeasureError(f"{len(controls)} controls and {len(frequencies)} frequencies, not {count} of each")
     for control, value in zip(controls, frequencies):
         finite(control, "a control")
         if value is None:
             raise MeasureError(f"no frequency at {control!r}")
         finite(value, f"the frequency at {control!r}")
-    for index in range(1, 13):
+    for index in range(1, count):
         if controls[index] <= controls[index - 1]:
             raise MeasureError(f"control {controls[index]!r} does not follow {controls[index - 1]!r}")
 
-    mean_control = sum(controls) / 13
-    mean_frequency = sum(frequencies) / 13
+    mean_control = sum(controls) / count
+    mean_frequency = sum(frequencies) / count
     slope = (sum((control - mean_control) * (value - mean_frequency) for control, value in zip(controls, frequencies))
              / sum((control - mean_control) ** 2 for control in controls))
     span = slope * (controls[-1] - controls[0])

@@ -13,7 +13,7 @@ Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet
 | cap_mim_m3_1 unit array | enalp/caparray.py | built, signed off |
 | layout check (closed tap rings and array dummies, read back from the GDS) | enalp/layout_check.py | built, run on every instance |
 
-The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its layout, the temperature, Monte Carlo and supply studies and the hand-over views are not built yet. signoff/pending lists every open row and part.
+The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its temperature drift, Monte Carlo and supply figures are measured on the schematic too, and its sizes have been traded against every row at once by a sizing study under Optuna (doc/vco.rst, Sizing study). Its layout and the hand-over views are not built yet. signoff/pending lists every open row and part.
 
 ## Running it
 
@@ -25,9 +25,9 @@ and everything is tested and signed off with
 
     PATH="$PWD/.venv/bin:$PATH" make test
 
-`make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests, then the layout check on every built instance (`make layout`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
+`make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests, then the layout check on every built instance (`make layout`), then one trial of the sizing study at ss_hot and the re-simulation of its chosen point at tt (`make sizing-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
 
-Four characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, and `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot.
+Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
 
 ## Tools
 
@@ -37,6 +37,7 @@ Four characterisation runs stay outside CI. `make crossings` runs the primitive 
 | ngspice, Magic, Netgen, KLayout | called by signoff, and ngspice by the unit tests |
 | SKY130 (sky130A under PDK_ROOT) | models, rule decks and Magic technology |
 | Python 3.11, klayout and pytest from PyPI | the generators and their tests |
+| Optuna and spicelib from PyPI | the sizing study's sampler and its batch ngspice runner (enalp.optimise) |
 
 `signoff` is a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -44,8 +45,8 @@ Four characterisation runs stay outside CI. `make crossings` runs the primitive 
 
 | folder | contents |
 |---|---|
-| enalp | generators, the build script, the oscillator's schematic writer (enalp.vco) and bench runner (enalp.bench), the benches' post scripts, enalp.measure and the xhigh_po temperature step (enalp.kit) |
-| cells | the sizes of the signed-off primitive instances, the oscillator's sizes table and its schematic |
+| enalp | generators, the build script, the oscillator's schematic writer (enalp.vco) and bench runner (enalp.bench), the benches' post scripts, enalp.measure, the xhigh_po temperature step (enalp.kit), and the sizing study (enalp.sizing, enalp.optimise) with its plain-ngspice re-simulation (enalp.resim) |
+| cells | the sizes of the signed-off primitive instances, the oscillator's sizes table, its schematic and the sizing study's record (cells/vco_optimise.txt) |
 | benches | ngspice decks of the primitive rows and their characterisation (benches/primitives) and of the oscillator (benches/vco) |
 | signoff | configurations, the locked limits and the pending list |
 | tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
