@@ -6,7 +6,7 @@ MC_RUN := build/signoff/vco.sim.mc/spec/mc
 IDEAL_RUN := build/signoff/vco-ideal-ptat.sim.mc/spec/mc
 CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/corners.toml)
 
-.PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc optimise clean
+.PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc optimise mirror-forms clean
 
 all: build/primitives.done cells/vco.spice
 
@@ -100,6 +100,37 @@ optimise: all
 	$(PYTHON) -m enalp.resim cells/vco_optimise.txt --folder build/resim/study --out build/resim/study.json
 	$(PYTHON) -m enalp.optimise --record cells/vco_optimise.txt --adopt build/resim/study.json
 	$(PYTHON) -m enalp.vco cells/vco_sizes.toml cells/vco.spice
+
+# plain against cascoded summing copy or ring PMOS; FORMS_TRIM=N runs tuning and power at code N alone.
+# a missed row ends signoff sim with 1, so every variant runs and the table reads the logs
+FORMS ?= plain cascode_sum cascode_ring
+FORMS_CORNERS ?= tt,ss_cold,ff_hot
+FORMS_TRIM ?=
+FORMS_SIM := signoff sim signoff/characterisation/vco_forms.toml
+FORMS_TABLES := signoff/characterisation/vco_cascode_sum.toml signoff/characterisation/vco_cascode_ring.toml
+mirror-forms: all
+	mkdir -p build/forms
+	$(PYTHON) -m enalp.vco cells/vco_sizes.toml build/forms/plain.spice
+	$(PYTHON) -m enalp.vco signoff/characterisation/vco_cascode_sum.toml build/forms/cascode_sum.spice
+	$(PYTHON) -m enalp.vco signoff/characterisation/vco_cascode_sum_loop.toml build/forms/cascode_sum_loop.spice
+	$(PYTHON) -m enalp.vco signoff/characterisation/vco_cascode_ring.toml build/forms/cascode_ring_leg.spice
+	$(PYTHON) -m enalp.forms ring build/forms/cascode_ring_leg.spice build/forms/cascode_ring.spice
+	for variant in $(FORMS); do \
+	  $(FORMS_SIM) tuning power -D variant=$$variant $(if $(FORMS_TRIM),--at trim=$(FORMS_TRIM)) \
+	    --corner $(FORMS_CORNERS) --out build/signoff/vco-forms-$$variant > build/forms/$$variant.log; \
+	  $(FORMS_SIM) supply startup -D variant=$$variant \
+	    --corner $(FORMS_CORNERS) --out build/signoff/vco-forms-$$variant-design > build/forms/$$variant-design.log; \
+	done; \
+	$(FORMS_SIM) startup -D variant=cascode_sum_loop \
+	  --corner $(FORMS_CORNERS) --out build/signoff/vco-forms-cascode_sum_loop-design > build/forms/cascode_sum_loop-design.log; \
+	for variant in plain cascode_ring; do \
+	  $(FORMS_SIM) excursion -D variant=$$variant --at trim=0,7 \
+	    --corner $(FORMS_CORNERS) --out build/signoff/vco-forms-$$variant-excursion > build/forms/$$variant-excursion.log; \
+	done; true
+	$(PYTHON) -m enalp.forms table $(FORMS) --corners $(FORMS_CORNERS)
+	grep -h "^startup" build/forms/cascode_sum_loop-design.log
+	grep -h '^excursion' build/forms/*-excursion.log
+	$(PYTHON) -m enalp.forms area $(FORMS_TABLES)
 
 clean:
 	rm -rf build spec

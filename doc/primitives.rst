@@ -272,15 +272,17 @@ against 522 um2), and the bias leg holds 74 um of the row's 176 um of gate lengt
 
 A plain PMOS mirror moves by about 7 % for each volt between the drains of
 its diode and its output at 20 nA (mirror_p12 at tt, ``make plain-mirrors``),
-so 2 % allows about 0.3 V. A copy that must hold 2 % over a wider range of
-drain voltage therefore uses the cascoded form, keeps its output headroom
-above the table's figure at its current, and takes its bias from a copy of
-the same current, within the port table's range, from a branch that has its
-own start-up path (design review, cases 11 and 12). The plain NMOS mirrors
-hold 2 % over the bench without a cascode. The oscillator does not need the
-cascoded form: its copies run at 13 nA to 200 nA in 2 um and 1 um units, and
-it meets its duty and tuning rows at every corner with plain copies
-(doc/vco.rst).
+so 2 % allows about 0.3 V. A copy whose ratio is itself a figure and whose
+drain moves more than that therefore uses the cascoded form, keeps its output
+headroom above the table's figure at its current, and takes its bias from a
+copy of the same current, within the port table's range, from a branch that
+has its own start-up path (design review, cases 11 and 12). The plain NMOS
+mirrors hold 2 % over the bench without a cascode. A copy whose ratio is
+absorbed by a calibration, or measured by a row of its own block, may stay
+plain where the block meets its rows. The oscillator's summing copy and
+starving PMOS are such copies: their drains move by up to 1.8 V and 1.3 V, and
+with either cascoded the block gains no row and takes 12 % to 23 % more
+current (doc/vco.rst, Mirror form).
 
 Differential pair
 -----------------

@@ -88,12 +88,8 @@ The summing diode and the NMOS bias branch run at half the starving current
 because their devices are stacks of two starving units in series, which saves
 about 200 nA against a 1:1 copy. The starving devices are 2 um wide, the
 finger of the mirror units that bias them, so a quarter-width device still has
-a legal width for the fault below. All copies are plain mirrors. A plain PMOS
-copy moves by several percent over its output range in weak inversion
-(doc/primitives.rst, Current mirror), but the units here run at 13 nA to
-200 nA, and the figures below meet the duty and tuning rows at every corner,
-so the cascoded form, with its bias legs and start-up hazard (design review,
-row 11), is not used.
+a legal width for the fault below. All copies are plain mirrors (Mirror form
+below).
 
 The start-up node sx starts at zero with the supply, so the injector conducts
 and lifts the pair's diode until the core's own copy has charged sx to vdd.
@@ -364,6 +360,65 @@ against a longer first record: the present design's 400 us record at this
 corner was cut to 280 us, which left 3 whole periods, and the second run of
 526 us gave 15.814 kHz, against 15.814 kHz from the whole 400 us record. The
 run without the step gave 16.797 kHz against 16.799 kHz.
+
+Mirror form
+~~~~~~~~~~~
+
+Two kinds of PMOS copy see their drain move far from their diode's. The
+summing copy feeds the NMOS bias diode, whose drain sits 0.28 V to 1.81 V
+below the summing diode (nb - sp), and the starving PMOS of each stage, whose
+drain moves by 1.07 V to 1.30 V while its node charges. Neither ratio is a row
+of the specification: the summing copy's ratio scales the frequency at a given
+control voltage, which the control range and the trim absorb, and the starving
+PMOS against the starving NMOS sets the duty cycle, which the duty row
+measures. ``make mirror-forms`` runs the tuning, power, supply and start-up
+benches on netlists with either copy cascoded (signoff/characterisation, with
+enalp.forms), at tt, ss_cold and ff_hot with trim codes 0 and 7, and an
+excursion bench reads the drain voltages. The cascoded summing copy is a
+mirror generator cell of the cascoded form, one 1/20 finger in place of two
+2/20 units in series, with its bias leg fed from copies of the summed current
+and of the core current. The cascoded ring puts two PMOS 1/1 fingers between
+each starving PMOS and its inverter, their gates on a leg of three 2/20 and
+two 1/1 fingers that sinks a copy of the summed current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form (corner)
+     - worst duty (%)
+     - sensitivity (%/V)
+     - idd, codes 0 and 7 (uA)
+     - settle (us)
+   * - plain (tt, ss_cold, ff_hot)
+     - 47.27, 47.80, 46.99
+     - 21.82, 23.59, 18.98
+     - 0.691 and 0.751, 0.579 and 0.623, 0.853 and 0.945
+     - 16.1, 21.7, 15.8
+   * - summing copy cascoded
+     - 52.08, 53.06, 47.13
+     - 18.92, 19.64, 16.69
+     - 0.833 and 0.912, 0.710 and 0.769, 1.015 and 1.137
+     - 15.9, 21.8, 16.0
+   * - ring PMOS cascoded
+     - 47.42, 47.61, 46.43
+     - 22.44, 24.29, 19.30
+     - 0.796 and 0.856, 0.674 and 0.718, 0.968 and 1.061
+     - 21.6, 28.1, 12.8
+
+The cascoded summing copy removes the drain-induced gain of the plain copy,
+so at the design control the ring runs at 175.4 kHz at tt against 200.0 kHz,
+and the duty moves above 50 %, by as much as the plain form lies below it. It
+takes 2 to 4 %/V off the supply sensitivity, still 17 to 20 times the stretch
+row, because the ring's swing follows vdd whatever its current. Its bias leg
+adds 19 % to 23 % to the supply current and 4.7 % of drawn area (2664 um2 against
+1918 um2 for the changed cells). Biased from its own output alone, the same
+block gave fewer than six periods in the 300 us start-up run at all three
+corners, as design review case 11 predicts. The cascoded ring holds the
+starving drain within 0.05 V to 0.12 V, but the duty, the sensitivity and the
+ss_cold start-up become slightly worse, and the current rises by 12 % to
+16 % and the drawn area by 6.6 %. Neither form buys a row, so the copies stay
+plain. The figures come from one ``make mirror-forms`` run on the sizes of
+commit 93cd385.
 
 Hand equations
 --------------

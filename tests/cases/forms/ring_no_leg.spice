@@ -1,0 +1,12 @@
+* a two-stage ring without the bias leg of the ring's cascodes, for enalp.forms ring
+.subckt vco_stage in out pbias nbias vdd vss
+xps a pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+xpi out in a vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xni out in b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6
+xns b nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20
+.ends vco_stage
+
+.subckt vco vdd vss
+xstage0 n2 n1 sp nb vdd vss vco_stage
+xstage1 n1 n2 sp nb vdd vss vco_stage
+.ends vco

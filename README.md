@@ -27,7 +27,7 @@ and everything is tested and signed off with
 
 `make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests, then the layout check on every built instance (`make layout`), then one trial of the sizing study at ss_hot and the re-simulation of its chosen point at tt (`make sizing-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
 
-Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
+Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.forms), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
 
 ## Tools
 
@@ -54,4 +54,4 @@ Several characterisation runs stay outside CI. `make crossings` runs the primiti
 
 ## Results
 
-doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), the plain NMOS mirrors meet mirror_ratio (at most 1.86 %), and the cascoded mirrors meet it at 0.47 % (PMOS) and 0.42 % (NMOS). A plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output and misses at 7.5 % to 13.9 %, and doc/primitives.rst gives the rule for where the oscillator must use the cascoded form. Both MIM arrays meet cap_match (at most 0.103 %) and both xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/vco.rst gives the oscillator's schematic figures at every corner and trim code. doc/design_review.rst holds the review of the plan.
+doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), the plain NMOS mirrors meet mirror_ratio (at most 1.86 %), and the cascoded mirrors meet it at 0.47 % (PMOS) and 0.42 % (NMOS). A plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output and misses at 7.5 % to 13.9 %, doc/primitives.rst gives the rule for where a copy needs the cascoded form, and doc/vco.rst (Mirror form) shows that the oscillator's copies may stay plain. Both MIM arrays meet cap_match (at most 0.103 %) and both xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/vco.rst gives the oscillator's schematic figures at every corner and trim code. doc/design_review.rst holds the review of the plan.
