@@ -131,6 +131,9 @@ def adopt(record, resimulated):
     if again.get("trial") != chosen["chosen"]:
         raise sizing.SizingError(f"{resimulated} re-simulated trial {again.get('trial')}, not the chosen {chosen['chosen']}")
     present = trials[0]["worst"]["margin"]
+    if chosen["chosen"] == trials[0]["trial"]:
+        print(f"kept the present sizes: the study chose trial {chosen['chosen']}, the present sizes themselves")
+        return False
     if again["worst"]["margin"] <= present:
         print(f"kept the present sizes: the chosen trial re-simulates to {again['worst']['margin']:.4f} against {present:.4f}")
         return False
