@@ -529,6 +529,152 @@ the PTAT mirror and pair (0.46 % and 0.45 %) and the bias mirror and diode
 (0.41 % and 0.38 %). The share of code 3 at 27 C runs from 0.852 to 1.202
 times its typical value over the corners of the specification.
 
+Sizing study
+------------
+
+``make optimise`` trades the sizes that the hand equations leave open against
+every row that a short bench can measure. enalp.optimise runs an Optuna study
+with the TPE sampler (seed 15, 24 trials, the first six drawn at random).
+Trial 0 is the present sizes. A trial writes one ngspice deck a run from
+``benches/vco/point.sp``, with the resistor temperature step, and runs them
+through spicelib's simulator runner, one thread and one folder a run, as many
+runs at a time as there are cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - bounds
+     - present
+     - what the bounds span
+   * - side of the ring's MIM unit
+     - 3.0 um to 5.0 um, 0.1 um steps
+     - 4.0 um
+     - node capacitance 38.5 fF to 71.7 fF against 53.2 fF (unit 19.8 fF to
+       53.0 fF from the kit's expression, and 18.7 fF of gates), so the
+       starving current for 200 kHz moves by -28 % to +35 %
+   * - xhigh_po segments 0.35 x 20 of the tuning branch's degeneration
+     - 3 to 10
+     - 6
+     - 0.44 Mohm to 1.47 Mohm at 25 C against 0.88 Mohm
+   * - NMOS 0.42/20 in series in the tuning chain
+     - 10 to 26
+     - 18
+     - 2.2 Mohm to 5.8 Mohm against 4.0 Mohm, which sets the branch's drift
+   * - devices in series in the PTAT copy's output
+     - 1 to 4
+     - 2
+     - a copy of 2, 1, 0.67 or 0.5 times I_P, so the PTAT share at 200 kHz
+       runs from about twice to half its present 0.22
+   * - segments 0.35 x 80 of RB's fixed string
+     - 8 to 14
+     - 11
+     - 4.7 Mohm to 8.3 Mohm at 25 C against 6.5 Mohm
+   * - segments n of the trim2 string (trim1 2n - 1, trim0 2(2n - 1))
+     - 7 to 14
+     - 10
+     - the trim step, at its present 1.6 % to 3.0 % of end drift
+
+A trial measures each corner of the specification with trim codes 0 and 7 at
+seven control points (0, 20, 35, 50, 65, 80 and 100 % of the range):
+tuning_low and tuning_high at the ends, the non-linearity over the five inner
+points, the duty cycle farthest from 50 % over all seven, and the supply
+current interpolated at 200 kHz. For temp_drift at tt, ss_cold and ff_hot it
+finds the control of each code for 200 kHz at 27 C from four runs (codes 0
+and 7 at 35 % and 45 % of the range), runs every code there at 0 C, 27 C and
+100 C, and keeps the best code. The objective is the least normalised margin:
+the distance to a one-sided limit over the limit, or to the nearer side of a
+window over half the window. A figure that the ring cannot give counts as -1.
+Trials within 0.001 of the best margin go to the least supply current.
+enalp.sizing.worst picks the least margin and fails on a missing row, a NaN
+or an empty set (tests/test_sizing.py).
+
+``make optimise`` ran once, with enalp.optimise as committed in 1acc124, on
+six cores with two more cores busy beside it: 24 trials in 3972 s, 124 s to
+243 s a trial. The record is ``cells/vco_optimise.txt``, written by
+enalp.optimise. Sixteen trials missed temp_drift, most by several percent,
+because the PTAT share, the triode chain and the trim strings of the present
+sizes come from the temperature study (doc/tempco.rst) and few other points
+keep that balance. One more gave no f_low at ss_cold, code 0.
+The study chose trial 16 (MIM unit 3.4 um, three degeneration segments, a
+copy of three in series, RB strings of 8, 7, 13 and 26 segments, the chain
+unchanged). ``python3 -m enalp.resim`` re-simulated it at the five corners
+with plain ngspice decks and found the same figures within 0.0013 %
+(temp_drift at tt), and the adoption step wrote it into the sizes table. A
+``signoff run signoff/vco.toml`` on those sizes then measured every row with
+the full benches. The table gives each row's worst figure and its margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - present sizes, study
+     - present sizes, benches
+     - trial 16, study
+     - trial 16, benches
+   * - tuning_low (at most 140 kHz)
+     - 106.42 kHz, 0.240
+     - 106.4 kHz, 0.240
+     - 107.98 kHz, 0.229
+     - 107.94 kHz, 0.229
+   * - tuning_high (at least 260 kHz)
+     - 307.81 kHz, 0.184
+     - 308.5 kHz, 0.187
+     - 375.94 kHz, 0.446
+     - 375.04 kHz, 0.442
+   * - nonlinearity (at most 5 %)
+     - 2.74 %, 0.452
+     - 3.24 %, 0.352
+     - 2.96 %, 0.408
+     - 3.64 %, 0.272
+   * - duty_cycle (45 % to 55 %)
+     - 46.50 %, 0.301
+     - 46.99 %, 0.398
+     - 46.17 %, 0.235
+     - 45.98 %, 0.196
+   * - supply_current (at most 1.5 uA)
+     - 1.080 uA, 0.280
+     - 0.945 uA, 0.370
+     - 0.992 uA, 0.339
+     - 0.913 uA, 0.391
+   * - temp_drift (at most 2 %)
+     - 0.82 %, 0.591
+     - 0.99 %, 0.505
+     - 0.75 %, 0.627
+     - 1.12 %, 0.439
+   * - worst
+     - 0.184, tuning_high
+     - 0.187, tuning_high
+     - 0.229, tuning_low
+     - 0.196, duty_cycle
+
+The present sizes' bench figures are those of Results above. Both points
+hold every row, and the trial's benches also give 1.69 % mc_sigma (2.46 %),
+202.2 kHz mc_mean, 25.0 us start-up at ss_cold (21.7 us) and 17.7 to
+22.0 %/V supply sensitivity (19.0 to 23.6 %/V). By the benches the worst
+margin rises from 0.187 to 0.196 only, while the duty margin falls from 1.99
+to 0.98 points and the non-linearity margin from 1.76 to 1.36 points. The
+study reads duty within about 0.5 points and non-linearity up to 0.7 points
+low, so the gain lies inside its error. A layout adds asymmetric wiring to
+the duty, and the new RB strings and copy would void the temperature study,
+the trim steps and the crossings (doc/tempco.rst). The adoption was
+therefore undone and the present sizes stay. The case is listed as
+enalp:miss:sizing_study_resolution; ``make optimise`` adopts trial 16 again
+until the study measures duty and non-linearity as the tuning bench does.
+
+The study's figures follow the benches where they measure the same thing.
+At ss_hot, code 0, f_high reads 307.81 kHz against the tuning bench's
+308.5 kHz on the present sizes and 375.94 kHz against 375.04 kHz on trial
+16. A factor of two or a swapped code would show as 100 % or as the code 7
+figure (357.1 kHz and 425.9 kHz). The supply current reads 8 % to 14 %
+high, because the study runs at the default reltol, whose output edges the
+power bench avoids at reltol 1e-4. The study is blind to start-up, Monte
+Carlo, supply sensitivity and the crossings, its drift takes three
+temperatures where the tempco bench adds 25, 50 and 75 C for the best codes,
+and it places each code's control by interpolating between codes 0 and 7.
+CI runs one trial at ss_hot through spicelib and re-simulates the recorded
+trial 16 at tt (``make sizing-check``).
+
 Temperature drift
 -----------------
 

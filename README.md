@@ -13,7 +13,7 @@ Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet
 | cap_mim_m3_1 unit array | enalp/caparray.py | built, signed off |
 | layout check (closed tap rings and array dummies, read back from the GDS) | enalp/layout_check.py | built, run on every instance |
 
-The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its temperature drift, Monte Carlo and supply figures are measured on the schematic too, and its sizes have been traded against every row at once by a sizing study under Optuna (doc/vco.rst, Sizing study). Its layout and the hand-over views are not built yet. signoff/pending lists every open row and part.
+The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its temperature drift, Monte Carlo and supply figures are measured on the schematic too, and a sizing study under Optuna has traded its free sizes against every row at once; its chosen point gained too little by the full benches and halved the duty margin, so the present sizes stay (doc/vco.rst, Sizing study). Its layout and the hand-over views are not built yet. signoff/pending lists every open row and part.
 
 ## Running it
 
