@@ -658,9 +658,9 @@ study reads duty within about 0.5 points and non-linearity up to 0.7 points
 low, so the gain lies inside its error. A layout adds asymmetric wiring to
 the duty, and the new RB strings and copy would void the temperature study,
 the trim steps and the crossings (doc/tempco.rst). The adoption was
-therefore undone and the present sizes stay. The case is listed as
-enalp:miss:sizing_study_resolution; ``make optimise`` adopts trial 16 again
-until the study measures duty and non-linearity as the tuning bench does.
+therefore undone and the present sizes stay. The adoption rule compares
+margins with no allowance for the study's error, so ``make optimise`` adopts
+trial 16 again; the case is listed as enalp:miss:sizing_study_resolution.
 
 The study's figures follow the benches where they measure the same thing.
 At ss_hot, code 0, f_high reads 307.81 kHz against the tuning bench's
