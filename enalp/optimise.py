@@ -3,7 +3,6 @@
 import argparse
 import json
 import logging
-import os
 import sys
 import time
 import tomllib
@@ -19,10 +18,6 @@ SEED = 15
 TRIALS = 24
 HEAD = ("# written by python3 -m enalp.optimise; one JSON object a trial, then the chosen trial\n"
         "# trial 0 is the sizes of cells/vco_sizes.toml when the study ran; figures in kHz, %, uA\n")
-
-
-def workers():
-    return max(len(os.sched_getaffinity(0)), 1)
 
 
 def read(task, run):
@@ -56,16 +51,10 @@ def simulate(runs, folder, netlist, corners, count):
     return {name: read(task, name) for name, task in tasks.items()}
 
 
-def trial(found, selection, folder, base, rows, corners, controls, count):
+def trial(found, selection, folder, base, count):
     """The record entry of one point of the sizes."""
     began = time.monotonic()
-    netlist = sizing.netlist(sizing.apply(base, found))
-    records = simulate(sizing.first_runs(selection, rows, controls), folder / "first", netlist, corners, count)
-    calibrated = {}
-    for corner in sizing.drift_corners(rows, selection):
-        calibrated[corner] = sizing.calibrate(corner, records, controls, corners[corner].vdd, corners[corner].target)
-    records.update(simulate(sizing.second_runs(calibrated), folder / "second", netlist, corners, count))
-    figures, margins, (least, where), design = sizing.evaluate(selection, records, calibrated, rows, corners, controls)
+    records, figures, margins, (least, where), design = sizing.measure_point(found, base, selection, simulate, folder, count)
     currents = [value for key, value in figures.items() if key.startswith("supply_current") and value is not None]
     return {
         "parameters": found,
@@ -91,7 +80,7 @@ def suggest(trial):
 
 def study(count, seed, selection, folder, record, cores):
     base = tomllib.loads(sizing.SIZES.read_text())
-    rows, corners, controls = sizing.limits()
+    _, corners, _ = sizing.limits()
     unknown = [name for name in selection if name not in corners]
     if unknown:
         raise sizing.SizingError(f"no corner {', '.join(unknown)} in the limits")
@@ -103,7 +92,7 @@ def study(count, seed, selection, folder, record, cores):
 
     def objective(attempt):
         found = suggest(attempt)
-        entry = {"trial": attempt.number, **trial(found, selection, folder / f"trial_{attempt.number}", base, rows, corners, controls, cores)}
+        entry = {"trial": attempt.number, **trial(found, selection, folder / f"trial_{attempt.number}", base, cores)}
         entries.append(entry)
         worst = entry["worst"]
         print(f"trial {attempt.number}: worst margin {worst['margin']:.4f} ({worst['where']}), "
@@ -162,7 +151,7 @@ def main(argv=None):
             return 0
         if args.trials < 1:
             raise sizing.SizingError(f"{args.trials} trials")
-        study(args.trials, args.seed, args.corners.split(","), Path(args.folder), args.record, workers())
+        study(args.trials, args.seed, args.corners.split(","), Path(args.folder), args.record, sizing.workers())
     except (sizing.SizingError, spice.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"optimise: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -33,14 +32,7 @@ def simulate(runs, folder, netlist, corners, count):
 def resimulate(entry, selection, folder, count):
     """(figures, margins, worst) of the record's entry, simulated again at the selected corners."""
     base = tomllib.loads(sizing.SIZES.read_text())
-    rows, corners, controls = sizing.limits()
-    netlist = sizing.netlist(sizing.apply(base, entry["parameters"]))
-    records = simulate(sizing.first_runs(selection, rows, controls), folder / "first", netlist, corners, count)
-    calibrated = {}
-    for corner in sizing.drift_corners(rows, selection):
-        calibrated[corner] = sizing.calibrate(corner, records, controls, corners[corner].vdd, corners[corner].target)
-    records.update(simulate(sizing.second_runs(calibrated), folder / "second", netlist, corners, count))
-    figures, margins, least, _ = sizing.evaluate(selection, records, calibrated, rows, corners, controls)
+    _, figures, margins, least, _ = sizing.measure_point(entry["parameters"], base, selection, simulate, folder, count)
     return figures, margins, least
 
 
@@ -79,7 +71,7 @@ def main(argv=None):
     try:
         trials, chosen = sizing.read_record(Path(args.record).read_text())
         entry = next(trial for trial in trials if trial["trial"] == chosen["chosen"])
-        count = max(len(os.sched_getaffinity(0)), 1)
+        count = sizing.workers()
         figures, margins, (least, where) = resimulate(entry, selection, Path(args.folder), count)
         table = compare(entry["figures"], figures, selection)
     except (sizing.SizingError, spice.SimulationError, measure.MeasureError, OSError, KeyError, ValueError) as error:

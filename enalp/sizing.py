@@ -3,6 +3,7 @@
 import copy
 import json
 import math
+import os
 import re
 import tomllib
 import typing
@@ -311,6 +312,25 @@ def drift_figures(corner, codes, records, vdd):
         return {f"temp_drift {corner}": None}, None
     code = min(drifts, key=lambda key: (drifts[key][0], key))
     return {f"temp_drift {corner}": drifts[code][0]}, {"trim": code, "vctrl": drifts[code][1]}
+
+
+def measure_point(found, base, selection, simulate, folder, count):
+    """(records, figures, margins, worst, design) of one point of the sizes: the tuning points and the drift
+    calibration, then each code at its calibrated control. simulate(runs, folder, netlist, corners, count) gives
+    {run name: record or None}."""
+    rows, corners, controls = limits()
+    netlist_text = netlist(apply(base, found))
+    records = simulate(first_runs(selection, rows, controls), folder / "first", netlist_text, corners, count)
+    calibrated = {}
+    for corner in drift_corners(rows, selection):
+        calibrated[corner] = calibrate(corner, records, controls, corners[corner].vdd, corners[corner].target)
+    records.update(simulate(second_runs(calibrated), folder / "second", netlist_text, corners, count))
+    return (records, *evaluate(selection, records, calibrated, rows, corners, controls))
+
+
+def workers():
+    """Runs at a time: the cores that this process may use."""
+    return max(len(os.sched_getaffinity(0)), 1)
 
 
 # margins
