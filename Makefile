@@ -6,7 +6,7 @@ MC_RUN := build/signoff/vco.sim.mc/spec/mc
 IDEAL_RUN := build/signoff/vco-ideal-ptat.sim.mc/spec/mc
 CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/corners.toml)
 
-.PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc optimise mirror-forms clean
+.PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc optimise mirror-forms jitter-check clean
 
 all: build/primitives.done cells/vco.spice
 
@@ -131,6 +131,14 @@ mirror-forms: all
 	grep -h "^startup" build/forms/cascode_sum_loop-design.log
 	grep -h '^excursion' build/forms/*-excursion.log
 	$(PYTHON) -m enalp.forms area $(FORMS_TABLES)
+
+# the jitter bench again with halved amplitudes, white noise alone, no noise, a halved step and reltol 1e-5;
+# a run that misses its bound ends signoff sim with 1, so enalp.noise reads every log and decides
+JITTER_RUNS := jitter half white white_half quiet fine tight
+jitter-check: all
+	rm -rf build/signoff/vco-jitter
+	signoff sim signoff/characterisation/vco_jitter.toml $(JITTER_RUNS) --corner tt --out build/signoff/vco-jitter | grep '^row'; true
+	$(PYTHON) -m enalp.noise build/signoff/vco-jitter/spec
 
 clean:
 	rm -rf build spec

@@ -5,9 +5,10 @@ import os
 import sys
 import time
 import tomllib
+import typing
 from pathlib import Path
 
-from . import kit, measure, vco
+from . import hand, kit, measure, noise, vco
 from .spice import SimulationError, run
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "vco"
@@ -57,8 +58,8 @@ def prepare(corner):
     return [f"* xhigh_po body factor {factor:.4f} at {corner.temp:g} C (tc1 {tc1:.4e}, tc2 {tc2:.2e}), {count} instances"]
 
 
-def simulate(corner, deck, minutes=20):
-    return run((DECKS / deck).read_text(), corner.folder, minutes=minutes)
+def simulate(corner, deck, minutes=20, fixed_draws=False):
+    return run((DECKS / deck).read_text(), corner.folder, minutes=minutes, fixed_draws=fixed_draws)
 
 
 def waveform(corner, name, vectors):
@@ -404,16 +405,314 @@ def supply(corner):
     return lines
 
 
-BENCHES = {"tuning": tuning, "power": power, "startup": startup, "tempco": tempco, "mc": mc, "supply": supply}
+# period jitter
+STAGE = "stage"
+PERIODS = 100  # 100 periods estimate a white period jitter to about 7 %
+SAMPLES = 50  # trnoise samples a period, so the white part reaches 25 times the ring's frequency
+STEPS = 100  # largest steps a period
+ROOM = 1.15  # window over the expected periods, for a ring up to 13 % slower than f_target
+# without noise and at the default reltol the step error alone gave 0.5 ns rms at a ring node and 3.6 ns at out
+RELTOL = 1e-4
+LOWEST = 1.0
+PARAMETERS = ("vgs", "vth", "vds", "vdsat", "gds", "gm", "gmbs", "id")
+
+
+def model_name(words):
+    """The subcircuit or model that an x line instantiates: its last word that is no parameter."""
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1] if names else None
+
+
+def transistors(netlist, top="vco", instance="xdut"):
+    """{path: (cell, name, model, nets)} of every transistor under the block's instance, path as ngspice names it."""
+    found = subcircuits(netlist)
+    if top not in found:
+        raise SimulationError(f"the netlist has no subcircuit {top}")
+    devices = {}
+
+    def walk(cell, path, depth):
+        if depth > 8:
+            raise SimulationError(f"the hierarchy under {top} is deeper than 8 levels at {path}")
+        for words in found[cell][1]:
+            if not words[0].startswith("x"):
+                continue
+            name = model_name(words)
+            if name in TRANSISTORS:
+                devices[f"{path}.{words[0]}"] = (cell, words[0], name, words[1:5])
+            elif name in found:
+                walk(name, f"{path}.{words[0]}", depth + 1)
+
+    walk(top, instance, 0)
+    if not devices:
+        raise SimulationError(f"{top} holds no transistor")
+    return devices
+
+
+def vector(path, model, parameter):
+    return f"@m.{path}.m{model}[{parameter}]"
+
+
+def instances(netlist, top="vco"):
+    """{cell: number of instances of it under top}."""
+    found = subcircuits(netlist)
+    counts = {}
+
+    def walk(cell, depth):
+        if depth > 8:
+            raise SimulationError(f"the hierarchy under {top} is deeper than 8 levels at {cell}")
+        for words in found[cell][1]:
+            name = model_name(words) if words[0].startswith("x") else None
+            if name in found:
+                counts[name] = counts.get(name, 0) + 1
+                walk(name, depth + 1)
+
+    walk(top, 0)
+    return counts
+
+
+def on_resistors(netlist, resistors, top="vco", instance="xdut"):
+    """The netlist with each transistor of {path: ohm} replaced by a plain resistor from its drain to its source."""
+    devices = transistors(netlist, top, instance)
+    counts = instances(netlist, top)
+    wanted = {}
+    for path, ohm in resistors.items():
+        if path not in devices:
+            raise SimulationError(f"the netlist has no transistor {path}")
+        cell, name, _, nets = devices[path]
+        if counts.get(cell, 1) != 1:
+            raise SimulationError(f"{cell} is used {counts[cell]} times, so its device {name} cannot take the one resistance of {path}")
+        wanted[(cell, name)] = f"r{name} {nets[0]} {nets[2]} {ohm:.6g}"
+    lines = netlist.splitlines(keepends=True)
+    inside, done = None, set()
+    for indices, statement in kit.statements(netlist):
+        words = statement.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1]
+        elif words[0] == ".ends":
+            inside = None
+        elif (inside, words[0]) in wanted:
+            lines[indices[0]] = wanted[(inside, words[0])] + "\n"
+            for index in indices[1:]:
+                lines[index] = ""
+            done.add((inside, words[0]))
+    if missing := sorted(set(wanted) - done):
+        raise SimulationError(f"no device line for {missing}")
+    return "".join(lines)
+
+
+class Stage(typing.NamedTuple):
+    """One starved stage under the block's instance: the ngspice names of its nodes and devices."""
+
+    name: str
+    nodes: dict
+    devices: dict
+
+
+def stages(netlist, top="vco", instance="xdut", cell=STAGE):
+    """[Stage] of every instance of the starved stage cell, in the order of the netlist."""
+    found = subcircuits(netlist)
+    name = vco.PREFIX + cell
+    if top not in found or name not in found:
+        raise SimulationError(f"the netlist has no subcircuit {top if top not in found else name}")
+    ports, body = found[name]
+    roles = {}
+    for words in body:
+        model = model_name(words) if words[0].startswith("x") else None
+        if model not in TRANSISTORS:
+            continue
+        kind = "p" if "pfet" in model else "n"
+        gate = words[2]
+        role = {"pbias": "ps", "nbias": "ns", "in": kind + "i"}.get(gate)
+        if role is None or role[0] != kind:
+            raise SimulationError(f"{name} has a {kind}-type device {words[0]} with its gate on {gate}")
+        if role in roles:
+            raise SimulationError(f"{name} has two {role} devices")
+        roles[role] = (words[0], model, words[1:5])
+    if sorted(roles) != ["ni", "ns", "pi", "ps"]:
+        raise SimulationError(f"{name} holds {', '.join(sorted(roles)) or 'nothing'}, not ps, pi, ni and ns")
+    top_ports = found[top][0]
+    result = []
+    for words in found[top][1]:
+        if not words[0].startswith("x") or model_name(words) != name:
+            continue
+        nets = dict(zip(ports, words[1:1 + len(ports)]))
+
+        def node(net, inside=words[0]):
+            if net in ports:
+                net = nets[net]
+                return net if net in top_ports else f"{instance}.{net}"
+            return f"{instance}.{inside}.{net}"
+
+        nodes = {port: node(port) for port in ports}
+        nodes["a"] = node(roles["ps"][2][0])
+        nodes["b"] = node(roles["ns"][2][0])
+        devices = {role: (f"{instance}.{words[0]}.{device}", model) for role, (device, model, _) in roles.items()}
+        result.append(Stage(words[0], nodes, devices))
+    if len(result) < 3:
+        raise SimulationError(f"{top} holds {len(result)} instances of {name}, fewer than a ring")
+    for port in ("pbias", "nbias", "vdd", "vss"):
+        if len({stage.nodes[port] for stage in result}) != 1:
+            raise SimulationError(f"the stages do not share one {port} node")
+    return result
+
+
+def densities(corner, holds, stage):
+    """{part: Density} fitted from .noise over 1 Hz to half the target frequency."""
+    (corner.folder / "holds.spice").write_text("".join(f"x{name} {node} sense_{name} hold\n" for name, node in holds.items()))
+    simulate(corner, "jitter_noise.sp")
+    spectra = {}
+    for part in ("summing", "bias"):
+        table = noise.columns(read(corner, f"noise_{part}"), ["frequency", "onoise_spectrum"])
+        spectra[part] = (table["frequency"], table["onoise_spectrum"])
+    names = {role: f"onoise.m.{path}.m{model}" for role, (path, model) in stage.devices.items()}
+    table = noise.columns(read(corner, "noise_stage"), ["frequency", *names.values()])
+    for role in ("ps", "ns"):
+        spectra[role] = (table["frequency"], table[names[role]])
+    # the pair reaches the node degenerated by its starving devices
+    pair = [(inner ** 2 + outer ** 2) ** 0.5 for inner, outer in zip(table[names["pi"]], table[names["ni"]])]
+    spectra["pair"] = (table["frequency"], pair)
+    fitted = {}
+    for part, (frequencies, amplitudes) in spectra.items():
+        try:
+            fitted[part] = noise.fit(frequencies, amplitudes, LOWEST, corner.number("f_target") / 2)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{part}: {error}") from None
+    return fitted
+
+
+def read(corner, name):
+    try:
+        return (corner.folder / name).read_text()
+    except OSError:
+        raise measure.MeasureError(f"ngspice wrote no {name}") from None
+
+
+def femto(density):
+    return f"{density ** 0.5 * 1e15:.2f}"
+
+
+def device_size(netlist, path):
+    """(w, l) in um of the transistor at path, read from its instance line."""
+    devices = transistors(netlist)
+    if path not in devices:
+        raise SimulationError(f"the netlist has no transistor {path}")
+    cell, name, _, _ = devices[path]
+    for words in subcircuits(netlist)[cell][1]:
+        if words[0] == name:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            try:
+                return float(sizes["w"]), float(sizes["l"])
+            except (KeyError, ValueError):
+                break
+    raise SimulationError(f"{name} of {cell} gives no plain w and l")
+
+
+class Jitter:
+    """The .noise half of the jitter bench: operating point, densities and hand values at the design point."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.lines = prepare(corner)
+        self.control, self.trim = design()
+        point(corner, self.control, self.trim)
+        self.ring = stages(corner.netlist)
+        self.held = self.ring[0]
+        devices = transistors(corner.netlist)
+        vectors = {(path, parameter): vector(path, model, parameter)
+                   for path, (_, _, model, _) in devices.items() for parameter in PARAMETERS}
+        vectors[("summing", "id")] = probe(corner.netlist, "sum_mirror", "sp")
+        vectors[("bias", "id")] = probe(corner.netlist, "bias_diode", "nb")
+        (corner.folder / "probes.spice").write_text("".join(f".save {name}\n" for name in sorted(set(vectors.values()))))
+        values = operating(simulate(corner, "jitter_op.sp"), vectors)
+        self.table = {path: {parameter: values[(path, parameter)] for parameter in PARAMETERS} for path in devices}
+        self.branches = {name: values[(name, "id")] for name in ("summing", "bias")}
+
+        # .noise with each fully-on device as its on-resistance
+        resistors = noise.fully_on(self.table)
+        (corner.folder / "netlist_noise.spice").write_text(on_resistors((corner.folder / "netlist.spice").read_text(), resistors))
+        self.lines.append(f"* {self.control:g} V, trim code {self.trim}; in the .noise deck {len(resistors)} fully-on devices are "
+                          "their on-resistance: " + ", ".join(f"{path.split('.', 1)[1]} {ohm / 1e3:.1f} kohm"
+                                                              for path, ohm in sorted(resistors.items())))
+        self.holds = {"summing": self.held.nodes["pbias"], "bias": self.held.nodes["nbias"], "stage": self.held.nodes["out"]}
+        self.holds.update({f"out{index}": stage.nodes["out"] for index, stage in enumerate(self.ring) if stage is not self.held})
+        self.fitted = densities(corner, self.holds, self.held)
+        for part, density in self.fitted.items():
+            self.lines.append(f"* {part}: white {femto(density.white)} fA/rtHz, {femto(density.flicker)} fA/rtHz at 1 Hz with "
+                              f"exponent {density.exponent:.3f}, corner {density.corner:.3g} Hz, fit within {density.error:.1%}")
+            self.lines += [f"{part}_white_fa = {femto(density.white)}", f"{part}_corner_hz = {density.corner:.4g}"]
+        for role, kind in (("ps", "p"), ("ns", "n")):
+            self.lines.append(f"{role}_white_hand_fa = {femto(self.thermal(role, kind))}")
+        self.lines.append(f"hand_rms_ns = {self.hand() * 1e9:.4f}")
+
+    def thermal(self, role, kind):
+        """The starving device's white density from its operating point and the kit's noise parameters."""
+        path, _ = self.held.devices[role]
+        size = hand.card(kind, *device_size(self.corner.netlist, path))
+        values = self.table[path]
+        return noise.thermal(values["gm"], values["gmbs"], hand.parameter(size, "rnoia"), hand.parameter(size, "rnoib"),
+                             self.corner.temp)
+
+    def hand(self):
+        starving = self.table[self.held.devices["ps"][0]]["id"]
+        falling = self.table[self.held.devices["ns"][0]]["id"]
+        capacitance = hand.node_capacitance(hand.corner(self.corner.params.get("corner", "")).cap)
+        return noise.jitter_hand(noise.Ring(
+            hand.STAGES, starving, capacitance, self.corner.vdd / 2, self.fitted["ps"].white, self.fitted["ns"].white,
+            self.fitted["summing"].white, self.fitted["bias"].white,
+            starving / self.branches["summing"], falling / self.branches["bias"]))
+
+    def sources(self, step, scale=1.0, flicker=1.0):
+        """trnoise current sources: the bias nodes' Norton currents, each starving device, each inverter pair."""
+        vdd, vss = self.held.nodes["vdd"], self.held.nodes["vss"]
+        places = [("summing", vdd, self.holds["summing"]), ("bias", self.holds["bias"], vss)]
+        for index, stage in enumerate(self.ring):
+            places += [(f"ps{index}", vdd, stage.nodes["a"]), (f"ns{index}", stage.nodes["b"], vss),
+                       (f"pair{index}", stage.nodes["out"], vss)]
+        text = ""
+        for name, plus, minus in places:
+            density = self.fitted[name.rstrip("0123456789")]
+            density = density._replace(flicker=density.flicker * flicker ** 2)
+            text += f"inoise_{name} {plus} {minus} dc 0 {noise.source(density, step, scale).text()}\n"
+        return text, len(places)
+
+
+def jitter(corner, scale=1.0, flicker=1.0, steps=STEPS, reltol=RELTOL):
+    """Period jitter at out over PERIODS periods; scale multiplies every amplitude, flicker the 1/f ones again."""
+    found = Jitter(corner)
+    period = 1 / corner.number("f_target")
+    step = period / SAMPLES
+    text, count = found.sources(step, scale, flicker)
+    (corner.folder / "sources.spice").write_text(text)
+    stop = SETTLE + (PERIODS + 2) * period * ROOM
+    (corner.folder / "window.spice").write_text(f".csparam stop = {stop:.6e}\n.csparam tmax = {period / steps:.6e}\n"
+                                                f".option reltol = {reltol:g}\n")
+    simulate(corner, "jitter.sp", minutes=30, fixed_draws=True)
+    times, values = waveform(corner, "jitter", ["out"])
+    edges = [edge for edge in measure.crossings(times, values["out"], corner.vdd / 2) if edge > SETTLE]
+    rms, mean = noise.period_jitter(edges, PERIODS)
+    lines = found.lines + [f"* {count} trnoise sources at {scale:g} of their amplitude ({scale * flicker:g} for 1/f), "
+                           f"a sample every {step * 1e9:g} ns, largest step {period / steps * 1e9:g} ns, reltol {reltol:g}, "
+                           f"{stop * 1e6:.1f} us"]
+    return lines + [f"periods = {PERIODS}", f"period_us = {mean * 1e6:.4f}", f"rms_ns = {rms * 1e9:.4f}"]
+
+
+BENCHES = {"tuning": tuning, "power": power, "startup": startup, "tempco": tempco, "mc": mc, "supply": supply, "jitter": jitter}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m enalp.bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--scale", type=float, help="jitter: every noise amplitude times this")
+    parser.add_argument("--flicker", type=float, help="jitter: the 1/f amplitudes times this again")
+    parser.add_argument("--steps", type=int, help="jitter: largest steps a period")
+    parser.add_argument("--reltol", type=float, help="jitter: the transient's reltol")
     args = parser.parse_args(argv)
+    options = {name: value for name in ("scale", "flicker", "steps", "reltol") if (value := getattr(args, name)) is not None}
+    if options and args.bench != "jitter":
+        parser.error(f"{', '.join('--' + name for name in options)} only for the jitter bench")
     began = time.monotonic()
     try:
-        lines = BENCHES[args.bench](Corner())
+        lines = BENCHES[args.bench](Corner(), **options)
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

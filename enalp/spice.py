@@ -6,6 +6,9 @@ import subprocess
 from pathlib import Path
 
 INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# ngspice 45 fills the pool that trnoise draws from with a seed taken from its process id at start-up, and no
+# seed setting reaches that pool, so a run that must repeat its draws starts ngspice as process 1 of a new namespace
+FIXED_DRAWS = ["unshare", "--user", "--map-root-user", "--pid", "--fork", "--kill-child"]
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
 
 
@@ -39,19 +42,26 @@ def header(process="tt", passives="typical", temp=None, mismatch=0, seed=1):
     return text + (f".temp {temp}\n" if temp is not None else "")
 
 
-def run(deck, folder, minutes=5):
-    """Run a deck in its own folder with one thread. Returns ngspice's output; any error raises."""
+def run(deck, folder, minutes=5, fixed_draws=False):
+    """Run a deck in its own folder with one thread. Returns ngspice's output; any error raises.
+
+    With fixed_draws the trnoise sources draw the same samples at every run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(INIT)
     (folder / "deck.sp").write_text(deck)
+    command = (FIXED_DRAWS if fixed_draws else []) + ["ngspice", "-b", "deck.sp"]
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
+        raise SimulationError(f"{command[0]} is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
+    refused = re.search(r"(?m)^unshare: .*", text)
+    if fixed_draws and refused:
+        raise SimulationError(f"ngspice could not start in a namespace of its own, so its draws are not fixed: {refused[0]}")
     line = FAILURE.search(text)
     if done.returncode or line:
         raise SimulationError(f"ngspice failed: {line[0] if line else f'exit code {done.returncode}'}; see {folder}")
