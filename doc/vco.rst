@@ -165,6 +165,11 @@ short gives no figure. In each of these cases the row fails.
      - the design table's vctrl and code at 3.0, 3.3 and 3.6 V; prints the
        stretch figure (f(3.6 V) - f(3.0 V)) / (0.6 V f(3.3 V))
      - 3
+   * - jitter
+     - the design table's vctrl and code at tt: the operating point, .noise
+       of the bias nodes and of one stage held at its switching point, then
+       100 periods with trnoise sources sized from it (Period jitter below)
+     - 1, an operating point and three .noise sweeps
 
 The start-up bench prints settle_us only when the core is conducting at the
 operating point and both runs end within 1 % of the same frequency. The
@@ -716,6 +721,202 @@ ff_hot. enalp.hand's budget at 200 kHz and tt gives 70 nA for the sixth stage
 and 91 nA for the inverters with cload, against 62 nA and 108 nA here at
 213 kHz. The tuning runs behind the table were made with ``make buffer`` at
 commit 8504d6f.
+
+Period jitter
+-------------
+
+The jitter bench measures the stretch row period_jitter at tt, at the design
+table's vctrl and trim code. It takes the current noise of the block from
+.noise, fits a white and a flicker part to each density, and runs the block
+for 100 periods with a trnoise current source of that size at each place
+where the noise enters. The figure is the standard deviation of those 100
+periods at out, between rising crossings of VDD/2 after 20 us.
+
+.noise runs at the operating point of the whole block. At that point every
+ring node sits at the stage's switching point (1.35 V), and the deck holds
+each stage output, the summing node sp and the NMOS bias node nb there with a
+1 F capacitor to ground, which leaves the operating point alone and shorts
+the node above 1 Hz. The current in each capacitor is read as a voltage
+through a 1 V/A current-controlled source. This gives three densities. The
+current into sp with the ring held is the Norton noise of the tuning branch,
+the PTAT copy and the summing diode. The current into nb is that of the
+summing copy and the NMOS bias diode. The current into the first stage's
+output is split by device, and gives the starving PMOS, the starving NMOS and
+the inverter pair as each reaches the switching node.
+
+The kit gives a fully-on nfet_g5v0d10v5 a negative channel noise in its
+holistic model (tnoimod 1), which ngspice shows as nan. In the .noise deck
+only, every transistor that is more than 0.5 V above threshold and below a
+tenth of its vdsat is therefore a plain resistor of 1/gds at the operating
+point. At the design point these are the 18 devices of the tuning chain
+(205 kohm to 241 kohm), the triode pair of RB (213 kohm each), the two closed
+trim switches (2.0 kohm), and one device of each of the last two output
+inverters. Left in, the trim switches give nan in their own contributions and
+the total at sp reads 1 % to 3 % low, so the bench fails on a nan in any
+column of the .noise output.
+
+Each density is fitted over 1 Hz to half the target frequency, where a
+period's mean current takes its noise, as S(f) = W + F / f^alpha. The fit
+searches alpha from 0.5 to 2 and takes W and F by least squares in relative
+error. It fails where it misses any point by more than 20 %, on fewer than six
+points, and on a nan, zero or negative density (enalp.noise, with
+tests/test_noise.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - density
+     - white (fA/rtHz)
+     - flicker at 1 Hz (fA/rtHz)
+     - exponent
+     - corner (Hz)
+     - fit error
+   * - summing node sp, Norton
+     - 151.9
+     - 2099
+     - 0.880
+     - 391
+     - 13.1 %
+   * - NMOS bias node nb, Norton
+     - 140.4
+     - 1658
+     - 0.890
+     - 257
+     - 0.2 %
+   * - starving PMOS 2/20
+     - 99.0
+     - 1441
+     - 0.880
+     - 440
+     - 0.0 %
+   * - starving NMOS 2/20
+     - 174.5
+     - 3575
+     - 0.890
+     - 885
+     - 0.0 %
+   * - inverter pair, at the node
+     - 12.8
+     - 1369
+     - 0.890
+     - 36 500
+     - 1.8 %
+
+The fitted exponents equal the cards' ef (0.88 for the PMOS bin, 0.89 for the
+NMOS bin). The summing node's density falls by about 20 % from 10 kHz to
+1 MHz, so its fit is the worst. The inverter pair reaches the node through the
+high output resistance of its starving devices, so its white part is 0.5 % of
+the starving NMOS's in power, and its flicker part, mostly from the 0.42/6
+NMOS, is 15 %.
+
+trnoise draws one Gaussian sample of rms NA every sample time NT, which gives
+a one-sided white density of 2 NA^2 NT, and filters a second Gaussian series
+of rms NAMP by (1 - z^-1)^(-alpha/2), which gives 2 NAMP^2 NT (2 pi f NT)^-alpha
+well below 1/NT. Each source is sized from its fit by these two relations
+with NT = 100 ns, 50 samples a period, so the white part stays flat to well
+past the 1 MHz that an edge of 0.5 us sees. tests/test_noise.py drives 1 ohm
+with a white and a flicker source sized this way and reads their densities
+back from a 65.5 ms transient over 1 kHz to 20 kHz, at 1.005 and 0.934 of the
+sized values (the test allows 12 %).
+
+The transient carries 20 sources: the Norton current at sp and at nb, and in
+each of the six stages one across the starving PMOS, one across the starving
+NMOS, and the pair's at the stage output. Across a starving device a source
+reaches the output only while the inverter device above or below it conducts,
+as the device's own noise does. The pair's source is there at all times, so
+it overstates the pair, which is small. The output inverters carry no source.
+Their first stage sees the slow edge of the sixth stage, and their own noise
+moves that edge by a few ps by hand, three orders under the figure.
+
+ngspice 45 fills the pool that trnoise draws from at start-up with a seed
+taken from its process id, and neither ``.option seed``, ``set rndseed`` nor
+``setseed`` reaches that pool, so two runs of the same deck draw different
+samples. The transient therefore runs ngspice as the first process of a new
+PID namespace (``unshare``, enalp.spice), so every run draws the same
+samples. The transient runs at reltol 1e-4 with a largest step of 50 ns, 100
+a period. At the default reltol and no noise at all, a test run of the same
+deck gave 3.6 ns rms at out and 0.5 ns at a ring node from the step error
+alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - period jitter at out, rms over 100 periods
+     - 2.893 ns
+   * - mean period
+     - 4.9979 us
+   * - hand estimate from the white densities
+     - 2.936 ns
+   * - bench run time
+     - 208.5 s
+
+The figures come from ``make jitter-check`` at commit 6e95179, which ran its
+seven variants of the bench side by side on eight cores.
+
+The hand estimate takes the node capacitance of enalp.hand (53.2 fF), the
+swing VDD/2 and the starving current I at the operating point (203 nA). Each
+edge charges its node in t = C VDD / (2 I), and its own starving device adds
+(S/2) t / I^2 to the period's variance. The Norton density at sp reaches both
+starving currents for a whole period through the mirror gain I / I_sum (2.10),
+and that at nb reaches the falling half through I / I_bias (2.08). This gives
+sigma^2 = N t (S_ps + S_ns + 2 G_sum^2 S_sp + G_bias^2 S_nb) / (2 I^2), in
+which the two bias nodes make up 88 %. The common bias current, not the
+starving devices, therefore sets the jitter. tests/test_noise.py holds the
+formula to a worked case and to the summing node's double weight.
+
+The white density of the starving PMOS is checked against its operating
+point. The kit's holistic model gives 4 k T (rnoia^2 - rnoib^2) (gm + gmbs)^2
+Vdseff / Id, which in strong inversion is 4 k T gamma gm with
+gamma = 2 (rnoia^2 - rnoib^2) (gm + gmbs) / gm. With the bin's rnoia = 0.577
+and rnoib = 0.37 and gm = 1.075 uS, gmbs = 0.359 uS at 203 nA this is
+96.6 fA/rtHz, against 99.0 fA/rtHz from .noise. The long-channel
+4 k T (2/3) gm gives 109 fA/rtHz. The starving NMOS sits at 0.224 V against a
+vdsat of 0.180 V, near triode, and reads 0.82 of its strong-inversion value in
+power. tests/test_jitter.py holds the PMOS within 20 % in power.
+
+``make jitter-check`` runs the bench six more times at tt with one thing
+changed, and ``python3 -m enalp.noise`` compares them. Halving every noise
+amplitude draws the same samples at half size, so the jitter must halve within
+20 %. The halved step and reltol 1e-5 must hold the figure within 5 %, and the
+step error with no noise must stay under a fifth of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - rms (ns)
+     - against
+   * - as in sign-off
+     - 2.893
+     -
+   * - white parts alone
+     - 2.841
+     - 0.982 of the figure
+   * - every amplitude halved
+     - 1.485
+     - 0.513 of the figure
+   * - white parts alone, halved
+     - 1.416
+     - 0.498 of the white run
+   * - largest step halved (25 ns)
+     - 2.964
+     - 1.025 of the figure
+   * - reltol 1e-5
+     - 2.817
+     - 0.974 of the figure
+   * - no noise
+     - 0.432
+     - 0.149 of the figure
+
+Flicker noise adds 2 % over 100 periods, because a period's mean removes what
+is slower than the window. 100 periods estimate a white jitter to about 7 %.
+Two 2 ms transients of the same deck outside the bench, 399 periods each, gave
+2.95 ns with NT = 100 ns and 2.65 ns with NT = 50 ns and a 25 ns step, and
+their blocks of 100 periods ran from 2.34 ns to 2.89 ns. The correlated bias
+noise widens the spread beyond that of white jitter, so the figure is known to
+about 10 %.
 
 Faults
 ------

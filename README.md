@@ -13,7 +13,7 @@ Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet
 | cap_mim_m3_1 unit array | enalp/caparray.py | built, signed off |
 | layout check (closed tap rings and array dummies, read back from the GDS) | enalp/layout_check.py | built, run on every instance |
 
-The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its temperature drift, Monte Carlo and supply figures are measured on the schematic too, and a sizing study under Optuna has traded its free sizes against every row at once; its chosen point gained too little by the full benches and halved the duty margin, so the present sizes stay (doc/vco.rst, Sizing study). Its layout and the hand-over views are not built yet. signoff/pending lists every open row and part.
+The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its temperature drift, Monte Carlo, supply and period-jitter figures are measured on the schematic too, and a sizing study under Optuna has traded its free sizes against every row at once; its chosen point gained too little by the full benches and halved the duty margin, so the present sizes stay (doc/vco.rst, Sizing study). Its layout and the hand-over views are not built yet. signoff/pending lists every open row and part.
 
 ## Running it
 
@@ -27,7 +27,7 @@ and everything is tested and signed off with
 
 `make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests, then the layout check on every built instance (`make layout`), then one trial of the sizing study at ss_hot and the re-simulation of its chosen point at tt (`make sizing-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
 
-Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.forms), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
+Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.forms), `make jitter-check` runs the jitter bench again with halved noise amplitudes, white noise alone, no noise, a halved step and a tighter reltol and compares the figures (enalp.noise), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
 
 ## Tools
 
@@ -35,6 +35,7 @@ Several characterisation runs stay outside CI. `make crossings` runs the primiti
 |---|---|
 | signoff | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), Magic extraction and netgen LVS, the benches on the extracted netlists at every corner |
 | ngspice, Magic, Netgen, KLayout | called by signoff, and ngspice by the unit tests |
+| unshare (util-linux) | starts ngspice as the first process of its own PID namespace for the jitter bench, because ngspice 45 seeds its trnoise draws from the process id and no seed setting reaches them (doc/vco.rst, Period jitter) |
 | SKY130 (sky130A under PDK_ROOT) | models, rule decks and Magic technology |
 | Python 3.11, klayout and pytest from PyPI | the generators and their tests |
 | Optuna and spicelib from PyPI | the sizing study's sampler and its batch ngspice runner (enalp.optimise) |
@@ -45,7 +46,7 @@ Several characterisation runs stay outside CI. `make crossings` runs the primiti
 
 | folder | contents |
 |---|---|
-| enalp | generators, the build script, the oscillator's schematic writer (enalp.vco) and bench runner (enalp.bench), the benches' post scripts, enalp.measure, the xhigh_po temperature step (enalp.kit), and the sizing study (enalp.sizing, enalp.optimise) with its plain-ngspice re-simulation (enalp.resim) |
+| enalp | generators, the build script, the oscillator's schematic writer (enalp.vco) and bench runner (enalp.bench), the benches' post scripts, enalp.measure, the noise fits and trnoise sizing of the jitter bench (enalp.noise), the xhigh_po temperature step (enalp.kit), and the sizing study (enalp.sizing, enalp.optimise) with its plain-ngspice re-simulation (enalp.resim) |
 | cells | the sizes of the signed-off primitive instances, the oscillator's sizes table, its schematic and the sizing study's record (cells/vco_optimise.txt) |
 | benches | ngspice decks of the primitive rows and their characterisation (benches/primitives) and of the oscillator (benches/vco) |
 | signoff | configurations, the locked limits and the pending list |
@@ -54,4 +55,4 @@ Several characterisation runs stay outside CI. `make crossings` runs the primiti
 
 ## Results
 
-doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), the plain NMOS mirrors meet mirror_ratio (at most 1.86 %), and the cascoded mirrors meet it at 0.47 % (PMOS) and 0.42 % (NMOS). A plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output and misses at 7.5 % to 13.9 %, doc/primitives.rst gives the rule for where a copy needs the cascoded form, and doc/vco.rst (Mirror form) shows that the oscillator's copies may stay plain. Both MIM arrays meet cap_match (at most 0.103 %) and both xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/vco.rst gives the oscillator's schematic figures at every corner and trim code. doc/design_review.rst holds the review of the plan.
+doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), the plain NMOS mirrors meet mirror_ratio (at most 1.86 %), and the cascoded mirrors meet it at 0.47 % (PMOS) and 0.42 % (NMOS). A plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output and misses at 7.5 % to 13.9 %, doc/primitives.rst gives the rule for where a copy needs the cascoded form, and doc/vco.rst (Mirror form) shows that the oscillator's copies may stay plain. Both MIM arrays meet cap_match (at most 0.103 %) and both xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/vco.rst gives the oscillator's schematic figures at every corner and trim code, and its period jitter at tt, 2.89 ns rms over 100 periods of 5.0 us with trnoise sources sized from .noise (stretch row). doc/design_review.rst holds the review of the plan.
