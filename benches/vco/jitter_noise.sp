@@ -1,6 +1,8 @@
 * current noise of the bias network and of one starved stage, with every ring node held at its switching point
 .include header.spice
 .include step.spice
+* the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which .noise shows as nan, so in this deck only
+* netlist_noise.spice holds each fully-on transistor as a resistor of its on-resistance at the operating point
 .include netlist_noise.spice
 .include point.spice
 vdd vdd 0 {vdd}
