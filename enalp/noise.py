@@ -65,12 +65,12 @@ def spectrum(frequencies, amplitudes, low, high):
 
 def least_squares(points, exponent):
     """(white, flicker) that least-squares fit the points' power densities in relative error, both at least zero."""
-    weights = [(1.0, frequency ** -exponent, power) for frequency, power in points]
-    one = sum(1 / power ** 2 for _, _, power in weights)
-    cross = sum(term / power ** 2 for _, term, power in weights)
-    square = sum(term * term / power ** 2 for _, term, power in weights)
-    plain = sum(1 / power for _, _, power in weights)
-    mixed = sum(term / power for _, term, power in weights)
+    terms = [(frequency ** -exponent, power) for frequency, power in points]
+    one = sum(1 / power ** 2 for _, power in terms)
+    cross = sum(term / power ** 2 for term, power in terms)
+    square = sum((term / power) ** 2 for term, power in terms)
+    plain = sum(1 / power for _, power in terms)
+    mixed = sum(term / power for term, power in terms)
     determinant = one * square - cross * cross
     if determinant > 0:
         white = (plain * square - mixed * cross) / determinant
