@@ -850,10 +850,12 @@ alone.
    * - hand estimate from the white densities
      - 2.936 ns
    * - bench run time
-     - 208.5 s
+     - 224.7 s
 
 The figures come from ``make jitter-check`` at commit 6e95179, which ran its
-seven variants of the bench side by side on eight cores.
+seven variants of the bench side by side on six cores of a shared machine.
+An earlier run of the same bench gave the same figures to the last digit, as
+the fixed draws make it.
 
 The hand estimate takes the node capacitance of enalp.hand (53.2 fF), the
 swing VDD/2 and the starving current I at the operating point (203 nA). Each
