@@ -2,11 +2,12 @@ PYTHON ?= python3
 SIZES := cells/primitives.toml
 SOURCES := $(wildcard enalp/*.py)
 N ?= 300
+JOBS ?= $(shell nproc)
 MC_RUN := build/signoff/vco.sim.mc/spec/mc
 IDEAL_RUN := build/signoff/vco-ideal-ptat.sim.mc/spec/mc
 CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/corners.toml)
 
-.PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc optimise mirror-forms jitter-check clean
+.PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc optimise mirror-forms jitter-check convergence clean
 
 all: build/primitives.done cells/vco.spice
 
@@ -20,7 +21,7 @@ cells/vco.spice: cells/vco_sizes.toml $(SOURCES)
 schematic: cells/vco.spice
 
 unit: all
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup
 
 layout: all
 	$(PYTHON) -m enalp.layout_check $(SIZES) build/gds
@@ -139,6 +140,11 @@ jitter-check: all
 	rm -rf build/signoff/vco-jitter
 	signoff sim signoff/characterisation/vco_jitter.toml $(JITTER_RUNS) --corner tt --out build/signoff/vco-jitter | grep '^row'; true
 	$(PYTHON) -m enalp.noise build/signoff/vco-jitter/spec
+
+# one point of each bench at the chosen step and count, with the step halved, with the count doubled, and at a 5 ns step and reltol 1e-5
+convergence: all
+	rm -rf build/signoff/vco-convergence
+	signoff sim signoff/characterisation/vco_convergence.toml convergence --corner tt --at trim=0 --out build/signoff/vco-convergence
 
 clean:
 	rm -rf build spec

@@ -405,3 +405,69 @@ Rows 18 to 23 are its result.
      - None; every power-up and dip restarts it.
      - The reviewer's power-up and dip runs.
      - Accepted.
+
+Setting each oscillator bench's window and step from its expected period, and
+splitting the package into subpackages, went through the same review, by a
+reviewer given the requirements, the plan and the two changes, who hunted
+failures at limits, on errors and at mode changes (../shared/design-review.md,
+"Bench steps and package split"). Rows 24 to 28 are its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - 24
+     - A secant trial of the power bench that lands on a slower point than
+       its window was sized for (200 kHz after a window for 248 kHz) holds
+       fewer than five whole periods, and the search reads no oscillation.
+     - high
+     - Every bench runs a short record again for its measured period, and
+       each trial's window comes from the hand period at its own control.
+     - tests/test_bench.py, test_a_trial_slower_than_its_window_runs_again
+       (out at 1.3 V, tt, code 0, from the tuning run of this change, cut
+       to a 248 kHz window) and test_a_power_trial_slower_than_its_window.
+     - Fixed and tested.
+   * - 25
+     - The run at vctrl_min without the resistor step, in a window sized for
+       a fast point, holds one crossing or none and is called stopped.
+     - high
+     - A stopped verdict stands only on a record longer than two of the
+       slowest periods by hand (tuning branch off) at that corner and code;
+       the run without the step takes its period from point 0.
+     - test_a_slow_ring_in_a_fast_points_window_is_not_called_stopped (out
+       at 0.5 V, tt, code 0, cut to the 2 us point's window),
+       test_the_run_without_the_step_takes_its_period_from_the_lowest_point,
+       and tests/test_measure.py, test_a_stopped_ring_stands_only_over_two_slowest_periods.
+     - Fixed and tested.
+   * - 26
+     - Point 4 (84 kHz) in a step sized from point 0 (25 kHz) reads 0.5 %
+       to 1.1 % low.
+     - medium
+     - Each run's step comes from its own hand period, and after each run
+       the step is checked against the measured period; a run with fewer
+       than 200 steps a period runs again.
+     - test_a_coarse_step_from_a_slower_point_runs_again,
+       test_a_record_with_too_few_steps_a_period_runs_again; point 4 is in
+       the convergence table (doc/vco.rst, Benches).
+     - Fixed and tested.
+   * - 27
+     - Halving the step cannot see an error that the tolerance sets: at
+       reltol 1e-4 the 248 kHz point reads the same at 100 ns and 500 ns.
+     - medium
+     - Each table point is compared with one tight run (5 ns, reltol 1e-5).
+     - ``make convergence`` (doc/vco.rst, Benches).
+     - Fixed.
+   * - 28
+     - After the package split, the Makefile's ``$(wildcard enalp/*.py)``
+       sees no generator, so a fault's patched copy does not rebuild its GDS
+       and drc judges the unpatched view.
+     - high
+     - The source list covers every subpackage.
+     - Handed to the package split.
+     - Open.

@@ -25,12 +25,13 @@ Tempco bench
 ------------
 
 For each code the bench finds vctrl for 200 kHz at 27 C by a secant search
-within 0.5 %, starting from the previous code's control voltage, and then
+within 0.5 %, starting on the line through the two codes below it, and then
 takes the frequency at 0 C and 100 C. The two codes with the least
 peak-to-peak over 0, 27 and 100 C are run again at 25, 50 and 75 C, and the
 better of the two over all six temperatures is the best code. The xhigh_po
 body factor is set for every temperature inside the deck
-(``benches/vco/tempco.sp``), which runs up to five transients of 70 us.
+(``benches/vco/tempco.sp``), which runs up to five transients, each in a
+window set by its expected period (doc/vco.rst, Benches).
 
 .. list-table::
    :header-rows: 1

@@ -110,23 +110,40 @@ Benches
 Each bench is an ngspice deck in ``benches/vco`` that ``enalp.bench`` runs as
 a signoff command. The runner reads the corner from signoff's environment,
 writes the netlist with the resistor step, runs the deck with one thread in
-the run folder and computes the figures with ``enalp.measure``. Frequency is
-taken between rising crossings of VDD/2 at out over at least five whole
-periods after 20 us. Every transient starts from the operating point with the
-ring nodes held by ``.ic`` and then released, except the power-up run of the
-start-up bench.
+the run folder and computes the figures with ``enalp.measure``. Every
+transient starts from the operating point with the ring nodes held by ``.ic``
+and then released, except the power-up run of the start-up bench. The
+transients run at reltol 3e-4, and the start-up bench, whose figure is a
+settling time to 1 %, at the default of 1e-3.
+
+Each transient's length and largest step follow the period that the hand
+equations give at its control, code, supply and temperature
+(``enalp.hand.ring_period``: the PTAT copy and the tuning current summed and
+doubled into the starving devices, f = I / (5 C VDD)). These periods lie
+within 8 % of the simulated ones at every corner and at both trim ends. A run
+skips its first 6 us, in which the bias settles from the held start with a
+time constant of about 1.2 us (at tt the first whole period after 6 us lies
+within 0.002 % of the last at 248 and 497 kHz), and ends at the sixth rising
+crossing of out after them: a ``.meas`` of that
+crossing with ``.options autostop`` stops it. Its stop time only bounds a ring
+up to 50 % slower than expected. The start-up bench's two runs go to their
+stop times, because in ngspice 45 autostop ends a run started with ``uic`` at
+its first time point. The largest step gives 200 steps a period to a
+ring up to 10 % faster. Frequency and duty cycle are taken between rising
+crossings of VDD/2 at out over the five whole periods after the skipped ones.
 
 ``enalp.measure.ring`` sorts each record in one of three ways. A ring has
-stopped when no rising crossing follows 20 us, or when the record runs on
-more than two periods past its last crossing. A record of a ring that still
-runs but holds fewer than five whole periods is short. Only a running record
-gives a frequency and a duty cycle. The bench prints which case it saw, with
-the count of whole periods and the time they span. At a tuning point whose
-record is short, the bench runs that point once more (``tuning_long.sp``)
-for 20 us plus eight periods of the first run, and takes its figures from the
-second record. A stopped ring is not run again, nor is a record with one
-rising crossing in all, which gives no period. A second record that is still
-short gives no figure. In each of these cases the row fails.
+stopped when no rising crossing follows the skipped periods, or when the record
+runs on more than two periods past its last crossing. A record of a ring that
+still runs but holds fewer than five whole periods is short. A record is run
+again, with the others of its deck that need it, for its measured period when
+it is short or when its period holds fewer than 200 largest steps, and for the
+slowest period by hand (the tuning branch off) when it has stopped within two
+such periods. A record takes three transients at most, and the bench prints
+each rerun with its reason. Only a running record gives a frequency and a duty
+cycle. A stopped ring over two slowest periods, a record with one rising
+crossing after three runs and a record still short after three runs give no
+figure, and the row fails.
 
 .. list-table::
    :header-rows: 1
@@ -135,28 +152,30 @@ short gives no figure. In each of these cases the row fails.
      - what it runs
      - transients for one corner and code
    * - tuning
-     - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps (400 us
-       at vctrl_min, 150 us up to 40 %, 70 us above), then vctrl_min without
-       the resistor step
-     - 16, and one more for each short record
+     - vctrl_min, vctrl_max and 20 % to 80 % of the range in 5 % steps, each
+       in its own window, then vctrl_min without the resistor step in the
+       window of point 0's measured period
+     - 16, and one more for each record run again
    * - power
-     - secant search of vctrl for 200 kHz within 0.5 % from 40 % and 50 % of
-       the range, the mean supply current over whole periods of the last run,
-       then the tuning branch's current at that vctrl at 0 and 100 C; the
-       transients run at reltol 1e-4, because at the default the output's
-       fast edges move the mean current by up to 5 %
-     - 2 to 6, and two operating points
+     - secant search of vctrl for 200 kHz within 0.5 %, from the hand
+       equations' control for 200 kHz with a Newton step along their slope,
+       the mean supply current over whole periods of the last run, then the
+       tuning branch's current at that vctrl at 0 and 100 C
+     - 1 to 4, and two operating points
    * - startup
-     - a 10 us supply ramp from zero with every node at zero, 300 us, then
-       the same block from its conducting operating point, 60 us, at the
-       design table's vctrl = 1.257 V and trim code 3
+     - a 10 us supply ramp from zero with every node at zero, running past
+       the specification's 100 us bound on settling for seven periods, then
+       the same block from its conducting operating point, at the design
+       table's vctrl = 1.257 V and trim code 3
      - 2
    * - tempco
-     - for each code a secant search for 200 kHz at 27 C, then 0 and 100 C;
-       the best two codes also at 25, 50 and 75 C, and the best code at 0, 50
-       and 100 C without the resistor step (doc/tempco.rst); at tt, ss_cold
-       and ff_hot
-     - 40 to 45, and two operating points
+     - for each code a secant search for 200 kHz at 27 C, from the line
+       through the two codes below it (the hand control for the first code,
+       the hand step for the second) with a Newton step along the hand slope,
+       then 0 and 100 C; the best two codes also at 25, 50 and 75 C, and the
+       best code at 0, 50 and 100 C without the resistor step
+       (doc/tempco.rst); at tt, ss_cold and ff_hot
+     - 25 to 35, and two operating points
    * - mc
      - one transient at the design table's vctrl and code, with the operating
        currents of the mismatch budget's groups; 40 fixed-seed samples at tt
@@ -673,7 +692,7 @@ At ss_hot, code 0, f_high reads 307.81 kHz against the tuning bench's
 16. A factor of two or a swapped code would show as 100 % or as the code 7
 figure (357.1 kHz and 425.9 kHz). The supply current reads 8 % to 14 %
 high, because the study runs at the default reltol, whose output edges the
-power bench avoids at reltol 1e-4. The study is blind to start-up, Monte
+power bench avoids with its tighter reltol. The study is blind to start-up, Monte
 Carlo, supply sensitivity and the crossings, its drift takes three
 temperatures where the tempco bench adds 25, 50 and 75 C for the best codes,
 and it places each code's control by interpolating between codes 0 and 7.

@@ -1,7 +1,9 @@
 """The oscillator's benches, run by signoff as commands: each gets the xhigh_po temperature step, then ngspice."""
 
 import argparse
+import dataclasses
 import os
+import re
 import sys
 import time
 import tomllib
@@ -13,12 +15,38 @@ from .spice import SimulationError, run
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "vco"
 SIZES = Path(__file__).resolve().parent.parent / "cells" / "vco_sizes.toml"
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "vco.limits.toml"
 POINTS = [0, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 20]  # in 5 % steps of the control range
 LINEAR = POINTS[1:-1]
 RAMP_END = 10e-6
-SETTLE = 20e-6
-LONG_PERIODS = 8  # a second run's length in periods of the first, three over the five that a figure needs
+SETTLE = 20e-6  # start of the records that the buffer and mirror-form studies read
 CONDUCTING = 0.5  # least source-gate voltage of the core's PMOS diode when it carries its current
+RUNS = 3  # transients a record may take: the first, then again for a short, coarse or early-stopped record
+NUDGE = 0.02  # V from the first guess to the second where a search has no slope yet
+AIMS = 24  # bisections of the control range by hand, to about 0.1 mV
+PASSIVE_FILES = {"nom": "typical", "high": "high", "low": "low"}
+RELTOLS = (".options reltol=3e-4", ".options reltol=1e-3")
+TUNING_VECTORS = ["out", "idd", "n5", "sp", "nb"]
+
+
+class Setting(typing.NamedTuple):
+    """How a ring transient is run: settling time, measured periods, least steps a period, a fixed largest step and reltol."""
+
+    settle: float
+    periods: int = measure.MEASURED
+    steps: int = measure.STEPS
+    tmax: float | None = None
+    reltol: float | None = None
+
+    def window(self, period, **changes):
+        span = measure.window(period, **{"settle": self.settle, "periods": self.periods, "steps": self.steps} | changes)
+        return span if self.tmax is None else span._replace(tmax=self.tmax)
+
+
+CHOSEN = Setting(measure.SETTLE)
+HALVED = Setting(measure.SETTLE, steps=2 * measure.STEPS)
+DOUBLED = Setting(measure.SETTLE, periods=2 * measure.MEASURED)
+TIGHT = Setting(20e-6, tmax=5e-9, reltol=1e-5)  # the reference of the convergence table
 
 
 class Corner:
@@ -32,6 +60,7 @@ class Corner:
             self.temp = float(environ["SIGNOFF_TEMP"])
             self.vdd = float(environ["SIGNOFF_VDD"])
             self.params = {key[len("SIGNOFF_"):].lower(): value for key, value in environ.items() if key.startswith("SIGNOFF_")}
+            self.tally = {"transients": 0, "simulated": 0.0, "steps": 0}
         except KeyError as missing:
             raise SimulationError(f"signoff did not set {missing}") from None
         except (OSError, ValueError) as error:
@@ -58,8 +87,15 @@ def prepare(corner):
     return [f"* xhigh_po body factor {factor:.4f} at {corner.temp:g} C (tc1 {tc1:.4e}, tc2 {tc2:.2e}), {count} instances"]
 
 
-def simulate(corner, deck, minutes=20, fixed_draws=False):
-    return run((DECKS / deck).read_text(), corner.folder, minutes=minutes, fixed_draws=fixed_draws)
+def simulate(corner, deck, minutes=20, fixed_draws=False, reltol=None):
+    """Run a deck of benches/vco in the corner's folder; reltol replaces the deck's own."""
+    text = (DECKS / deck).read_text()
+    if reltol is not None:
+        found = [line for line in RELTOLS if line in text]
+        if len(found) != 1:
+            raise SimulationError(f"{deck} sets its reltol {len(found)} times in the known forms, so it cannot be replaced")
+        text = text.replace(found[0], f".options reltol={reltol:g}")
+    return run(text, corner.folder, minutes=minutes, fixed_draws=fixed_draws, may_fail=("measured",))
 
 
 def waveform(corner, name, vectors):
@@ -75,24 +111,140 @@ def khz(value):
     return f"{value / 1e3:.4f}"
 
 
+def hand_corner(corner, **changes):
+    """The hand equations' corner at the bench's process, passives, supply and temperature."""
+    passives = {}
+    for kind in ("res", "cap"):
+        names = set(re.findall(rf"parameters_{kind}_(\w+)\.spice", corner.header))
+        if len(names) != 1 or not names <= set(PASSIVE_FILES):
+            raise SimulationError(f"the header includes {kind} parameter files {sorted(names)}, not one of nom, high and low")
+        passives[kind] = PASSIVE_FILES[names.pop()]
+    process = corner.params.get("process")
+    if not process:
+        raise SimulationError("signoff did not set SIGNOFF_PROCESS")
+    found = hand.Corner(corner.params.get("corner", process), process, corner.vdd, corner.temp, passives["res"],
+                        passives["cap"], corner.number("f_target"), corner.number("cload"))
+    return dataclasses.replace(found, **changes)
+
+
+def expected(corner, control, code, **changes):
+    """(expected, slowest) ring period by hand at the bench's corner, for a run at control and code."""
+    found = hand_corner(corner, **changes)
+    try:
+        return hand.ring_period(control, code, found), hand.slowest_period(code, found)
+    except hand.HandError as error:
+        raise SimulationError(f"no expected period at {control:.4f} V, code {code}: {error}") from None
+
+
+class Slot(typing.NamedTuple):
+    """One transient of a looping deck: the name its record is kept as, its deck values, its periods by hand, its supply."""
+
+    name: str
+    values: dict
+    period: float
+    slowest: float
+    vdd: float
+
+
+class Record(typing.NamedTuple):
+    times: list
+    values: dict
+    ring: measure.Ring
+    span: measure.Window
+    notes: list
+
+
+def write_runs(corner, slots, spans, periods):
+    """runs.spice: the count, each run's deck values and window, and the crossings after which a run ends."""
+    text = f".param rises = {periods + 1}\n.param after = {spans[0].after:.6e}\n.csparam count = {len(slots)}\n"
+    for index, (slot, span) in enumerate(zip(slots, spans), 1):
+        text += "".join(f".csparam {name}{index} = {value:.6e}\n" for name, value in slot.values.items())
+        text += f".csparam stop{index} = {span.stop:.6e}\n.csparam tmax{index} = {span.tmax:.6e}\n.csparam after{index} = {span.after:.6e}\n"
+    (corner.folder / "runs.spice").write_text(text)
+
+
+def records(corner, deck, slots, vectors, most=1, setting=CHOSEN):
+    """({slot name: Record}, the first run's output) of a deck that loops over count runs from runs.spice.
+
+    Each run's window follows its expected period. A record that measure.again does not let stand is run
+    again, with the other such records, for the period it gives, up to RUNS transients a record.
+    """
+    if not 0 < len(slots) <= most:
+        raise SimulationError(f"{deck} takes one to {most} runs, not {len(slots)}")
+    spans = {slot.name: setting.window(slot.period) for slot in slots}
+    notes = {slot.name: [] for slot in slots}
+    found, first, waiting = {}, None, list(slots)
+    for attempt in range(1, RUNS + 1):
+        write_runs(corner, waiting, [spans[slot.name] for slot in waiting], setting.periods)
+        output = simulate(corner, deck) if setting.reltol is None else simulate(corner, deck, reltol=setting.reltol)
+        first = output if first is None else first
+        later = []
+        for index, slot in enumerate(waiting, 1):
+            try:
+                (corner.folder / f"run_{index}").replace(corner.folder / slot.name)
+            except OSError:
+                raise measure.MeasureError(f"{deck} wrote no run_{index} for {slot.name}") from None
+            times, values = waveform(corner, slot.name, vectors)
+            count(corner, times)
+            span = spans[slot.name]
+            ring = measure.ring(times, values["out"], slot.vdd, after=span.after, periods=measure.MEASURED)
+            found[slot.name] = Record(times, values, ring, span, notes[slot.name])
+            following = measure.again(ring, span, slot.slowest, steps=setting.steps) if attempt < RUNS else None
+            if following is not None:
+                following = setting.window(following.period)
+                notes[slot.name].append(f"{ring.describe()} in a window for {span.period * 1e6:.2f} us, "
+                                        f"so again for {following.period * 1e6:.2f} us to {following.stop * 1e6:.1f} us")
+                spans[slot.name] = following
+                later.append(slot)
+        if not later:
+            break
+        waiting = later
+    return found, first
+
+
+def count(corner, times):
+    corner.tally["transients"] += 1
+    corner.tally["simulated"] += times[-1]
+    corner.tally["steps"] += len(times)
+
+
+def frequency_of(record, vdd):
+    return measure.frequency(record.times, record.values["out"], vdd, after=record.span.after, periods=measure.MEASURED)
+
+
 def tuning(corner):
     lines = prepare(corner)
     low, high = corner.number("vctrl_min"), corner.number("vctrl_max")
-    simulate(corner, "tuning.sp")
+    code = int(corner.number("trim"))
+    factor = float(kit_factor(corner))
+    slots = []
+    for index in POINTS:
+        control = low + index * 0.05 * (high - low)
+        period, slowest = expected(corner, control, code)
+        slots.append(Slot(f"point_{index}", {"vctrl": control, "rtc": factor}, period, slowest, corner.vdd))
+    found, _ = records(corner, "tuning.sp", slots, TUNING_VECTORS, most=len(POINTS))
+
+    # without the resistor step the lowest point takes its period from the one with it
+    bottom = found["point_0"].ring.period or slots[0].period
+    raw, _ = records(corner, "tuning.sp", [Slot("point_raw", {"vctrl": low, "rtc": 1.0}, bottom, slots[0].slowest, corner.vdd)],
+                     TUNING_VECTORS, most=len(POINTS))
+    found.update(raw)
+
     frequencies = {}
     for index in POINTS + ["raw"]:
-        vectors = ["out", "idd"] if index == "raw" else ["out", "idd", "n5", "sp", "nb"]
-        times, values = waveform(corner, f"point_{index}", vectors)
+        record = found[f"point_{index}"]
         control = low if index == "raw" else low + index * 0.05 * (high - low)
         label = f"{control:.3f} V" + (" without the step" if index == "raw" else "")
-        times, out, notes = running(corner, control, times, values["out"], raw=index == "raw")
-        lines += [f"* {label}: {note}" for note in notes]
-        frequency = measure.frequency(times, out, corner.vdd)
+        lines += [f"* {label}: {note}" for note in record.notes]
+        frequency = frequency_of(record, corner.vdd)
         frequencies[index] = frequency
-        if frequency is None or index == "raw":
+        if frequency is None:
+            lines.append(f"* {label}: {record.ring.describe()}")
+            continue
+        if index == "raw":
             continue
         lines.append(f"* {label}: {khz(frequency)} kHz")
-        lines.append(f"duty_pct = {measure.duty(times, out, corner.vdd):.3f}")
+        lines.append(f"duty_pct = {measure.duty(record.times, record.values['out'], corner.vdd, after=record.span.after, periods=measure.MEASURED):.3f}")
     if frequencies[0] is not None:
         lines.append(f"f_low_khz = {khz(frequencies[0])}")
     if frequencies[20] is not None:
@@ -107,24 +259,9 @@ def tuning(corner):
     return lines
 
 
-def running(corner, control, times, out, raw=False):
-    """The record to measure at one point, with notes: a short first record is run again for LONG_PERIODS of its period."""
-    found = measure.ring(times, out, corner.vdd)
-    if found.state == "running":
-        return times, out, []
-    notes = [found.describe()]
-    if found.state == "stopped" or found.period is None:
-        return times, out, notes
-    stop = SETTLE + LONG_PERIODS * found.period
-    notes[0] += f", so again for {LONG_PERIODS} periods of {found.period * 1e6:.1f} us to {stop * 1e6:.1f} us"
-    point(corner, control)
-    (corner.folder / "long.spice").write_text(f".csparam stop = {stop:.6e}\n.csparam raw = {int(raw)}\n")
-    simulate(corner, "tuning_long.sp")
-    times, values = waveform(corner, "long", ["out", "idd"])
-    found = measure.ring(times, values["out"], corner.vdd)
-    if found.state != "running":
-        notes.append(f"second run {found.describe()}")
-    return times, values["out"], notes
+def kit_factor(corner):
+    tc1, tc2 = kit.body_coefficients(kit.sheet_resistance(corner.header))
+    return kit.body_factor(tc1, tc2, corner.temp)
 
 
 def point(corner, control, trim=None):
@@ -134,25 +271,33 @@ def point(corner, control, trim=None):
     (corner.folder / "point.spice").write_text(text)
 
 
+def single(corner, deck, name, vectors, control, code, setting=CHOSEN, **changes):
+    """The Record of a deck's one run at control and code, with its window from the hand period."""
+    period, slowest = expected(corner, control, code, **changes)
+    vdd = changes.get("vdd", corner.vdd)
+    found, output = records(corner, deck, [Slot(name, {}, period, slowest, vdd)], vectors, setting=setting)
+    return found[name], output
+
+
 def power(corner):
     lines = prepare(corner)
     low, high = corner.number("vctrl_min"), corner.number("vctrl_max")
     target = corner.number("f_target")
+    code = int(corner.number("trim"))
     found = {}
 
     def frequency(control):
         point(corner, control)
-        simulate(corner, "power.sp")
-        found[control] = waveform(corner, "power", ["out", "idd"])
-        times, values = found[control]
-        return measure.frequency(times, values["out"], corner.vdd)
+        found[control], _ = single(corner, "power.sp", "power", ["out", "idd"], control, code)
+        return frequency_of(found[control], corner.vdd)
 
-    start = [low + share * (high - low) for share in (0.4, 0.5)]
-    control, value, steps = measure.secant(frequency, target, *start, low=low, high=high)
-    times, values = found[control]
-    edges = [edge for edge in measure.crossings(times, values["out"], corner.vdd / 2) if edge > SETTLE]
-    current = -measure.mean_over_periods(times, values["idd"], edges)
-    lines += [f"* secant: {steps} runs", f"vctrl_v = {control:.4f}", f"f_khz = {khz(value)}", f"idd_ua = {current * 1e6:.4f}"]
+    guess = aim(corner, code, target, low, high)
+    second = guess + NUDGE if guess + NUDGE <= high else guess - NUDGE
+    control, value, steps = measure.secant(frequency, target, guess, second, low=low, high=high, slope=slope(corner, guess, code))
+    record = found[control]
+    edges = [edge for edge in measure.crossings(record.times, record.values["out"], corner.vdd / 2) if edge > record.span.after]
+    current = -measure.mean_over_periods(record.times, record.values["idd"], edges)
+    lines += [f"* secant: {steps} runs from {guess:.4f} V", f"vctrl_v = {control:.4f}", f"f_khz = {khz(value)}", f"idd_ua = {current * 1e6:.4f}"]
     return lines + branch(corner, control)
 
 
@@ -176,24 +321,21 @@ CODES = range(8)
 SLOTS = 5
 
 
-def frequencies(corner, control, trim, temps, corrected=True):
+def frequencies(corner, control, trim, temps, corrected=True, notes=None, setting=CHOSEN):
     """{temp: frequency or None} of one tempco run at a control voltage and code, with the resistor step at each temperature."""
     if not 0 < len(temps) <= SLOTS:
         raise SimulationError(f"a tempco run takes one to {SLOTS} temperatures, not {len(temps)}")
     tc1, tc2 = kit.body_coefficients(kit.sheet_resistance(corner.header))
-    temps = list(temps)
-    slots = temps + [temps[-1]] * (SLOTS - len(temps))
-    factors = [kit.body_factor(tc1, tc2, temp) if corrected else 1.0 for temp in slots]
-    text = f".param count = {len(temps)}\n"
-    text += "".join(f".param t{index} = {temp:g} r{index} = {factor:.6f}\n" for index, (temp, factor) in enumerate(zip(slots, factors), 1))
-    (corner.folder / "temperatures.spice").write_text(text)
+    slots = []
+    for temp in temps:
+        period, slowest = expected(corner, control, trim, temp=temp)
+        factor = kit.body_factor(tc1, tc2, temp) if corrected else 1.0
+        slots.append(Slot(f"temp_{temp:g}", {"t": temp, "r": factor}, period, slowest, corner.vdd))
     point(corner, control, trim)
-    simulate(corner, "tempco.sp")
-    found = {}
-    for index, temp in enumerate(temps, 1):
-        times, values = waveform(corner, f"run_{index}", ["out"])
-        found[temp] = measure.frequency(times, values["out"], corner.vdd)
-    return found
+    found, _ = records(corner, "tempco.sp", slots, ["out"], most=SLOTS, setting=setting)
+    if notes is not None:
+        notes += [f"{temp:g} C: {note}" for temp, slot in zip(temps, slots) for note in found[slot.name].notes]
+    return {temp: frequency_of(found[slot.name], corner.vdd) for temp, slot in zip(temps, slots)}
 
 
 def peak_to_peak(found, target):
@@ -204,27 +346,63 @@ def peak_to_peak(found, target):
     return (max(values) - min(values)) / target * 100
 
 
+def first_guess(code, calibrated, by_hand, low, high):
+    """The first control of a code's search: on the line through the two codes below, else the last code's plus the hand step."""
+    if code - 1 in calibrated and code - 2 in calibrated:
+        guess = 2 * calibrated[code - 1] - calibrated[code - 2]
+    elif code - 1 in calibrated:
+        guess = calibrated[code - 1] + by_hand[code] - by_hand[code - 1]
+    else:
+        guess = by_hand[code]
+    return min(max(guess, low), high)
+
+
+def slope(corner, control, code, **changes):
+    """df/dvctrl (Hz/V) by hand, over a 10 mV step each side."""
+    step = 0.01
+    before, _ = expected(corner, control - step, code, **changes)
+    after, _ = expected(corner, control + step, code, **changes)
+    return (1 / after - 1 / before) / (2 * step)
+
+
+def aim(corner, code, target, low, high, **changes):
+    """The control in [low, high] at which the hand frequency meets target, by bisection; an end where it cannot."""
+    for _ in range(AIMS):
+        middle = (low + high) / 2
+        period, _ = expected(corner, middle, code, **changes)
+        low, high = (middle, high) if 1 / period < target else (low, middle)
+    return (low + high) / 2
+
+
 def tempco(corner):
     lines = prepare(corner)
     low, high = corner.number("vctrl_min"), corner.number("vctrl_max")
     target = corner.number("f_target")
-    calibrated, drifts = {}, {}
-    start = [low + share * (high - low) for share in (0.4, 0.45)]
+    calibrated, drifts, controls = {}, {}, {}
+    by_hand = {code: aim(corner, code, target, low, high, temp=CALIBRATION) for code in CODES}
     for code in CODES:
         def frequency(control):
-            return frequencies(corner, control, code, [CALIBRATION])[CALIBRATION]
+            notes = []
+            value = frequencies(corner, control, code, [CALIBRATION], notes=notes)[CALIBRATION]
+            lines.extend(f"* code {code}, {control:.4f} V, {note}" for note in notes)
+            return value
 
+        guess = first_guess(code, controls, by_hand, low, high)
+        second = guess + NUDGE if guess + NUDGE <= high else guess - NUDGE
         try:
-            control, value, steps = measure.secant(frequency, target, *start, low=low, high=high)
+            control, value, steps = measure.secant(frequency, target, guess, second, low=low, high=high,
+                                                   slope=slope(corner, guess, code, temp=CALIBRATION))
         except measure.MeasureError as error:
             lines.append(f"* code {code}: no control for {khz(target)} kHz ({error})")
             continue
+        controls[code] = control
+        notes = []
         found = {CALIBRATION: value}
-        found.update(frequencies(corner, control, code, ENDS))
+        found.update(frequencies(corner, control, code, ENDS, notes=notes))
+        lines.extend(f"* code {code}, {note}" for note in notes)
         calibrated[code], drifts[code] = (control, found), peak_to_peak(found, target)
         shown = " ".join("-" if found[temp] is None else khz(found[temp]) for temp in sorted(found))
-        lines.append(f"* code {code}: {control:.4f} V after {steps} runs, {shown} kHz at {', '.join(f'{temp:g}' for temp in sorted(found))} C")
-        start = [control, control - 0.02 if control - 0.02 >= low else control + 0.02]
+        lines.append(f"* code {code}: {control:.4f} V after {steps} runs from {guess:.4f} V, {shown} kHz at {', '.join(f'{temp:g}' for temp in sorted(found))} C")
 
     ranked = sorted((drift, code) for code, drift in drifts.items() if drift is not None)
     if len(ranked) < 2:
@@ -233,7 +411,9 @@ def tempco(corner):
     best = None
     for _, code in ranked[:2]:
         control, found = calibrated[code]
-        found.update(frequencies(corner, control, code, MIDDLE))
+        notes = []
+        found.update(frequencies(corner, control, code, MIDDLE, notes=notes))
+        lines.extend(f"* code {code}, {note}" for note in notes)
         drift = peak_to_peak(found, target)
         lines.append(f"* code {code}: " + ", ".join(f"{'-' if found[temp] is None else khz(found[temp])} kHz at {temp:g} C" for temp in sorted(found)))
         if drift is not None and (best is None or drift < best[0]):
@@ -246,7 +426,9 @@ def tempco(corner):
     control, found = calibrated[code]
     if code in (CODES[0], CODES[-1]):
         lines.append(f"* the best code is {code}, at the end of the trim range")
-    raw = frequencies(corner, control, code, [ENDS[0], 50.0, ENDS[1]], corrected=False)
+    notes = []
+    raw = frequencies(corner, control, code, [ENDS[0], 50.0, ENDS[1]], corrected=False, notes=notes)
+    lines.extend(f"* code {code} without the step, {note}" for note in notes)
     lines += [f"drift_pp_pct = {drift:.4f}", f"best_code = {code}", f"vctrl_v = {control:.4f}",
               f"sag_pct = {((found[ENDS[0]] + found[ENDS[1]]) / 2 - found[50.0]) / target * 100:.4f}"]
     uncorrected = peak_to_peak(raw, target)
@@ -265,25 +447,57 @@ def design():
         raise SimulationError(f"{SIZES} gives no [design] vctrl and trim") from None
 
 
-def startup(corner):
+SETTLED = 5  # last periods that the settling time compares with
+GROWTH = 4  # periods for the kicked ring to grow from its balance before the measured ones
+
+
+def startup_limit(path=LIMITS):
+    """The specification's bound on the settling time (s)."""
+    try:
+        rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == "startup"]
+        return float(rows[0]["max"]) * {"us": 1e-6, "ms": 1e-3, "ns": 1e-9}[rows[0]["unit"]]
+    except (OSError, tomllib.TOMLDecodeError, IndexError, KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"{path} gives no startup row with a max in ns, us or ms: {error!r}") from None
+
+
+def startup(corner, setting=CHOSEN):
     lines = prepare(corner)
     control, trim = design()
     point(corner, control, trim)
-    simulate(corner, "startup.sp")
-    times, values = waveform(corner, "ramp", ["out"])
-    edges = measure.crossings(times, values["out"], corner.vdd / 2)
-    settle = measure.settling(edges, RAMP_END)
-    steady_times, steady = waveform(corner, "steady", ["out", "pg", "sx"])
-    if corner.vdd - steady["pg"][0] < CONDUCTING:
-        lines.append(f"* the operating point found the core off (pg {steady['pg'][0]:.3f} V), so no settling time")
-        return lines
-    steady_edges = measure.crossings(steady_times, steady["out"], corner.vdd / 2)
+    period, slowest = expected(corner, control, trim)
+    start = RAMP_END + startup_limit()
     lines.append(f"* {control:g} V, trim code {trim}")
-    if len(edges) < 7 or len(steady_edges) < 7:
-        lines.append("* fewer than six periods in a run, so no settling time")
+    for attempt in range(1, RUNS + 1):
+        # the ramp's record runs past the bound on settling for the periods that settling compares with
+        ramp = setting.window(period, periods=SETTLED + 1 + setting.periods - measure.MEASURED, settle=0)
+        ramp = ramp._replace(after=start, stop=start + ramp.stop)
+        steady = setting.window(period, settle=GROWTH * period)
+        (corner.folder / "runs.spice").write_text(
+            f".csparam stop1 = {ramp.stop:.6e}\n.csparam tmax1 = {ramp.tmax:.6e}\n"
+            f".csparam stop2 = {steady.stop:.6e}\n.csparam tmax2 = {steady.tmax:.6e}\n")
+        simulate(corner, "startup.sp") if setting.reltol is None else simulate(corner, "startup.sp", reltol=setting.reltol)
+        times, values = waveform(corner, "ramp", ["out"])
+        steady_times, steady_values = waveform(corner, "steady", ["out", "pg", "sx"])
+        count(corner, times)
+        count(corner, steady_times)
+        found = measure.ring(times, values["out"], corner.vdd, after=ramp.after, periods=SETTLED + 1)
+        following = measure.again(found, ramp, slowest, steps=setting.steps) if attempt < RUNS else None
+        if following is None:
+            break
+        lines.append(f"* {found.describe()} after the bound in a window for {period * 1e6:.2f} us, so again for {following.period * 1e6:.2f} us")
+        period = following.period
+
+    if corner.vdd - steady_values["pg"][0] < CONDUCTING:
+        lines.append(f"* the operating point found the core off (pg {steady_values['pg'][0]:.3f} V), so no settling time")
         return lines
-    final = (edges[-1] - edges[-6]) / 5
-    steady_final = (steady_edges[-1] - steady_edges[-6]) / 5
+    edges = measure.crossings(times, values["out"], corner.vdd / 2)
+    steady_edges = measure.crossings(steady_times, steady_values["out"], corner.vdd / 2)
+    if len(edges) < SETTLED + 2 or len(steady_edges) < SETTLED + 2:
+        lines.append(f"* fewer than {SETTLED + 1} periods in a run, so no settling time")
+        return lines
+    settle = measure.settling(edges, RAMP_END, last=SETTLED)
+    final = (edges[-1] - edges[-1 - SETTLED]) / SETTLED
+    steady_final = (steady_edges[-1] - steady_edges[-1 - SETTLED]) / SETTLED
     lines.append(f"* final frequency {1 / final / 1e3:.3f} kHz from zero, {1 / steady_final / 1e3:.3f} kHz from the operating point")
     if abs(final / steady_final - 1) > 0.01:
         lines.append("* the two final frequencies differ by more than 1 %, so the start from zero ended elsewhere")
@@ -368,12 +582,13 @@ def mc(corner):
     point(corner, control, trim)
     vectors = {name: probe(corner.netlist, *where) for name, where in PROBES.items()}
     (corner.folder / "probes.spice").write_text("".join(f".save {vector}\n" for vector in vectors.values()) + ".save v(out)\n")
-    currents = operating(simulate(corner, "mc.sp"), vectors)
-    times, values = waveform(corner, "mc", ["out"])
-    frequency = measure.frequency(times, values["out"], corner.vdd)
+    record, output = single(corner, "mc.sp", "mc", ["out"], control, trim)
+    currents = operating(output, vectors)
+    frequency = frequency_of(record, corner.vdd)
     lines.append(f"* {control:g} V, trim code {trim}")
+    lines += [f"* {note}" for note in record.notes]
     if frequency is None:
-        lines.append(f"* {measure.ring(times, values['out'], corner.vdd).describe()}, so no frequency")
+        lines.append(f"* {record.ring.describe()}, so no frequency")
     else:
         lines.append(f"f_khz = {khz(frequency)}")
     return lines + [f"{name}_na = {current * 1e9:.4f}" for name, current in currents.items()]
@@ -383,14 +598,16 @@ def supply(corner):
     lines = prepare(corner)
     control, trim = design()
     point(corner, control, trim)
-    simulate(corner, "supply.sp")
+    slots = [Slot(f"supply_{level:.1f}", {"level": level}, *expected(corner, control, trim, vdd=level), level) for level in SUPPLIES]
+    records_found, _ = records(corner, "supply.sp", slots, ["out"], most=len(SUPPLIES))
     lines.append(f"* {control:g} V, trim code {trim}")
     found = {}
-    for level in SUPPLIES:
-        times, values = waveform(corner, f"supply_{level:.1f}", ["out"])
-        found[level] = measure.frequency(times, values["out"], level)
+    for level, slot in zip(SUPPLIES, slots):
+        record = records_found[slot.name]
+        lines += [f"* {level:.1f} V: {note}" for note in record.notes]
+        found[level] = frequency_of(record, level)
         if found[level] is None:
-            lines.append(f"* {level:.1f} V: {measure.ring(times, values['out'], level).describe()}")
+            lines.append(f"* {level:.1f} V: {record.ring.describe()}")
         else:
             label = f"{level:.1f}".replace(".", "v")
             lines.append(f"f_{label}_khz = {khz(found[level])}")
@@ -403,6 +620,70 @@ def supply(corner):
     lines.append(f"signed_sensitivity_pct_per_v = {sensitivity:.4f}")
     lines.append(f"sensitivity_pct_per_v = {abs(sensitivity):.4f}")
     return lines
+
+
+# convergence of the chosen step and count
+TABLE_POINTS = (0, 4, 20)
+SETTINGS = {"chosen": CHOSEN, "halved": HALVED, "doubled": DOUBLED, "tight": TIGHT}
+
+
+def convergence(corner):
+    """One point of each bench at the chosen setting, with the step halved, with the count doubled, and at the tight reference."""
+    lines = prepare(corner)
+    low, high = corner.number("vctrl_min"), corner.number("vctrl_max")
+    target = corner.number("f_target")
+    factor = kit_factor(corner)
+    control, trim = design()
+    code = int(corner.number("trim"))
+    found = {}
+    for name, setting in SETTINGS.items():
+        slots = []
+        for index in TABLE_POINTS:
+            value = low + index * 0.05 * (high - low)
+            slots.append(Slot(f"point_{index}", {"vctrl": value, "rtc": factor}, *expected(corner, value, code), corner.vdd))
+        records_found, _ = records(corner, "tuning.sp", slots, TUNING_VECTORS, most=len(POINTS), setting=setting)
+        for index in TABLE_POINTS:
+            record = records_found[f"point_{index}"]
+            found[f"point{index}_khz", name] = frequency_of(record, corner.vdd) / 1e3
+            found[f"point{index}_duty_pct", name] = measure.duty(record.times, record.values["out"], corner.vdd,
+                                                                 after=record.span.after, periods=measure.MEASURED)
+
+        # the design point as power, mc and supply run it
+        point(corner, control, trim)
+        record, _ = single(corner, "power.sp", "power", ["out", "idd"], control, trim, setting=setting)
+        found["design_khz", name] = frequency_of(record, corner.vdd) / 1e3
+        found["design_duty_pct", name] = measure.duty(record.times, record.values["out"], corner.vdd,
+                                                      after=record.span.after, periods=measure.MEASURED)
+        edges = [edge for edge in measure.crossings(record.times, record.values["out"], corner.vdd / 2) if edge > record.span.after]
+        found["design_idd_ua", name] = -measure.mean_over_periods(record.times, record.values["idd"], edges) * 1e6
+        drift = peak_to_peak(frequencies(corner, control, trim, [ENDS[0], CALIBRATION, ENDS[1]], setting=setting), target)
+        if drift is None:
+            raise measure.MeasureError(f"no drift at the design point with the {name} setting")
+        found["design_drift_pct", name] = drift
+        settled = figures_of(startup(corner, setting)).get("settle_us")
+        if settled is None:
+            raise measure.MeasureError(f"no settling time with the {name} setting")
+        found["settle_us", name] = settled
+
+    for figure in dict.fromkeys(key for key, _ in found):
+        tight = found[figure, "tight"]
+        lines.append(f"* {figure}: " + ", ".join(f"{name} {found[figure, name]:.4f}" for name in SETTINGS))
+        for name in ("chosen", "halved", "doubled"):
+            if figure.endswith("_khz"):
+                lines.append(f"{figure.removesuffix('_khz')}_{name}_err_pct = {(found[figure, name] / tight - 1) * 100:.4f}")
+            else:
+                lines.append(f"{figure.removesuffix('_pct').removesuffix('_us')}_{name}_err = {found[figure, name] - tight:.4f}")
+    return lines
+
+
+def figures_of(lines):
+    """{name: value} of a bench's figure lines."""
+    found = {}
+    for line in lines:
+        if not line.startswith("*") and " = " in line:
+            name, value = line.split(" = ", 1)
+            found[name] = float(value)
+    return found
 
 
 # period jitter
@@ -696,7 +977,8 @@ def jitter(corner, scale=1.0, flicker=1.0, steps=STEPS, reltol=RELTOL):
     return lines + [f"periods = {PERIODS}", f"period_us = {mean * 1e6:.4f}", f"rms_ns = {rms * 1e9:.4f}"]
 
 
-BENCHES = {"tuning": tuning, "power": power, "startup": startup, "tempco": tempco, "mc": mc, "supply": supply, "jitter": jitter}
+BENCHES = {"tuning": tuning, "power": power, "startup": startup, "tempco": tempco, "mc": mc, "supply": supply, "jitter": jitter,
+           "convergence": convergence}
 
 
 def main(argv=None):
@@ -712,11 +994,15 @@ def main(argv=None):
         parser.error(f"{', '.join('--' + name for name in options)} only for the jitter bench")
     began = time.monotonic()
     try:
-        lines = BENCHES[args.bench](Corner(), **options)
+        corner = Corner()
+        lines = BENCHES[args.bench](corner, **options)
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    if corner.tally["transients"]:
+        print(f"* {corner.tally['transients']} ring transients, {corner.tally['simulated'] * 1e6:.1f} us simulated, "
+              f"{corner.tally['steps']} time points written")
     print(f"runtime_s = {time.monotonic() - began:.1f}")
     return 0
 

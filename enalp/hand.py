@@ -1019,6 +1019,8 @@ def mismatch_budget(corner="tt", code=None, table=None):
 DRIFT_SPAN = (0.0, 100.0)
 BISECTIONS = 60
 DOUBLINGS = 10
+LEAST_CURRENT = 1e-15
+CLIMB = 40  # doublings of LEAST_CURRENT, to about 1 mA
 
 
 def tuning_string(table, temp, res):
@@ -1175,3 +1177,56 @@ def best_codes(path=LIMITS, table=None):
     """{corner: (code, end drift)} at every corner of the specification."""
     table = table if table is not None else sizes()[1]
     return {name: best_code(found, table) for name, found in corners(path).items()}
+
+
+# expected period of a bench run
+
+def branch_at(control, temp, found, table=None):
+    """The tuning current (A) at temp with vctrl at control, by bisection; zero below the branch's least current."""
+    found = resolve(found)
+    table = table if table is not None else sizes()[1]
+    control = positive(control, "vctrl")
+    width, length = device_size(table, "tune")
+    temp = temperature(temp)
+    string = tuning_string(table, temp, found.res)
+
+    def level(value):
+        try:
+            source = value * (string + tuning_chain(table, temp, found.vdd, found.process, value))
+            return source + gate_voltage("n", width, length, value, temp, found.process, source)
+        except HandError:
+            # the chain's gate drive is gone, so the branch cannot carry this much
+            return math.inf
+
+    low, high = LEAST_CURRENT, LEAST_CURRENT * 2
+    if level(low) >= control:
+        return 0.0
+    for _ in range(CLIMB):
+        if level(high) >= control:
+            break
+        low, high = high, high * 2
+    else:
+        raise HandError(f"no tuning current reaches vctrl = {control:.4f} V")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        low, high = (middle, high) if level(middle) < control else (low, middle)
+    return (low + high) / 2
+
+
+def ring_period(control, code, found, table=None, temp=None):
+    """1 / f (s) of the ring at control and code: the PTAT copy and the tuning current summed, doubled into the starving pair.
+
+    None for control gives the tuning branch off, the slowest ring of the code. The corner's temperature
+    applies unless temp is given.
+    """
+    found = resolve(found)
+    table = table if table is not None else sizes()[1]
+    temp = found.temp if temp is None else temperature(temp)
+    summing = core_current(code, found, table, temp) * copy_ratio(table)
+    if control is not None:
+        summing += branch_at(control, temp, found, table)
+    return 1 / frequency(2 * summing, node_capacitance(found.cap, table), found.vdd)
+
+
+def slowest_period(code, found, table=None, temp=None):
+    return ring_period(None, code, found, table, temp)

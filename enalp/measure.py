@@ -223,6 +223,60 @@ def ring(times, values, vdd, after=20e-6, periods=5):
     return Ring(state, found, period, after, times[-1], periods)
 
 
+# a ring transient's span follows its expected period
+MEASURED = 5  # whole periods that a frequency or duty averages
+SETTLE = 6e-6  # s skipped after .ic; the bias settles with about 1.2 us, and the first whole period after 6 us is within 0.002 % at tt
+ROOM = 1.5  # a run ends at the last crossing it needs, so its window only bounds a ring slower than expected
+FAST = 1.1  # hand periods lie within 8 % of the simulated ones at every corner and both trim ends
+STEPS = 200  # least steps a period; with reltol 3e-4 a tuning point lies within 0.07 % of a 5 ns, reltol 1e-5 run
+
+
+class Window(typing.NamedTuple):
+    """One transient's span: the measured periods start after after, the run ends at stop, no step is longer than tmax."""
+
+    period: float
+    after: float
+    stop: float
+    tmax: float
+
+
+def window(period, periods=MEASURED, steps=STEPS, room=ROOM, settle=SETTLE, fast=FAST):
+    """The span for a ring of the expected period: the settling time, then periods + 1 crossings for a ring up to room slower.
+
+    The step bound holds steps a period for a ring up to fast times faster.
+    """
+    if isinstance(period, bool) or not isinstance(period, (int, float)) or not math.isfinite(period) or period <= 0:
+        raise MeasureError(f"an expected period of {period!r}, not a positive time")
+    for value, what in ((periods, "periods"), (steps, "steps")):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise MeasureError(f"{what} {value!r}")
+    if isinstance(settle, bool) or finite(settle, "the settling time") < 0:
+        raise MeasureError(f"a settling time of {settle!r}")
+    for value, what in ((room, "room"), (fast, "fast")):
+        if finite(value, f"the {what}") < 1:
+            raise MeasureError(f"a {what} of {value!r}, below 1")
+    return Window(period, settle, settle + (periods + 1) * room * period, period / (steps * fast))
+
+
+def again(found, span, slowest, steps=STEPS):
+    """The window to run a record again in, or None where the record stands.
+
+    A short record runs again for its measured period, and a running one whose period holds fewer than steps
+    largest steps runs again with it. A stopped ring stands only over two of the slowest periods that the hand
+    equations give; a shorter record runs again for the slowest period.
+    """
+    slowest = finite(slowest, "the slowest period")
+    if slowest <= 0:
+        raise MeasureError(f"a slowest period of {slowest!r}")
+    if found.state == "running":
+        return None if found.period >= steps * span.tmax else window(found.period, steps=steps)
+    if found.state == "short":
+        return window(found.period if found.period is not None else slowest, steps=steps)
+    if found.state != "stopped":
+        raise MeasureError(f"a ring state {found.state!r}")
+    return None if found.end - found.after >= 2 * slowest else window(slowest, steps=steps)
+
+
 def rising_after(times, values, vdd, after, periods):
     """Rising crossings of vdd/2 later than after, or None unless the ring runs for periods whole periods."""
     found = ring(times, values, vdd, after, periods)
@@ -319,11 +373,12 @@ def nonlinearity(controls, frequencies, count=13):
     return max(abs(value - line(control)) for control, value in zip(controls, frequencies)) / span * 100
 
 
-def secant(function, target, x0, x1, tolerance=0.005, count=8, low=None, high=None):
+def secant(function, target, x0, x1, tolerance=0.005, count=8, low=None, high=None, slope=None):
     """(x, function(x), calls) for the first x found with function(x) within tolerance of target, as a share.
 
     Each new x is clamped into [low, high] where given. A None from function (no oscillation) sends the
-    next call halfway back to the last x that gave a value, or to x1 when none has yet.
+    next call halfway back to the last x that gave a value, or to x1 when none has yet. With slope, an
+    estimate of the function's slope, the call after the first value is a Newton step along it, not x1.
     """
     if finite(target, "the target") == 0:
         raise MeasureError("a target of zero")
@@ -342,6 +397,8 @@ def secant(function, target, x0, x1, tolerance=0.005, count=8, low=None, high=No
             raise MeasureError(f"the starting point {start!r} lies outside the bounds")
     if x0 == x1:
         raise MeasureError("the two starting points are the same")
+    if slope is not None and finite(slope, "the slope") == 0:
+        raise MeasureError("a slope of zero")
 
     def clamp(x):
         if low is not None:
@@ -366,7 +423,11 @@ def secant(function, target, x0, x1, tolerance=0.005, count=8, low=None, high=No
             return trial, value, calls
         good.append((trial, value))
         if len(good) == 1:
-            trial = x1 if calls == 1 else (trial + failed) / 2
+            if slope is not None:
+                step = clamp(trial - (value - target) / slope)
+                trial = step if step != trial else (x1 if calls == 1 else (trial + failed) / 2)
+            else:
+                trial = x1 if calls == 1 else (trial + failed) / 2
             failed = None
             continue
         failed = None

@@ -9,7 +9,10 @@ INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # ngspice 45 fills the pool that trnoise draws from with a seed taken from its process id at start-up, and no
 # seed setting reaches that pool, so a run that must repeat its draws starts ngspice as process 1 of a new namespace
 FIXED_DRAWS = ["unshare", "--user", "--map-root-user", "--pid", "--fork", "--kill-child"]
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
+FAILURE = re.compile(r"(?im)^[ \t]*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
+# ngspice names the instance of an expression error on indented lines below the error, so these go with it
+CONTINUED = re.compile(r"[^\n]*(?:\n[ \t]+\S[^\n]*)*")
+MEASURE = re.compile(r"(?i)[ \t]*error:\s+measure\s+(\S+)")
 
 
 class SimulationError(RuntimeError):
@@ -42,27 +45,48 @@ def header(process="tt", passives="typical", temp=None, mismatch=0, seed=1):
     return text + (f".temp {temp}\n" if temp is not None else "")
 
 
-def run(deck, folder, minutes=5, fixed_draws=False):
-    """Run a deck in its own folder with one thread. Returns ngspice's output; any error raises.
+def failing_line(text, may_fail=()):
+    """The first error line with its indented lines, passing over failed measures named in may_fail."""
+    for found in FAILURE.finditer(text):
+        start = text.rfind("\n", 0, found.start()) + 1
+        measure = MEASURE.match(text, start)
+        if measure and measure[1].lower() in may_fail:
+            continue
+        return " ".join(part.strip() for part in CONTINUED.match(text, start)[0].splitlines())
+    return None
 
-    With fixed_draws the trnoise sources draw the same samples at every run.
+
+def run(deck, folder, minutes=5, fixed_draws=False, may_fail=()):
+    """Run a deck in its own folder with one thread. Returns ngspice's output, also kept as ngspice.out; any error raises.
+
+    With fixed_draws the trnoise sources draw the same samples at every run. A measure named in may_fail
+    (lower case) may fail without voiding the run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(INIT)
     (folder / "deck.sp").write_text(deck)
+    output = folder / "ngspice.out"
+    output.unlink(missing_ok=True)
     command = (FIXED_DRAWS if fixed_draws else []) + ["ngspice", "-b", "deck.sp"]
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except FileNotFoundError:
         raise SimulationError(f"{command[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {minutes} minutes") from None
+    except subprocess.TimeoutExpired as expired:
+        # the output caught before a time-out comes as bytes even in text mode
+        parts = [part.decode(errors="replace") if isinstance(part, bytes) else part for part in (expired.stdout, expired.stderr) if part]
+        if parts:
+            output.write_text("".join(parts))
+        kept = f"; output in {output}" if parts else ""
+        raise SimulationError(f"ngspice ran past {minutes} minutes{kept}") from None
     text = done.stdout + done.stderr
+    output.write_text(text)
+
     refused = re.search(r"(?m)^unshare: .*", text)
     if fixed_draws and refused:
         raise SimulationError(f"ngspice could not start in a namespace of its own, so its draws are not fixed: {refused[0]}")
-    line = FAILURE.search(text)
+    line = failing_line(text, may_fail)
     if done.returncode or line:
-        raise SimulationError(f"ngspice failed: {line[0] if line else f'exit code {done.returncode}'}; see {folder}")
+        raise SimulationError(f"ngspice failed: {line or f'exit code {done.returncode}'}; output in {output}")
     return text

@@ -974,3 +974,33 @@ def test_end_drift_follows_a_plain_ngspice_run_at_tt(drift_run):
                    for code, found in parts.items()}
         print(f"drift tt with the {name} drift swapped: " + ", ".join(f"code {code} {value * 100:+.2f} %" for code, value in swapped.items()))
         assert not agree(swapped, simulated, DRIFT_BOUND)
+
+
+# expected periods of the benches' windows
+
+def test_the_hand_period_follows_the_tuning_curve_within_the_windows_room():
+    # tuning at tt, code 0, from the CI run at 884abd9: 25.396 kHz at 0.5 V, 246.35 kHz at 1.5 V, 486.53 kHz at 2.5 V
+    corner = hand.corner("tt")
+    for control, frequency in ((0.5, 25.396e3), (1.5, 246.35e3), (2.5, 486.53e3)):
+        assert hand.ring_period(control, 0, corner) * frequency == pytest.approx(1, abs=0.1)
+
+
+def test_the_period_falls_with_control_and_code_and_the_slowest_has_the_branch_off():
+    corner = hand.corner("ss_cold")
+    periods = [hand.ring_period(control, 0, corner) for control in (0.5, 1.0, 1.5, 2.5)]
+    assert periods == sorted(periods, reverse=True) and len(set(periods)) == 4
+    assert hand.ring_period(1.5, 7, corner) < hand.ring_period(1.5, 0, corner)
+    assert hand.slowest_period(0, corner) > periods[0]
+    assert hand.slowest_period(0, corner, temp=100.0) < hand.slowest_period(0, corner, temp=0.0)
+
+
+def test_the_branch_carries_nothing_below_its_least_current():
+    corner = hand.corner("tt")
+    assert hand.branch_at(0.05, 27.0, corner) == 0.0
+    assert 0 < hand.branch_at(1.5, 27.0, corner) < 1e-6
+
+
+@pytest.mark.parametrize("control", [0, -0.5, float("nan"), "1.5"])
+def test_a_bad_control_has_no_hand_period(control):
+    with pytest.raises(hand.HandError):
+        hand.ring_period(control, 0, hand.corner("tt"))

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from enalp import bench, hand, kit, measure, spice
-from test_bench import environment, figures, flat, square
+from test_bench import environment, figures, flat, runs_of, square
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,14 +75,19 @@ def fake_mc(folder, frequency, drop=None):
         saved = (folder / "probes.spice").read_text().split()
         vectors = [word for word in saved if word.startswith("@")]
         assert len(vectors) == len(bench.PROBES) and "v(out)" in saved
-        stop = 70e-6
-        (folder / "mc").write_text(square(frequency, stop) if frequency else flat(stop))
+        stop = runs_of(folder)[0]["stop"]
+        (folder / "run_1").write_text(square(frequency, stop) if frequency else flat(stop))
         return "".join(f"{vector} = {(index + 1) * 1e-8:.4e}\n" for index, vector in enumerate(vectors) if index != drop)
     return simulate
 
 
 def mc_environment(tmp_path):
     return environment(tmp_path, SIGNOFF_TEMP="27")
+
+
+@pytest.fixture(autouse=True)
+def two_hundred_kilohertz(monkeypatch):
+    monkeypatch.setattr(bench, "expected", lambda corner, control, code, **changes: (5e-6, 50e-6))
 
 
 def test_mc_prints_the_frequency_and_every_current(tmp_path, monkeypatch):
@@ -121,9 +126,10 @@ def test_mc_fails_on_a_netlist_without_a_probed_cell(tmp_path, monkeypatch):
 def fake_supply(folder, frequencies):
     def simulate(corner, deck, minutes=20):
         assert deck == "supply.sp"
-        for level, frequency in zip(bench.SUPPLIES, frequencies):
-            stop = 70e-6
-            (folder / f"supply_{level:.1f}").write_text(square(frequency, stop) if frequency else flat(stop))
+        for index, run in enumerate(runs_of(folder), 1):
+            frequency = frequencies[bench.SUPPLIES.index(round(run["level"], 1))]
+            stop = run["stop"]
+            (folder / f"run_{index}").write_text(square(frequency, stop) if frequency else flat(stop))
         return ""
     return simulate
 

@@ -568,3 +568,104 @@ def test_a_missing_or_garbled_ring_record_fails(text):
     with pytest.raises(measure.MeasureError):
         times, values = measure.parse_columns(text, ["out"])
         measure.ring(times, values["out"], 3.0)
+
+
+# windows set by the expected period
+
+def test_a_window_holds_the_settling_and_the_counted_periods_for_a_slower_ring():
+    span = measure.window(5e-6)
+    assert span.after == pytest.approx(6e-6)
+    assert span.stop == pytest.approx(6e-6 + 6 * measure.ROOM * 5e-6)
+    assert span.tmax == pytest.approx(5e-6 / (measure.STEPS * measure.FAST))
+
+
+@pytest.mark.parametrize("period", [None, 0, -1e-6, float("nan"), float("inf"), "5u", True])
+def test_a_missing_non_positive_or_garbled_expected_period_fails(period):
+    with pytest.raises(measure.MeasureError):
+        measure.window(period)
+
+
+@pytest.mark.parametrize("arguments", [{"periods": 0}, {"steps": 0}, {"settle": -1}, {"room": 0.9}, {"fast": 0.99}, {"steps": 2.5}])
+def test_a_window_refuses_bad_counts(arguments):
+    with pytest.raises(measure.MeasureError):
+        measure.window(5e-6, **arguments)
+
+
+def square_ring(period, stop, rise=0.0, step_share=200):
+    """A square wave at out whose rising edges fall at rise plus whole periods."""
+    times, values, time, step = [], [], 0.0, period / step_share
+    while time <= stop:
+        times.append(time)
+        values.append(3.3 if ((time - rise) / period) % 1 < 0.5 else 0.0)
+        time += step
+    return times, values
+
+
+def judged(period, span, slowest=40e-6):
+    # an edge just before the measured periods start is the worst phase for the count
+    times, values = square_ring(period, span.stop, rise=span.after - period / 100)
+    found = measure.ring(times, values, 3.3, after=span.after, periods=measure.MEASURED)
+    return found, measure.again(found, span, slowest)
+
+
+def test_a_ring_at_the_room_stands_and_one_just_past_it_runs_again_for_its_period():
+    span = measure.window(5e-6)
+    found, following = judged(5e-6 * (measure.ROOM - 0.01), span)
+    assert found.state == "running" and following is None
+    found, following = judged(5e-6 * (measure.ROOM + 0.01), span)
+    assert found.state == "short" and following.period == pytest.approx(5e-6 * (measure.ROOM + 0.01), rel=1e-3)
+
+
+def test_a_ring_faster_than_the_room_runs_again_for_enough_steps_a_period():
+    span = measure.window(5e-6)
+    found, following = judged(5e-6 / (measure.FAST - 0.01), span)
+    assert found.state == "running" and following is None
+    found, following = judged(5e-6 / (measure.FAST + 0.02), span)
+    assert found.state == "running" and following.period == pytest.approx(5e-6 / (measure.FAST + 0.02), rel=1e-3)
+    assert following.period / following.tmax >= measure.STEPS
+
+
+def test_a_stopped_ring_stands_only_over_two_slowest_periods():
+    span = measure.window(2e-6)
+    times, values = [0.0, span.stop / 2, span.stop], [0.0, 0.0, 0.0]
+    found = measure.ring(times, values, 3.3, after=span.after)
+    assert found.state == "stopped"
+    following = measure.again(found, span, 40e-6)
+    assert following.period == 40e-6 and following.stop - following.after > 2 * 40e-6
+    assert measure.again(found, span, (span.stop - span.after) / 2) is None
+    assert measure.again(found, span, (span.stop - span.after) / 2 * 1.01) is not None
+
+
+def test_a_lone_crossing_runs_again_for_the_slowest_period():
+    span = measure.window(5e-6)
+    times, values = [0.0, 20e-6, 20.001e-6, span.stop], [0.0, 0.0, 3.3, 3.3]
+    found = measure.ring(times, values, 3.3, after=span.after)
+    assert found.state == "short" and found.period is None
+    assert measure.again(found, span, 40e-6).period == 40e-6
+
+
+@pytest.mark.parametrize("slowest", [0, -1.0, float("nan"), None])
+def test_again_refuses_a_bad_slowest_period(slowest):
+    span = measure.window(5e-6)
+    found, _ = judged(5e-6, span)
+    with pytest.raises(measure.MeasureError):
+        measure.again(found, span, slowest)
+
+
+def test_secant_with_a_slope_takes_a_newton_step_after_the_first_value():
+    calls = []
+
+    def function(x):
+        calls.append(x)
+        return 120e3 * x
+
+    x, value, count = measure.secant(function, 200e3, 1.5, 1.52, slope=110e3)
+    assert count == 2 or count == 3
+    assert calls[1] == pytest.approx(1.5 - (180e3 - 200e3) / 110e3)
+    assert value == pytest.approx(200e3, rel=0.005)
+
+
+@pytest.mark.parametrize("slope", [0, float("nan"), "fast"])
+def test_secant_refuses_a_zero_or_garbled_slope(slope):
+    with pytest.raises(measure.MeasureError):
+        measure.secant(lambda x: x, 1.0, 0.5, 0.6, slope=slope)

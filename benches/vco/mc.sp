@@ -4,6 +4,7 @@
 .include netlist.spice
 .include point.spice
 .include probes.spice
+.include runs.spice
 vdd vdd 0 {vdd}
 vss vss 0 0
 vctl vctrl 0 {vctrl}
@@ -13,11 +14,16 @@ vt2 trim2 0 {vdd * floor(trim / 4)}
 xdut vdd vss vctrl trim0 trim1 trim2 out vco
 cl out vss {cload}
 .ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd} v(xdut.n5)=0
+* each run ends at the crossing that completes its count
+.options reltol=3e-4 autostop
+.meas tran measured when v(out)={vdd/2} rise={rises} td={after}
 .control
 * probes.spice saves only the probed currents and out, so print all gives exactly those
 op
 print all
-tran 20n 70u 0 50n
-wrdata mc v(out)
+set numdgt=15
+let tstep = tmax1 / 5
+tran $&tstep $&stop1 0 $&tmax1
+wrdata run_1 v(out)
 .endc
 .end

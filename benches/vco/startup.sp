@@ -3,6 +3,7 @@
 .include step.spice
 .include netlist.spice
 .include point.spice
+.include runs.spice
 .param start = 0
 .param kick = 0
 vdd vdd 0 pwl(0 {start * vdd} 10u {vdd})
@@ -15,9 +16,13 @@ xdut vdd vss vctrl trim0 trim1 trim2 out vco
 cl out vss {cload}
 ikick vss xdut.n1 pulse(0 {kick} 0 10n 10n 1u)
 .nodeset v(xdut.pg)={vdd - 1.1} v(xdut.ng)=0.7
+* default tolerance for a settling time to 1 %
+.options reltol=1e-3
 .control
+set numdgt=15
 * every node starts at zero, so the core must start itself
-tran 10n 300u 0 20n uic
+let tstep = tmax1 / 5
+tran $&tstep $&stop1 0 $&tmax1 uic
 wrdata ramp v(out)
 
 * the same block from its conducting operating point, for the final frequency alone;
@@ -25,7 +30,8 @@ wrdata ramp v(out)
 alterparam start = 1
 alterparam kick = 1u
 reset
-tran 10n 60u 0 20n
+let tstep = tmax2 / 5
+tran $&tstep $&stop2 0 $&tmax2
 wrdata steady v(out) v(xdut.pg) v(xdut.sx)
 .endc
 .end

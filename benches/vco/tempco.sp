@@ -2,19 +2,8 @@
 .include header.spice
 .include netlist.spice
 .include point.spice
-.include temperatures.spice
-.csparam count = {count}
-.csparam t1 = {t1}
-.csparam t2 = {t2}
-.csparam t3 = {t3}
-.csparam t4 = {t4}
-.csparam t5 = {t5}
-.csparam r1 = {r1}
-.csparam r2 = {r2}
-.csparam r3 = {r3}
-.csparam r4 = {r4}
-.csparam r5 = {r5}
-.param rtc = {r1}
+.include runs.spice
+.param rtc = 1
 vdd vdd 0 {vdd}
 vss vss 0 0
 vctl vctrl 0 {vctrl}
@@ -24,18 +13,26 @@ vt2 trim2 0 {vdd * floor(trim / 4)}
 xdut vdd vss vctrl trim0 trim1 trim2 out vco
 cl out vss {cload}
 .ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd} v(xdut.n5)=0
+* each run ends at the crossing that completes its count
+.options reltol=3e-4 autostop
+.meas tran measured when v(out)={vdd/2} rise={rises} td={after}
 .control
+set numdgt=15
 * reset reads the netlist again, so the temperature is set after it
 foreach k 1 2 3 4 5
   if $k <= count
     let now = t$k
     let factor = r$k
+    let stop = stop$k
+    let tmax = tmax$k
+    let after = after$k
+    let tstep = tmax / 5
     alterparam rtc = $&factor
+    alterparam after = $&after
     reset
     option temp = $&now
-    tran 20n 70u 0 50n
+    tran $&tstep $&stop 0 $&tmax
     wrdata run_$k v(out)
-    echo "run $k at $&now C, rtc $&factor"
   end
 end
 .endc

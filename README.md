@@ -25,9 +25,9 @@ and everything is tested and signed off with
 
     PATH="$PWD/.venv/bin:$PATH" make test
 
-`make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests, then the layout check on every built instance (`make layout`), then one trial of the sizing study at ss_hot and the re-simulation of its chosen point at tt (`make sizing-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
+`make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests on `JOBS` pytest-xdist workers (as many as `nproc` gives, so `taskset` bounds them), then the layout check on every built instance (`make layout`), then one trial of the sizing study at ss_hot and the re-simulation of its chosen point at tt (`make sizing-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
 
-Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.forms), `make jitter-check` runs the jitter bench again with halved noise amplitudes, white noise alone, no noise, a halved step and a tighter reltol and compares the figures (enalp.noise), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
+Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.forms), `make jitter-check` runs the jitter bench again with halved noise amplitudes, white noise alone, no noise, a halved step and a tighter reltol and compares the figures (enalp.noise), `make convergence` runs one point of each oscillator bench at the chosen step and count, with the step halved, with the count doubled and at a 5 ns step and reltol 1e-5 (doc/vco.rst, Benches), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
 
 ## Tools
 
@@ -37,7 +37,7 @@ Several characterisation runs stay outside CI. `make crossings` runs the primiti
 | ngspice, Magic, Netgen, KLayout | called by signoff, and ngspice by the unit tests |
 | unshare (util-linux) | starts ngspice as the first process of its own PID namespace for the jitter bench, because ngspice 45 seeds its trnoise draws from the process id and no seed setting reaches them (doc/vco.rst, Period jitter) |
 | SKY130 (sky130A under PDK_ROOT) | models, rule decks and Magic technology |
-| Python 3.11, klayout and pytest from PyPI | the generators and their tests |
+| Python 3.11, klayout, pytest and pytest-xdist from PyPI | the generators and their tests |
 | Optuna and spicelib from PyPI | the sizing study's sampler and its batch ngspice runner (enalp.optimise) |
 
 `signoff` is a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
