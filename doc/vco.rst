@@ -194,12 +194,196 @@ The start-up bench prints settle_us only when the core is conducting at the
 operating point and both runs end within 1 % of the same frequency. The
 planted dead core (below) fails the row for that reason.
 
+The chosen step and count were compared with a tight run of the same point,
+with a 5 ns largest step, reltol 1e-5 and 20 us of settling (``make
+convergence`` at commit 1c6ffa7, tt, code 0 for the tuning points, the design
+table's point otherwise). The start-up reference runs at reltol 1e-4, because
+at 1e-5 the power-up from zero stops at 10 ps on too small a step. Halving the
+step alone cannot show an error that the tolerance sets, which is why the
+reference is a separate tight run. The bounds are 0.1 % in frequency, 0.1
+point in duty and 0.02 point in drift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - figure
+     - chosen
+     - step halved
+     - count doubled
+     - tight run
+     - chosen against tight
+   * - tuning, 0.5 V
+     - f (kHz)
+     - 25.3818
+     - 25.3890
+     - 25.3774
+     - 25.3889
+     - -0.028 %
+   * - tuning, 0.5 V
+     - duty (%)
+     - 49.364
+     - 49.382
+     - 49.374
+     - 49.374
+     - -0.010 point
+   * - tuning, 0.9 V (point 4)
+     - f (kHz)
+     - 84.3716
+     - 84.3953
+     - 84.3574
+     - 84.3531
+     - +0.022 %
+   * - tuning, 0.9 V
+     - duty (%)
+     - 49.161
+     - 49.169
+     - 49.185
+     - 49.192
+     - -0.030 point
+   * - tuning, 2.5 V
+     - f (kHz)
+     - 496.899
+     - 496.878
+     - 496.908
+     - 496.805
+     - +0.019 %
+   * - tuning, 2.5 V
+     - duty (%)
+     - 48.027
+     - 48.026
+     - 48.030
+     - 48.031
+     - -0.004 point
+   * - design point at reltol 3e-4 (mc, supply)
+     - f (kHz)
+     - 200.207
+     - 200.221
+     - 200.207
+     - 200.188
+     - +0.010 %
+   * - design point at reltol 3e-4
+     - duty (%)
+     - 48.859
+     - 48.857
+     - 48.861
+     - 48.864
+     - -0.005 point
+   * - design point at reltol 3e-4
+     - supply current (uA)
+     - 0.7288
+     - 0.7316
+     - 0.7300
+     - 0.7175
+     - +1.6 %
+   * - design point at reltol 1e-4 (power)
+     - f (kHz)
+     - 200.164
+     - 200.207
+     - not run
+     - 200.188
+     - -0.012 %
+   * - design point at reltol 1e-4
+     - supply current (uA)
+     - 0.7192
+     - 0.7187
+     - not run
+     - 0.7175
+     - +0.24 %
+   * - design point, 0 / 27 / 100 C (tempco)
+     - drift (% p-p)
+     - 0.067
+     - 0.081
+     - 0.068
+     - 0.080
+     - -0.013 point
+   * - start-up
+     - settling (us)
+     - 16.096
+     - 16.094
+     - 16.096
+     - 16.107
+     - -0.011 us
+
+Every frequency, duty and drift holds its bound. At reltol 3e-4 the output's
+fast edges move the mean supply current 1.6 % above the tight run, so the
+power bench runs at reltol 1e-4, where it reads 0.24 % above. The reltol 1e-4
+rows come from the power deck run at the design point with the chosen and the
+halved step in the convergence run's folder, after the power deck moved to
+1e-4.
+
+The table below gives each bench's work before and after the windows were
+set by the expected period, from two CI runs on cores 0 and 1 of the same
+shared machine: at commit 884abd9 (fixed windows, 100 ns and 50 ns steps at
+the default reltol except power) and at commit 4ea95fe. Points are the time
+points written; for power and tempco before, they are estimated from the last
+record of each search, which is all that the old bench kept. Core-seconds are
+the sum of the benches' runtime_s over all corners and samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - transients before / after
+     - simulated (ms) before / after
+     - points before / after
+     - core-s before / after
+   * - tuning
+     - 160 / 160
+     - 21.80 / 7.11
+     - 259 296 / 284 519
+     - 1651 / 1447
+   * - power
+     - 31 / 24
+     - 2.17 / 0.81
+     - about 90 500 / 40 507
+     - 668 / 215
+   * - tempco
+     - 134 / 111
+     - 9.38 / 3.65
+     - about 195 100 / 185 618
+     - 1035 / 926
+   * - mc (40 samples)
+     - 40 / 40
+     - 2.80 / 1.31
+     - 58 329 / 66 597
+     - 353 / 346
+   * - supply
+     - 15 / 15
+     - 1.05 / 0.51
+     - 21 885 / 25 889
+     - 128 / 134
+   * - startup
+     - 10 / 10
+     - 1.80 / 1.11
+     - 91 231 / 53 275
+     - 356 / 205
+   * - jitter
+     - 1 / 1
+     - 0.61 / 0.61
+     - not counted
+     - 178 / 210
+
+The finer step costs about as much as the shorter windows save, so the spec
+group's core time fell by 20 % only, and the tuning bench, which the
+starving_nmos_quarter fault runs again at every corner and code, still holds
+most of it. The vco spec group took 2284 s before and 1849 s after, and its
+faults 1290 s and 1830 s; the fault's quarter-width NMOS stretches the falling
+edges, so its windows end later than the hand period plans, and signoff runs
+each fault's benches on one worker, so its ten tuning runs held one core for
+1830 s while the other had finished the dead-core fault after 500 s. A deck's
+runs are therefore split over the cores that the bench may use, each part in
+a run folder of its own (part_1, part_2), which took the tuning bench at tt,
+code 0 from about 124 s to 83 s on two cores with the same figures.
+
 Results
 -------
 
-The figures below are the schematic's, from a ``signoff run
-signoff/vco.toml`` at commit 3bbf894 on three cores of a shared machine, with
-the sizes that CI signs off. Every row holds at every corner with trim codes 0
+The figures below are the schematic's, from the CI run of commit 4ea95fe on
+cores 0 and 1 of a shared machine, except the supply current, the vctrl for
+200 kHz and the branch drift, which come from ``signoff sim signoff/vco.toml
+power`` after the power deck moved to reltol 1e-4, with the sizes that CI
+signs off. Every row holds at every corner with trim codes 0
 and 7. Each bench prints its own run time (runtime_s), and CI prints the time
 of each signoff group; the shared machine's times are not a measure of CI.
 
@@ -216,84 +400,84 @@ of each signoff group; the shared machine's times are not a measure of CI.
      - branch drift at that vctrl (% per 100 K)
    * - tt, 0
      - 25.4
-     - 486.5
-     - 1.08
-     - 47.27 to 49.39
-     - 0.691
-     - 1.330
-     - -9.6
+     - 496.9
+     - 0.95
+     - 48.03 to 49.36
+     - 0.689
+     - 1.327
+     - -9.5
    * - tt, 7
-     - 65.4
-     - 532.4
-     - 0.54
-     - 47.53 to 49.19
-     - 0.751
-     - 1.177
-     - -2.1
+     - 65.5
+     - 544.0
+     - 0.97
+     - 47.89 to 49.22
+     - 0.749
+     - 1.174
+     - -1.9
    * - ss_cold, 0
      - 19.1
-     - 420.2
-     - 1.83
-     - 47.99 to 50.01
-     - 0.579
-     - 1.455
-     - -12.8
+     - 429.7
+     - 1.57
+     - 48.33 to 50.05
+     - 0.578
+     - 1.453
+     - -12.7
    * - ss_cold, 7
      - 51.5
-     - 458.9
+     - 467.3
      - 1.66
-     - 47.80 to 49.83
-     - 0.623
-     - 1.318
-     - -8.0
+     - 48.19 to 49.85
+     - 0.621
+     - 1.316
+     - -7.9
    * - ss_hot, 0
-     - 34.1
-     - 308.5
-     - 3.24
-     - 47.49 to 49.18
+     - 34.0
+     - 312.4
+     - 2.74
+     - 48.00 to 49.10
      - 0.651
-     - 1.598
-     - -16.2
+     - 1.599
+     - -16.3
    * - ss_hot, 7
-     - 78.2
-     - 357.1
-     - 3.17
-     - 47.13 to 49.08
+     - 78.3
+     - 363.3
+     - 2.83
+     - 47.77 to 48.93
      - 0.715
-     - 1.307
+     - 1.306
      - -7.5
    * - ff_cold, 0
-     - 26.1
-     - 664.7
-     - 1.11
-     - 47.22 to 49.16
-     - 0.780
-     - 1.198
-     - -5.1
+     - 26.0
+     - 679.3
+     - 1.04
+     - 47.75 to 49.13
+     - 0.777
+     - 1.196
+     - -5.0
    * - ff_cold, 7
-     - 68.0
-     - 708.1
-     - 1.02
-     - 47.15 to 49.16
+     - 68.1
+     - 729.0
+     - 1.04
+     - 47.65 to 49.08
      - 0.841
      - 1.076
      - +3.3
    * - ff_hot, 0
      - 49.2
-     - 486.6
-     - 0.81
-     - 47.02 to 48.55
+     - 494.9
+     - 1.03
+     - 47.48 to 48.54
      - 0.853
      - 1.211
      - -5.8
    * - ff_hot, 7
-     - 106.4
-     - 548.2
-     - 1.24
-     - 46.99 to 48.51
-     - 0.945
-     - 0.971
-     - +15.7
+     - 106.6
+     - 561.5
+     - 1.06
+     - 47.30 to 48.41
+     - 0.943
+     - 0.967
+     - +16.2
 
 .. list-table::
    :header-rows: 1
@@ -305,42 +489,45 @@ of each signoff group; the shared machine's times are not a measure of CI.
      - margin
    * - tuning_low
      - at most 140 kHz
-     - 106.4 kHz
+     - 106.6 kHz
      - ff_hot, code 7
      - 24 %
    * - tuning_high
      - at least 260 kHz
-     - 308.5 kHz
+     - 312.4 kHz
      - ss_hot, code 0
-     - 19 %
+     - 20 %
    * - nonlinearity
      - at most 5 %
-     - 3.24 %
-     - ss_hot, code 0
-     - 1.76 points
+     - 2.83 %
+     - ss_hot, code 7
+     - 2.17 points
    * - duty_cycle
      - 45 % to 55 %
-     - 46.99 %
+     - 47.30 %
      - ff_hot, code 7
-     - 1.99 points
+     - 2.30 points
    * - supply_current
      - at most 1.5 uA
-     - 0.945 uA
+     - 0.943 uA
      - ff_hot, code 7
      - 37 %
    * - temp_drift
      - at most 2 %
-     - 0.99 %
+     - 0.89 %
      - ff_hot, best code 1
-     - 1.01 points
+     - 1.11 points
    * - startup
      - at most 100 us
      - 21.7 us
      - ss_cold
      - 78 %
 
-The start-up times are 12.5 us (ff_cold), 16.1 us (tt), 15.8 us (ff_hot),
-19.5 us (ss_hot) and 21.7 us (ss_cold) after the end of the ramp.
+The start-up times are 12.5 us (ff_cold), 16.1 us (tt), 11.6 us (ff_hot),
+19.5 us (ss_hot) and 21.7 us (ss_cold) after the end of the ramp. At ff_hot
+the period that starts 11.6 us after the ramp lies 0.90 % above the final
+one, close to the 1 % bound; the fixed 20 ns step read it 1.12 % above, so the
+settling time was one period later (15.8 us).
 
 With code 7 at the ff corners the 200 kHz point falls below 1.1 V, where the
 tuning branch drifts upward (+3.3 % at ff_cold, +15.7 % at ff_hot). Code 7

@@ -1,6 +1,7 @@
 """The oscillator's benches, run by signoff as commands: each gets the xhigh_po temperature step, then ngspice."""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import os
 import re
@@ -25,7 +26,7 @@ RUNS = 3  # transients a record may take: the first, then again for a short, coa
 NUDGE = 0.02  # V from the first guess to the second where a search has no slope yet
 AIMS = 24  # bisections of the control range by hand, to about 0.1 mV
 PASSIVE_FILES = {"nom": "typical", "high": "high", "low": "low"}
-RELTOLS = (".options reltol=3e-4", ".options reltol=1e-3")
+RELTOLS = (".options reltol=3e-4", ".options reltol=1e-4", ".options reltol=1e-3")
 TUNING_VECTORS = ["out", "idd", "n5", "sp", "nb"]
 
 
@@ -47,6 +48,8 @@ CHOSEN = Setting(measure.SETTLE)
 HALVED = Setting(measure.SETTLE, steps=2 * measure.STEPS)
 DOUBLED = Setting(measure.SETTLE, periods=2 * measure.MEASURED)
 TIGHT = Setting(20e-6, tmax=5e-9, reltol=1e-5)  # the reference of the convergence table
+# at reltol 1e-5 the power-up from zero stops at 10 ps with too small a step, so the start-up reference runs at 1e-4
+TIGHT_STARTUP = TIGHT._replace(reltol=1e-4)
 
 
 class Corner:
@@ -87,15 +90,15 @@ def prepare(corner):
     return [f"* xhigh_po body factor {factor:.4f} at {corner.temp:g} C (tc1 {tc1:.4e}, tc2 {tc2:.2e}), {count} instances"]
 
 
-def simulate(corner, deck, minutes=20, fixed_draws=False, reltol=None):
-    """Run a deck of benches/vco in the corner's folder; reltol replaces the deck's own."""
+def simulate(corner, deck, minutes=20, fixed_draws=False, reltol=None, folder=None):
+    """Run a deck of benches/vco in the corner's folder or the given one; reltol replaces the deck's own."""
     text = (DECKS / deck).read_text()
     if reltol is not None:
         found = [line for line in RELTOLS if line in text]
         if len(found) != 1:
             raise SimulationError(f"{deck} sets its reltol {len(found)} times in the known forms, so it cannot be replaced")
         text = text.replace(found[0], f".options reltol={reltol:g}")
-    return run(text, corner.folder, minutes=minutes, fixed_draws=fixed_draws, may_fail=("measured",))
+    return run(text, folder or corner.folder, minutes=minutes, fixed_draws=fixed_draws, may_fail=("measured",))
 
 
 def waveform(corner, name, vectors):
@@ -154,13 +157,54 @@ class Record(typing.NamedTuple):
     notes: list
 
 
-def write_runs(corner, slots, spans, periods):
+def write_runs(folder, slots, spans, periods):
     """runs.spice: the count, each run's deck values and window, and the crossings after which a run ends."""
     text = f".param rises = {periods + 1}\n.param after = {spans[0].after:.6e}\n.csparam count = {len(slots)}\n"
     for index, (slot, span) in enumerate(zip(slots, spans), 1):
         text += "".join(f".csparam {name}{index} = {value:.6e}\n" for name, value in slot.values.items())
         text += f".csparam stop{index} = {span.stop:.6e}\n.csparam tmax{index} = {span.tmax:.6e}\n.csparam after{index} = {span.after:.6e}\n"
-    (corner.folder / "runs.spice").write_text(text)
+    (folder / "runs.spice").write_text(text)
+
+
+def cores():
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return 1
+
+
+def batch(corner, deck, slots, spans, setting):
+    """Run the slots' transients, split over the cores this process may use, each part in a folder of its own.
+
+    Returns the first part's output; each record ends up in the corner's folder under its slot's name.
+    """
+    count = min(cores(), len(slots))
+    parts = [list(range(start, len(slots), count)) for start in range(count)]
+    folders = [corner.folder] if count == 1 else [corner.folder / f"part_{number}" for number in range(1, count + 1)]
+    for folder, part in zip(folders, parts):
+        if folder != corner.folder:
+            folder.mkdir(parents=True, exist_ok=True)
+            for path in corner.folder.glob("*.spice"):
+                (folder / path.name).write_text(path.read_text())
+        write_runs(folder, [slots[index] for index in part], [spans[index] for index in part], setting.periods)
+
+    def one(folder):
+        if setting.reltol is None:
+            return simulate(corner, deck) if folder == corner.folder else simulate(corner, deck, folder=folder)
+        return simulate(corner, deck, reltol=setting.reltol, folder=folder)
+
+    if count == 1:
+        outputs = [one(corner.folder)]
+    else:
+        with concurrent.futures.ThreadPoolExecutor(count) as pool:
+            outputs = list(pool.map(one, folders))
+    for folder, part in zip(folders, parts):
+        for position, index in enumerate(part, 1):
+            try:
+                (folder / f"run_{position}").replace(corner.folder / slots[index].name)
+            except OSError:
+                raise measure.MeasureError(f"{deck} wrote no run_{position} for {slots[index].name}") from None
+    return outputs[0]
 
 
 def records(corner, deck, slots, vectors, most=1, setting=CHOSEN):
@@ -175,15 +219,10 @@ def records(corner, deck, slots, vectors, most=1, setting=CHOSEN):
     notes = {slot.name: [] for slot in slots}
     found, first, waiting = {}, None, list(slots)
     for attempt in range(1, RUNS + 1):
-        write_runs(corner, waiting, [spans[slot.name] for slot in waiting], setting.periods)
-        output = simulate(corner, deck) if setting.reltol is None else simulate(corner, deck, reltol=setting.reltol)
+        output = batch(corner, deck, waiting, [spans[slot.name] for slot in waiting], setting)
         first = output if first is None else first
         later = []
-        for index, slot in enumerate(waiting, 1):
-            try:
-                (corner.folder / f"run_{index}").replace(corner.folder / slot.name)
-            except OSError:
-                raise measure.MeasureError(f"{deck} wrote no run_{index} for {slot.name}") from None
+        for slot in waiting:
             times, values = waveform(corner, slot.name, vectors)
             count(corner, times)
             span = spans[slot.name]
@@ -660,7 +699,7 @@ def convergence(corner):
         if drift is None:
             raise measure.MeasureError(f"no drift at the design point with the {name} setting")
         found["design_drift_pct", name] = drift
-        settled = figures_of(startup(corner, setting)).get("settle_us")
+        settled = figures_of(startup(corner, TIGHT_STARTUP if setting is TIGHT else setting)).get("settle_us")
         if settled is None:
             raise measure.MeasureError(f"no settling time with the {name} setting")
         found["settle_us", name] = settled

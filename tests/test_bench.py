@@ -10,6 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 VDD = 3.0
 
 
+@pytest.fixture(autouse=True)
+def one_core(monkeypatch):
+    monkeypatch.setattr(bench, "cores", lambda: 1)
+
+
 def environment(folder, **extra):
     header = folder / "header.spice"
     header.write_text((CASES / "header_ss_cold.spice").read_text())
@@ -554,6 +559,28 @@ def test_a_tight_run_replaces_the_decks_reltol_and_a_deck_without_one_fails(tmp_
     corner = bench.Corner(environment(tmp_path))
     bench.simulate(corner, "tuning.sp", reltol=1e-5)
     bench.simulate(corner, "startup.sp", reltol=1e-5)
-    assert all(".options reltol=1e-05" in text and "reltol=3e-4" not in text and "reltol=1e-3" not in text for text in texts)
+    bench.simulate(corner, "power.sp", reltol=1e-5)
+    assert all(".options reltol=1e-05" in text and all(f"reltol={value}" not in text for value in ("3e-4", "1e-4", "1e-3")) for text in texts)
     with pytest.raises(spice.SimulationError, match="reltol"):
         bench.simulate(corner, "branch.sp", reltol=1e-5)
+
+
+def test_runs_split_over_two_cores_come_back_under_their_own_names(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "cores", lambda: 2)
+    parts = []
+
+    def simulate(corner, deck, minutes=20, folder=None):
+        folder = folder or tmp_path
+        parts.append(folder)
+        for index, run in enumerate(runs_of(folder), 1):
+            (folder / f"run_{index}").write_text(square(100e3 * run["vctrl"], run["stop"], 48.0, (1e-6, 0, 0, 0)))
+        return ""
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench, "expected", by_hand())
+    found = figures(bench.tuning(bench.Corner(environment(tmp_path))))
+    # the fifteen points in two parts, then the run without the step alone in the corner's folder
+    names = [folder.name for folder in parts]
+    assert sorted(names[:2]) == ["part_1", "part_2"] and names[2] == tmp_path.name
+    assert (tmp_path / "part_1" / "header.spice").read_text() == (tmp_path / "header.spice").read_text()
+    assert len(found["duty_pct"]) == 15 and found["f_high_khz"] == [pytest.approx(250, rel=1e-3)]
+    assert found["f_low_khz"] == [pytest.approx(50, rel=1e-3)]

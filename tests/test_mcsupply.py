@@ -88,6 +88,7 @@ def mc_environment(tmp_path):
 @pytest.fixture(autouse=True)
 def two_hundred_kilohertz(monkeypatch):
     monkeypatch.setattr(bench, "expected", lambda corner, control, code, **changes: (5e-6, 50e-6))
+    monkeypatch.setattr(bench, "cores", lambda: 1)
 
 
 def test_mc_prints_the_frequency_and_every_current(tmp_path, monkeypatch):

@@ -14,7 +14,8 @@ xdut vdd vss vctrl trim0 trim1 trim2 out vco
 cl out vss {cload}
 .ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd} v(xdut.n5)=0
 * each run ends at the crossing that completes its count
-.options reltol=3e-4 autostop
+* the output edges move the mean supply current by 1.6 % at reltol 3e-4
+.options reltol=1e-4 autostop
 .meas tran measured when v(out)={vdd/2} rise={rises} td={after}
 .control
 set numdgt=15
