@@ -113,8 +113,10 @@ writes the netlist with the resistor step, runs the deck with one thread in
 the run folder and computes the figures with ``enalp.measure``. Every
 transient starts from the operating point with the ring nodes held by ``.ic``
 and then released, except the power-up run of the start-up bench. The
-transients run at reltol 3e-4, and the start-up bench, whose figure is a
-settling time to 1 %, at the default of 1e-3.
+transients run at reltol 3e-4, the power bench's at 1e-4 for its mean
+supply current, and the start-up bench's, whose figure is a settling time to
+1 %, at the default of 1e-3. A deck that loops over several runs is split over
+the cores that the bench may use, each part in a run folder of its own.
 
 Each transient's length and largest step follow the period that the hand
 equations give at its control, code, supply and temperature
@@ -124,16 +126,16 @@ within 8 % of the simulated ones at every corner and at both trim ends. A run
 skips its first 6 us, in which the bias settles from the held start with a
 time constant of about 1.2 us (at tt the first whole period after 6 us lies
 within 0.002 % of the last at 248 and 497 kHz), and ends at the sixth rising
-crossing of out after them: a ``.meas`` of that
-crossing with ``.options autostop`` stops it. Its stop time only bounds a ring
+crossing of out after that: a ``.meas`` of the crossing with ``.options
+autostop`` stops it. Its stop time only bounds a ring
 up to 50 % slower than expected. The start-up bench's two runs go to their
 stop times, because in ngspice 45 autostop ends a run started with ``uic`` at
-its first time point. The largest step gives 200 steps a period to a
-ring up to 10 % faster. Frequency and duty cycle are taken between rising
-crossings of VDD/2 at out over the five whole periods after the skipped ones.
+its first time point. The largest step gives 200 steps a period to a ring up
+to 10 % faster. Frequency and duty cycle are taken between rising crossings of
+VDD/2 at out over the five whole periods after the first 6 us.
 
 ``enalp.measure.ring`` sorts each record in one of three ways. A ring has
-stopped when no rising crossing follows the skipped periods, or when the record
+stopped when no rising crossing follows the first 6 us, or when the record
 runs on more than two periods past its last crossing. A record of a ring that
 still runs but holds fewer than five whole periods is short. A record is run
 again, with the others of its deck that need it, for its measured period when
@@ -175,7 +177,7 @@ figure, and the row fails.
        then 0 and 100 C; the best two codes also at 25, 50 and 75 C, and the
        best code at 0, 50 and 100 C without the resistor step
        (doc/tempco.rst); at tt, ss_cold and ff_hot
-     - 25 to 35, and two operating points
+     - 35 to 38 at the three corners, and two operating points
    * - mc
      - one transient at the design table's vctrl and code, with the operating
        currents of the mismatch budget's groups; 40 fixed-seed samples at tt
