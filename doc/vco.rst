@@ -376,7 +376,11 @@ each fault's benches on one worker, so its ten tuning runs held one core for
 1830 s while the other had finished the dead-core fault after 500 s. A deck's
 runs are therefore split over the cores that the bench may use, each part in
 a run folder of its own (part_1, part_2), which took the tuning bench at tt,
-code 0 from about 124 s to 83 s on two cores with the same figures.
+code 0 from about 124 s to 83 s on two cores with the same figures. CI at
+commit ef676ab, on cores 0 and 1 with the rest of the machine idle, took
+3037 s in all: 168 s for the unit tests on two pytest-xdist workers, 1687 s for
+the vco spec group and 953 s for its faults, against 4084 s (299 s, 2284 s and
+1290 s) at 884abd9 on a shared machine.
 
 Results
 -------
