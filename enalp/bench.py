@@ -130,13 +130,17 @@ def hand_corner(corner, **changes):
     return dataclasses.replace(found, **changes)
 
 
+def hand_period(corner, control, code, **changes):
+    """The ring period by hand at the bench's corner, at control and code; None for control gives the slowest."""
+    try:
+        return hand.ring_period(control, code, hand_corner(corner, **changes))
+    except hand.HandError as error:
+        raise SimulationError(f"no expected period at {control} V, code {code}: {error}") from None
+
+
 def expected(corner, control, code, **changes):
     """(expected, slowest) ring period by hand at the bench's corner, for a run at control and code."""
-    found = hand_corner(corner, **changes)
-    try:
-        return hand.ring_period(control, code, found), hand.slowest_period(code, found)
-    except hand.HandError as error:
-        raise SimulationError(f"no expected period at {control:.4f} V, code {code}: {error}") from None
+    return hand_period(corner, control, code, **changes), hand_period(corner, None, code, **changes)
 
 
 class Slot(typing.NamedTuple):
@@ -189,8 +193,6 @@ def batch(corner, deck, slots, spans, setting):
         write_runs(folder, [slots[index] for index in part], [spans[index] for index in part], setting.periods)
 
     def one(folder):
-        if setting.reltol is None:
-            return simulate(corner, deck) if folder == corner.folder else simulate(corner, deck, folder=folder)
         return simulate(corner, deck, reltol=setting.reltol, folder=folder)
 
     if count == 1:
@@ -255,7 +257,7 @@ def tuning(corner):
     lines = prepare(corner)
     low, high = corner.number("vctrl_min"), corner.number("vctrl_max")
     code = int(corner.number("trim"))
-    factor = float(kit_factor(corner))
+    factor = kit_factor(corner)
     slots = []
     for index in POINTS:
         control = low + index * 0.05 * (high - low)
@@ -331,7 +333,7 @@ def power(corner):
         return frequency_of(found[control], corner.vdd)
 
     guess = aim(corner, code, target, low, high)
-    second = guess + NUDGE if guess + NUDGE <= high else guess - NUDGE
+    second = nudged(guess, high)
     control, value, steps = measure.secant(frequency, target, guess, second, low=low, high=high, slope=slope(corner, guess, code))
     record = found[control]
     edges = [edge for edge in measure.crossings(record.times, record.values["out"], corner.vdd / 2) if edge > record.span.after]
@@ -396,11 +398,16 @@ def first_guess(code, calibrated, by_hand, low, high):
     return min(max(guess, low), high)
 
 
+def nudged(guess, high):
+    """A search's second start, NUDGE from the first and inside the range."""
+    return guess + NUDGE if guess + NUDGE <= high else guess - NUDGE
+
+
 def slope(corner, control, code, **changes):
     """df/dvctrl (Hz/V) by hand, over a 10 mV step each side."""
     step = 0.01
-    before, _ = expected(corner, control - step, code, **changes)
-    after, _ = expected(corner, control + step, code, **changes)
+    before = hand_period(corner, control - step, code, **changes)
+    after = hand_period(corner, control + step, code, **changes)
     return (1 / after - 1 / before) / (2 * step)
 
 
@@ -408,7 +415,7 @@ def aim(corner, code, target, low, high, **changes):
     """The control in [low, high] at which the hand frequency meets target, by bisection; an end where it cannot."""
     for _ in range(AIMS):
         middle = (low + high) / 2
-        period, _ = expected(corner, middle, code, **changes)
+        period = hand_period(corner, middle, code, **changes)
         low, high = (middle, high) if 1 / period < target else (low, middle)
     return (low + high) / 2
 
@@ -427,7 +434,7 @@ def tempco(corner):
             return value
 
         guess = first_guess(code, controls, by_hand, low, high)
-        second = guess + NUDGE if guess + NUDGE <= high else guess - NUDGE
+        second = nudged(guess, high)
         try:
             control, value, steps = measure.secant(frequency, target, guess, second, low=low, high=high,
                                                    slope=slope(corner, guess, code, temp=CALIBRATION))
@@ -514,7 +521,7 @@ def startup(corner, setting=CHOSEN):
         (corner.folder / "runs.spice").write_text(
             f".csparam stop1 = {ramp.stop:.6e}\n.csparam tmax1 = {ramp.tmax:.6e}\n"
             f".csparam stop2 = {steady.stop:.6e}\n.csparam tmax2 = {steady.tmax:.6e}\n")
-        simulate(corner, "startup.sp") if setting.reltol is None else simulate(corner, "startup.sp", reltol=setting.reltol)
+        simulate(corner, "startup.sp", reltol=setting.reltol)
         times, values = waveform(corner, "ramp", ["out"])
         steady_times, steady_values = waveform(corner, "steady", ["out", "pg", "sx"])
         count(corner, times)
@@ -699,10 +706,11 @@ def convergence(corner):
         if drift is None:
             raise measure.MeasureError(f"no drift at the design point with the {name} setting")
         found["design_drift_pct", name] = drift
-        settled = figures_of(startup(corner, TIGHT_STARTUP if setting is TIGHT else setting)).get("settle_us")
-        if settled is None:
-            raise measure.MeasureError(f"no settling time with the {name} setting")
-        found["settle_us", name] = settled
+        try:
+            found["settle_us", name] = measure.measures("\n".join(startup(corner, TIGHT_STARTUP if setting is TIGHT else setting)),
+                                                        ["settle_us"])["settle_us"]
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"no settling time with the {name} setting: {error}") from None
 
     for figure in dict.fromkeys(key for key, _ in found):
         tight = found[figure, "tight"]
@@ -713,16 +721,6 @@ def convergence(corner):
             else:
                 lines.append(f"{figure.removesuffix('_pct').removesuffix('_us')}_{name}_err = {found[figure, name] - tight:.4f}")
     return lines
-
-
-def figures_of(lines):
-    """{name: value} of a bench's figure lines."""
-    found = {}
-    for line in lines:
-        if not line.startswith("*") and " = " in line:
-            name, value = line.split(" = ", 1)
-            found[name] = float(value)
-    return found
 
 
 # period jitter

@@ -89,7 +89,7 @@ def by_hand(ratio=1.0, slowest=50e-6):
 
 def fake_tuning(folder, missing=(), frequency=lambda control: 100e3 * control, log=None):
     """A block at 100 kHz per volt of control; a control in missing gives a flat record."""
-    def simulate(corner, deck, minutes=20):
+    def simulate(corner, deck, minutes=20, **options):
         assert deck == "tuning.sp"
         for index, run in enumerate(runs_of(folder), 1):
             if log is not None:
@@ -195,7 +195,7 @@ def test_a_missing_record_is_a_failure(tmp_path, monkeypatch):
     corner, _ = tuning_corner(tmp_path, monkeypatch)
     simulate = bench.simulate
 
-    def lost(corner, deck, minutes=20):
+    def lost(corner, deck, minutes=20, **options):
         simulate(corner, deck, minutes)
         (tmp_path / "run_3").unlink()
         return ""
@@ -208,7 +208,7 @@ def test_a_garbled_record_is_a_failure(tmp_path, monkeypatch):
     corner, _ = tuning_corner(tmp_path, monkeypatch)
     simulate = bench.simulate
 
-    def garbled(corner, deck, minutes=20):
+    def garbled(corner, deck, minutes=20, **options):
         simulate(corner, deck, minutes)
         (tmp_path / "run_1").write_text("0.0 0.0 0.0\n")
         return ""
@@ -262,7 +262,7 @@ def square_ring(period, stop):
 
 def fake_startup(folder, final, pg, start=3e-6):
     """A ring that starts 3 us after the ramp at 6 us periods and runs at 5 us from 40 us on."""
-    def simulate(corner, deck, minutes=20):
+    def simulate(corner, deck, minutes=20, **options):
         assert deck == "startup.sp"
         windows = runs_of(folder)
         rising = [10e-6 + start]
@@ -320,7 +320,7 @@ def test_a_startup_bound_that_does_not_read_is_a_failure(tmp_path):
 def test_power_searches_for_the_target_and_reports_the_branch(tmp_path, monkeypatch):
     calls = []
 
-    def simulate(corner, deck, minutes=20):
+    def simulate(corner, deck, minutes=20, **options):
         control = float((tmp_path / "point.spice").read_text().split("=")[1])
         calls.append((deck, control))
         if deck == "branch.sp":
@@ -339,7 +339,7 @@ def test_power_searches_for_the_target_and_reports_the_branch(tmp_path, monkeypa
 
 
 def test_a_power_trial_slower_than_its_window_is_not_read_as_a_dead_ring(tmp_path, monkeypatch):
-    def simulate(corner, deck, minutes=20):
+    def simulate(corner, deck, minutes=20, **options):
         if deck == "branch.sp":
             return "branch_cold = 1.0e-07\nbranch_hot = 9.0e-08\n"
         control = float((tmp_path / "point.spice").read_text().split("=")[1])
@@ -354,7 +354,7 @@ def test_a_power_trial_slower_than_its_window_is_not_read_as_a_dead_ring(tmp_pat
 
 
 def test_a_branch_without_current_is_a_failure(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "simulate", lambda corner, deck, minutes=20: "branch_cold = 0\nbranch_hot = 1e-9\n")
+    monkeypatch.setattr(bench, "simulate", lambda corner, deck, minutes=20, **options: "branch_cold = 0\nbranch_hot = 1e-9\n")
     with pytest.raises(measure.MeasureError):
         bench.branch(bench.Corner(environment(tmp_path)), 1.5)
 
@@ -362,7 +362,7 @@ def test_a_branch_without_current_is_a_failure(tmp_path, monkeypatch):
 def test_main_fails_on_a_missing_waveform(tmp_path, monkeypatch):
     for key, value in environment(tmp_path).items():
         monkeypatch.setenv(key, value)
-    monkeypatch.setattr(bench, "simulate", lambda corner, deck, minutes=20: "")
+    monkeypatch.setattr(bench, "simulate", lambda corner, deck, minutes=20, **options: "")
     assert bench.main(["tuning"]) == 1
 
 
@@ -444,7 +444,7 @@ def fake_tempco(tmp_path, monkeypatch, slopes, missing=()):
     """A block whose 27 C frequency is 120 kHz per volt and whose drift per 100 K is slopes[code] %."""
     runs = []
 
-    def simulate(corner, deck, minutes=20):
+    def simulate(corner, deck, minutes=20, **options):
         assert deck in ("tempco.sp", "branch.sp")
         if deck == "branch.sp":
             return "branch_cold = 1.0e-07\nbranch_hot = 9.5e-08\n"
@@ -569,7 +569,7 @@ def test_runs_split_over_two_cores_come_back_under_their_own_names(tmp_path, mon
     monkeypatch.setattr(bench, "cores", lambda: 2)
     parts = []
 
-    def simulate(corner, deck, minutes=20, folder=None):
+    def simulate(corner, deck, minutes=20, folder=None, **options):
         folder = folder or tmp_path
         parts.append(folder)
         for index, run in enumerate(runs_of(folder), 1):

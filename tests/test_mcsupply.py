@@ -70,7 +70,7 @@ def test_a_missing_or_garbled_current_is_a_failure(output, message):
 # mc bench on fakes
 
 def fake_mc(folder, frequency, drop=None):
-    def simulate(corner, deck, minutes=20):
+    def simulate(corner, deck, minutes=20, **options):
         assert deck == "mc.sp"
         saved = (folder / "probes.spice").read_text().split()
         vectors = [word for word in saved if word.startswith("@")]
@@ -125,7 +125,7 @@ def test_mc_fails_on_a_netlist_without_a_probed_cell(tmp_path, monkeypatch):
 # supply bench on fakes
 
 def fake_supply(folder, frequencies):
-    def simulate(corner, deck, minutes=20):
+    def simulate(corner, deck, minutes=20, **options):
         assert deck == "supply.sp"
         for index, run in enumerate(runs_of(folder), 1):
             frequency = frequencies[bench.SUPPLIES.index(round(run["level"], 1))]
@@ -161,7 +161,7 @@ def test_a_supply_without_a_frequency_gives_no_sensitivity(tmp_path, monkeypatch
 def test_supply_fails_on_a_missing_waveform(tmp_path, monkeypatch):
     for key, value in environment(tmp_path).items():
         monkeypatch.setenv(key, value)
-    monkeypatch.setattr(bench, "simulate", lambda corner, deck, minutes=20: "")
+    monkeypatch.setattr(bench, "simulate", lambda corner, deck, minutes=20, **options: "")
     assert bench.main(["supply"]) == 1
 
 
