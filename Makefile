@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SIZES := cells/primitives.toml
-SOURCES := $(wildcard enalp/*.py)
+SOURCES := $(wildcard enalp/*.py enalp/*/*.py)
 N ?= 300
 JOBS ?= $(shell nproc)
 MC_RUN := build/signoff/vco.sim.mc/spec/mc
@@ -12,11 +12,11 @@ CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/
 all: build/primitives.done cells/vco.spice
 
 build/primitives.done: $(SIZES) $(SOURCES)
-	$(PYTHON) -m enalp.build $(SIZES) build
+	$(PYTHON) -m enalp.primitives.build $(SIZES) build
 	touch $@
 
 cells/vco.spice: cells/vco_sizes.toml $(SOURCES)
-	$(PYTHON) -m enalp.vco cells/vco_sizes.toml $@
+	$(PYTHON) -m enalp.vco.schematic cells/vco_sizes.toml $@
 
 schematic: cells/vco.spice
 
@@ -24,7 +24,7 @@ unit: all
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup
 
 layout: all
-	$(PYTHON) -m enalp.layout_check $(SIZES) build/gds
+	$(PYTHON) -m enalp.primitives.layout_check $(SIZES) build/gds
 
 signoff: all
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
@@ -35,8 +35,8 @@ signoff: all
 # one trial of the sizing study at one corner through spicelib, and the chosen point re-simulated at tt
 sizing-check: all
 	rm -rf build/optimise/check build/resim/check
-	$(PYTHON) -m enalp.optimise --trials 1 --corners ss_hot --folder build/optimise/check --record build/optimise/check.txt
-	$(PYTHON) -m enalp.resim cells/vco_optimise.txt --corners tt --folder build/resim/check
+	$(PYTHON) -m enalp.vco.optimise --trials 1 --corners ss_hot --folder build/optimise/check --record build/optimise/check.txt
+	$(PYTHON) -m enalp.vco.resim cells/vco_optimise.txt --corners tt --folder build/resim/check
 
 test: unit layout sizing-check signoff
 
@@ -49,20 +49,20 @@ plain-mirrors: all
 	for corner in $(CORNERS); do \
 	  rm -f build/signoff/plain-mirrors.sim.mirror/spec/mirror/$$corner/run.log; \
 	  signoff sim signoff/characterisation/plain_mirrors.toml mirror --corner $$corner | grep '^row'; \
-	  $(PYTHON) -m enalp.post mirror build/signoff/plain-mirrors.sim.mirror/spec/mirror/$$corner/run.log || exit 1; \
+	  $(PYTHON) -m enalp.sim.post mirror build/signoff/plain-mirrors.sim.mirror/spec/mirror/$$corner/run.log || exit 1; \
 	done
 
 cascode-mirrors: all
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/crossings/primitives.toml mirror_cascode --corner $$corner > /dev/null || exit 1; \
-	  echo "# $$corner"; $(PYTHON) -m enalp.post cascode build/signoff/primitives-crossings.sim.mirror_cascode/spec/mirror_cascode/$$corner/run.log || exit 1; \
+	  echo "# $$corner"; $(PYTHON) -m enalp.sim.post cascode build/signoff/primitives-crossings.sim.mirror_cascode/spec/mirror_cascode/$$corner/run.log || exit 1; \
 	done
 
 # sixth stage and output inverters alone, driven by the ring node of the tuning point nearest 200 kHz
 buffer: all
 	for corner in tt ff_hot; do \
 	  signoff sim signoff/vco.toml tuning --corner $$corner > /dev/null || exit 1; \
-	  echo "# $$corner"; $(PYTHON) -m enalp.buffer build/signoff/vco.sim.tuning/spec/tuning/$${corner}_trim_0 || exit 1; \
+	  echo "# $$corner"; $(PYTHON) -m enalp.vco.buffer build/signoff/vco.sim.tuning/spec/tuning/$${corner}_trim_0 || exit 1; \
 	done
 
 # tempco at the three process corners, then the currents behind each code
@@ -71,7 +71,7 @@ study: all
 	for item in $(STUDY); do \
 	  set -- $$(echo $$item | tr : ' '); \
 	  signoff sim signoff/vco.toml tempco --corner $$1 > /dev/null || exit 1; \
-	  echo "# $$1"; $(PYTHON) -m enalp.study build/signoff/vco.sim.tempco/spec/tempco/$$1/command.log $$2 $$3 $$4 --folder build/study/$$1 || exit 1; \
+	  echo "# $$1"; $(PYTHON) -m enalp.vco.study build/signoff/vco.sim.tempco/spec/tempco/$$1/command.log $$2 $$3 $$4 --folder build/study/$$1 || exit 1; \
 	done
 
 # the oscillator's tempco and tuning benches at the crossings of signoff/crossings/vco_corners.toml
@@ -81,7 +81,7 @@ vco-crossings: all
 	  set -- $$(echo $$item | tr : ' '); \
 	  signoff sim signoff/crossings/vco.toml tempco --corner $$1 | grep '^row'; \
 	  signoff sim signoff/crossings/vco.toml tuning --corner $$1 | grep '^row'; \
-	  echo "# $$1"; $(PYTHON) -m enalp.study build/signoff/vco-crossings.sim.tempco/spec/tempco/$$1/command.log $$2 $$3 $$4 --folder build/study/$$1 || exit 1; \
+	  echo "# $$1"; $(PYTHON) -m enalp.vco.study build/signoff/vco-crossings.sim.tempco/spec/tempco/$$1/command.log $$2 $$3 $$4 --folder build/study/$$1 || exit 1; \
 	done
 
 # N fixed-seed samples at tt, on the schematic and on a copy in build/mcstudy whose PTAT copy is an ideal source;
@@ -89,18 +89,18 @@ vco-crossings: all
 mc: all
 	rm -rf build/signoff/vco.sim.mc build/signoff/vco-ideal-ptat.sim.mc
 	signoff sim signoff/vco.toml mc --corner tt --samples 0 | grep '^mc'
-	$(PYTHON) -m enalp.mcstudy ideal $(MC_RUN)/tt build/mcstudy
+	$(PYTHON) -m enalp.vco.mcstudy ideal $(MC_RUN)/tt build/mcstudy
 	signoff sim build/mcstudy/ideal.toml mc --samples $(N) | grep '^row'
 	signoff sim signoff/vco.toml mc --samples $(N) | grep '^row'
-	$(PYTHON) -m enalp.mcstudy table $(MC_RUN) $(IDEAL_RUN) --samples $(N)
+	$(PYTHON) -m enalp.vco.mcstudy table $(MC_RUN) $(IDEAL_RUN) --samples $(N)
 
 # the sizing study, its re-simulation at every corner, then the chosen point into the sizes table where it beats them
 optimise: all
 	rm -rf build/optimise/study build/resim/study
-	$(PYTHON) -m enalp.optimise --folder build/optimise/study --record cells/vco_optimise.txt
-	$(PYTHON) -m enalp.resim cells/vco_optimise.txt --folder build/resim/study --out build/resim/study.json
-	$(PYTHON) -m enalp.optimise --record cells/vco_optimise.txt --adopt build/resim/study.json
-	$(PYTHON) -m enalp.vco cells/vco_sizes.toml cells/vco.spice
+	$(PYTHON) -m enalp.vco.optimise --folder build/optimise/study --record cells/vco_optimise.txt
+	$(PYTHON) -m enalp.vco.resim cells/vco_optimise.txt --folder build/resim/study --out build/resim/study.json
+	$(PYTHON) -m enalp.vco.optimise --record cells/vco_optimise.txt --adopt build/resim/study.json
+	$(PYTHON) -m enalp.vco.schematic cells/vco_sizes.toml cells/vco.spice
 
 # plain against cascoded summing copy or ring PMOS; FORMS_TRIM=N runs tuning and power at code N alone.
 # a missed row ends signoff sim with 1, so every variant runs and the table reads the logs
@@ -111,11 +111,11 @@ FORMS_SIM := signoff sim signoff/characterisation/vco_forms.toml
 FORMS_TABLES := signoff/characterisation/vco_cascode_sum.toml signoff/characterisation/vco_cascode_ring.toml
 mirror-forms: all
 	mkdir -p build/forms
-	$(PYTHON) -m enalp.vco cells/vco_sizes.toml build/forms/plain.spice
-	$(PYTHON) -m enalp.vco signoff/characterisation/vco_cascode_sum.toml build/forms/cascode_sum.spice
-	$(PYTHON) -m enalp.vco signoff/characterisation/vco_cascode_sum_loop.toml build/forms/cascode_sum_loop.spice
-	$(PYTHON) -m enalp.vco signoff/characterisation/vco_cascode_ring.toml build/forms/cascode_ring_leg.spice
-	$(PYTHON) -m enalp.forms ring build/forms/cascode_ring_leg.spice build/forms/cascode_ring.spice
+	$(PYTHON) -m enalp.vco.schematic cells/vco_sizes.toml build/forms/plain.spice
+	$(PYTHON) -m enalp.vco.schematic signoff/characterisation/vco_cascode_sum.toml build/forms/cascode_sum.spice
+	$(PYTHON) -m enalp.vco.schematic signoff/characterisation/vco_cascode_sum_loop.toml build/forms/cascode_sum_loop.spice
+	$(PYTHON) -m enalp.vco.schematic signoff/characterisation/vco_cascode_ring.toml build/forms/cascode_ring_leg.spice
+	$(PYTHON) -m enalp.vco.forms ring build/forms/cascode_ring_leg.spice build/forms/cascode_ring.spice
 	for variant in $(FORMS); do \
 	  $(FORMS_SIM) tuning power -D variant=$$variant $(if $(FORMS_TRIM),--at trim=$(FORMS_TRIM)) \
 	    --corner $(FORMS_CORNERS) --out build/signoff/vco-forms-$$variant > build/forms/$$variant.log; \
@@ -128,18 +128,18 @@ mirror-forms: all
 	  $(FORMS_SIM) excursion -D variant=$$variant --at trim=0,7 \
 	    --corner $(FORMS_CORNERS) --out build/signoff/vco-forms-$$variant-excursion > build/forms/$$variant-excursion.log; \
 	done; true
-	$(PYTHON) -m enalp.forms table $(FORMS) --corners $(FORMS_CORNERS)
+	$(PYTHON) -m enalp.vco.forms table $(FORMS) --corners $(FORMS_CORNERS)
 	grep -h "^startup" build/forms/cascode_sum_loop-design.log
 	grep -h '^excursion' build/forms/*-excursion.log
-	$(PYTHON) -m enalp.forms area $(FORMS_TABLES)
+	$(PYTHON) -m enalp.vco.forms area $(FORMS_TABLES)
 
 # the jitter bench again with halved amplitudes, white noise alone, no noise, a halved step and reltol 1e-5;
-# a run that misses its bound ends signoff sim with 1, so enalp.noise reads every log and decides
+# a run that misses its bound ends signoff sim with 1, so enalp.sim.noise reads every log and decides
 JITTER_RUNS := jitter half white white_half quiet fine tight
 jitter-check: all
 	rm -rf build/signoff/vco-jitter
 	signoff sim signoff/characterisation/vco_jitter.toml $(JITTER_RUNS) --corner tt --out build/signoff/vco-jitter | grep '^row'; true
-	$(PYTHON) -m enalp.noise build/signoff/vco-jitter/spec
+	$(PYTHON) -m enalp.sim.noise build/signoff/vco-jitter/spec
 
 # one point of each bench at the chosen step and count, with the step halved, with the count doubled, and at a 5 ns step and reltol 1e-5
 convergence: all

@@ -1,4 +1,4 @@
-* written by python3 -m enalp.vco from cells/vco_sizes.toml; edit the table, not this file
+* written by python3 -m enalp.vco.schematic from cells/vco_sizes.toml; edit the table, not this file
 .subckt vco_tune sp vctrl ts vss
 x0 sp vctrl ts vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
 .ends vco_tune

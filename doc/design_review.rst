@@ -28,7 +28,7 @@ was fixed as the table records, and no limit was changed.
      - tc1 is evaluated from the model's expression at the corner's rs, and
        the shares and the trim are recomputed from the 64 % rise
        (architecture document, PTAT source and trim).
-     - tests/test_kit.py reads tc1 from the kit at each sheet resistance,
+     - tests/sim/test_kit.py reads tc1 from the kit at each sheet resistance,
        checks a body factor of 0.8187 at res high and 100 C and I_P ratios of
        0.8515 and 1.4906 at 0 and 100 C against 27 C, and simulates one
        xhigh_po with the step against a plain resistor within 1 % at 0 and
@@ -48,7 +48,7 @@ was fixed as the table records, and no limit was changed.
        lengths in the netlist copy that is simulated, because alterparam
        does not reach the kit's parameter (architecture document, PTAT
        source and trim).
-     - Every oscillator bench runs the step (enalp.bench). The tuning bench
+     - Every oscillator bench runs the step (enalp.vco.bench). The tuning bench
        prints f_low with and without it at every corner and code. At ff_hot
        with code 7 it is 58.2 kHz with the step and 50.6 kHz without, 15 %
        apart (doc/vco.rst, Results).
@@ -99,12 +99,12 @@ was fixed as the table records, and no limit was changed.
      - high
      - The plan aims at a branch drift near -10 % per 100 K and a share near
        0.15, for about 1 % curvature, or shapes the curvature of I_P with a
-       triode device in series with RB. enalp.hand budgets the curvature
+       triode device in series with RB. enalp.vco.hand budgets the curvature
        from tc1, tc2 and the mobility exponent (architecture document, Hand
        budget at 200 kHz, typical corner).
-     - enalp.hand gives the PTAT sag at 50 C from the kit's coefficients,
+     - enalp.vco.hand gives the PTAT sag at 50 C from the kit's coefficients,
        2.74 % at the typical sheet resistance and 3.10 % at res high
-       (tests/test_hand.py). Two triode NMOS in series with RB bring I_P's
+       (tests/vco/test_hand.py). Two triode NMOS in series with RB bring I_P's
        sag to 0.61 % (code 0) and -0.16 % (code 7) at tt, and the tempco
        bench prints sag_pct, -0.26 % to 0.05 % at the best codes
        (doc/tempco.rst, Curvature).
@@ -137,7 +137,7 @@ was fixed as the table records, and no limit was changed.
        diode, each device of the pair is about 75 um2, and the new branch is
        in the current budget (architecture document, Hand budget at 200 kHz,
        typical corner).
-     - enalp.hand's mismatch budget gives 1.65 % frequency sigma at tt,
+     - enalp.vco.hand's mismatch budget gives 1.65 % frequency sigma at tt,
        with the PTAT copy at 0.59 % and the tuning device at 1.05 %, and its
        summing diode term agrees with 40 samples of that device within 12 %
        (doc/vco.rst, Hand equations). The Monte Carlo bench and ``make mc
@@ -251,7 +251,7 @@ unit current the form met mirror_ratio at every corner tried.
        1330 nA. At 3.6 V with cap high the total is about 1411 nA, a 6 %
        margin to 1.5 uA (hand calculation).
      - low
-     - The bias legs enter enalp.hand's current budget, and where the
+     - The bias legs enter enalp.vco.hand's current budget, and where the
        cascoded form is used its unit is scaled below the starving current.
      - The oscillator uses no cascoded mirror, so it has no bias legs. The
        power bench measures at most 0.95 uA at 200 kHz (ff_hot, code 7).
@@ -305,7 +305,7 @@ result.
      - high
      - The PTAT share is raised and the trim range widened to about 1.9:1 in
        share (RB's 25:18 gives 1.39:1), with the ring's own coefficient in
-       enalp.hand's drift budget. By hand, ss_cold needs a share near 0.25
+       enalp.vco.hand's drift budget. By hand, ss_cold needs a share near 0.25
        at its best code, against 0.124 now.
      - The tempco bench in CI gives 0.12 % p-p at tt (code 3), 0.59 % at
        ss_cold (code 6) and 0.99 % at ff_hot (code 1), with RB as four
@@ -429,7 +429,7 @@ failures at limits, on errors and at mode changes (../shared/design-review.md,
      - high
      - Every bench runs a short record again for its measured period, and
        each trial's window comes from the hand period at its own control.
-     - tests/test_bench.py, test_a_trial_slower_than_its_window_runs_again
+     - tests/vco/test_bench.py, test_a_trial_slower_than_its_window_runs_again
        (out at 1.3 V, tt, code 0, from the tuning run of this change, cut
        to a 248 kHz window) and test_a_power_trial_slower_than_its_window.
      - Fixed and tested.
@@ -443,7 +443,7 @@ failures at limits, on errors and at mode changes (../shared/design-review.md,
      - test_a_slow_ring_in_a_fast_points_window_is_not_called_stopped (out
        at 0.5 V, tt, code 0, cut to the 2 us point's window),
        test_the_run_without_the_step_takes_its_period_from_the_lowest_point,
-       and tests/test_measure.py, test_a_stopped_ring_stands_only_over_two_slowest_periods.
+       and tests/sim/test_measure.py, test_a_stopped_ring_stands_only_over_two_slowest_periods.
      - Fixed and tested.
    * - 26
      - Point 4 (84 kHz) in a step sized from point 0 (25 kHz) reads 0.5 %
@@ -468,6 +468,9 @@ failures at limits, on errors and at mode changes (../shared/design-review.md,
        sees no generator, so a fault's patched copy does not rebuild its GDS
        and drc judges the unpatched view.
      - high
-     - The source list covers every subpackage.
-     - Handed to the package split.
-     - Open.
+     - The source list, ``$(wildcard enalp/*.py enalp/*/*.py)``, covers
+       every subpackage.
+     - ``touch enalp/primitives/mos.py; make -n all`` lists the build of
+       the GDS and netlists; signoff's faults step catches
+       guard_ring_spacing with drc (CI at the split).
+     - Fixed.

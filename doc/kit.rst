@@ -5,7 +5,7 @@ ngspice applies a model's ``tc1`` and ``tc2`` only to a plain resistor. The
 body of the kit's xhigh_po resistor is an expression of its terminal
 voltages, so in ngspice its value does not move with temperature, although the
 kit's ``resbody`` model declares ``tc1 = -1.47e-3 - 5e-7 rs`` and
-``tc2 = 2.7e-6`` about 25 C. ``enalp.kit`` restores the coefficient in the copy
+``tc2 = 2.7e-6`` about 25 C. ``enalp.sim.kit`` restores the coefficient in the copy
 of the netlist that a run simulates.
 
 ``sheet_resistance(header)`` finds the res parameter file that a corner's
@@ -58,11 +58,11 @@ instance without ``l``, a model line that is missing or does not parse, and a
      - 1.0672
      - 0.8187
 
-The table is printed by ``tests/test_kit.py::test_tc1_follows_the_sheet_resistance``.
+The table is printed by ``tests/sim/test_kit.py::test_tc1_follows_the_sheet_resistance``.
 With these factors the PTAT current n UT ln(K) / RB is 0.852 of its 27 C value
 at 0 C and 1.491 at 100 C at the typical corner.
 
-``tests/test_kit.py::test_rewritten_xhigh_po_follows_a_plain_resistor_with_the_kit_coefficients``
+``tests/sim/test_kit.py::test_rewritten_xhigh_po_follows_a_plain_resistor_with_the_kit_coefficients``
 runs one xhigh_po_0p35 of l = 20 through 1 V at 0 C and 100 C, at the typical
 corner and at res high, and compares its current with a plain ngspice resistor
 that carries the coefficients of the table and the xhigh_po's own resistance at

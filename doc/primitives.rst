@@ -4,7 +4,7 @@ Layout primitives
 Every primitive is drawn with klayout.db as one flat top cell, and its SPICE
 subcircuit is written from the same parameters by separate code. The sizes of
 the signed-off instances are kept in ``cells/primitives.toml``, and
-``python -m enalp.build cells/primitives.toml build`` writes
+``python -m enalp.primitives.build cells/primitives.toml build`` writes
 ``build/gds/NAME.gds`` and ``build/spice/NAME.spice`` for each of them.
 
 MOS row
@@ -578,9 +578,9 @@ less one.
 Layout check
 ------------
 
-``enalp.layout_check`` reads a primitive's GDS with klayout.db and fails when
+``enalp.primitives.layout_check`` reads a primitive's GDS with klayout.db and fails when
 a device has no closed tap ring of the right type, or when an array lacks its
-end or ring dummies. ``make layout`` runs ``python -m enalp.layout_check
+end or ring dummies. ``make layout`` runs ``python -m enalp.primitives.layout_check
 cells/primitives.toml build/gds``, which checks every instance of the sizes
 table as the kind of its generator, prints one line for each cell and exits 1
 if any cell fails or any file is missing. ``check(path, kind)`` returns the
@@ -792,7 +792,7 @@ unit of cap_match is 34.4 fF by the continuous model's area term, so a group
 of eight with its 58.0 fF of extracted wiring comes to 333.6 fF against
 333.5 fF simulated. A group of res_rb is
 1178.45 kohm by the continuous model's body and heads, against 1178.79 kohm
-simulated with the extracted wiring. tests/test_hand.py repeats both
+simulated with the extracted wiring. tests/vco/test_hand.py repeats both
 comparisons on the schematic netlists within 0.5 % and 1 %. The pair's sigma
 follows Pelgrom's law with the kit's 8.2 mV um (NMOS) and 12 mV um (PMOS)
 threshold coefficients for one device: sqrt(2) times 8.2 mV um over
@@ -804,7 +804,7 @@ conductance, on the schematic netlist at tt and 100 nA. The mirror fingers of
 mirror_pc12 sit 0.30 V below vdd, where the plain form of the same parameters
 has an output conductance of 16.5 nS (read 10 mV either side). The cascode
 finger's gm/gds is 192, so the hand value is 86 pS, and the cascoded output
-gives 90 pS between 1.0 V and 1.5 V. tests/test_hand.py holds the two within
+gives 90 pS between 1.0 V and 1.5 V. tests/vco/test_hand.py holds the two within
 50 % and the plain over the cascoded conductance above 30, which a cascode
 that does nothing (a ratio of 1) or one in triode fails.
 

@@ -15,7 +15,7 @@ The figures of this chapter come from the tempco bench at the three corners
 of the temp_drift row (``signoff run signoff/vco.toml`` at commit 3bbf894,
 on a shared machine), from the same bench at the
 crossings (``signoff sim signoff/crossings/vco.toml tempco --corner NAME``)
-and from ``python3 -m enalp.study`` on each of those runs' logs (``make
+and from ``python3 -m enalp.vco.study`` on each of those runs' logs (``make
 study`` and ``make vco-crossings``). The study runs an operating point at 0,
 25, 50, 75 and 100 C at each code's calibrated vctrl, with the resistor step
 at every temperature, and reads the tuning device, the PTAT copy, the summing

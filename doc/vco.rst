@@ -38,7 +38,7 @@ Schematic
 
 The schematic is written from one table. ``cells/vco_sizes.toml`` lists each
 cell with its generator's parameters and the nets of each of its instances,
-and ``python3 -m enalp.vco`` (or ``make schematic``) writes
+and ``python3 -m enalp.vco.schematic`` (or ``make schematic``) writes
 ``cells/vco.spice`` from it, with the subcircuit of every cell as its
 generator writes it. The block therefore holds only instances of the
 primitives, with no ideal element and no ``m=``. A unit test rebuilds the file
@@ -107,10 +107,10 @@ review.
 Benches
 -------
 
-Each bench is an ngspice deck in ``benches/vco`` that ``enalp.bench`` runs as
+Each bench is an ngspice deck in ``benches/vco`` that ``enalp.vco.bench`` runs as
 a signoff command. The runner reads the corner from signoff's environment,
 writes the netlist with the resistor step, runs the deck with one thread in
-the run folder and computes the figures with ``enalp.measure``. Every
+the run folder and computes the figures with ``enalp.sim.measure``. Every
 transient starts from the operating point with the ring nodes held by ``.ic``
 and then released, except the power-up run of the start-up bench. The
 transients run at reltol 3e-4, the power bench's at 1e-4 for its mean
@@ -120,7 +120,7 @@ the cores that the bench may use, each part in a run folder of its own.
 
 Each transient's length and largest step follow the period that the hand
 equations give at its control, code, supply and temperature
-(``enalp.hand.ring_period``: the PTAT copy and the tuning current summed and
+(``enalp.vco.hand.ring_period``: the PTAT copy and the tuning current summed and
 doubled into the starving devices, f = I / (5 C VDD)). These periods lie
 within 8 % of the simulated ones at every corner and at both trim ends. A run
 skips its first 6 us, in which the bias settles from the held start with a
@@ -134,7 +134,7 @@ its first time point. The largest step gives 200 steps a period to a ring up
 to 10 % faster. Frequency and duty cycle are taken between rising crossings of
 VDD/2 at out over the five whole periods after the first 6 us.
 
-``enalp.measure.ring`` sorts each record in one of three ways. A ring has
+``enalp.sim.measure.ring`` sorts each record in one of three ways. A ring has
 stopped when no rising crossing follows the first 6 us, or when the record
 runs on more than two periods past its last crossing. A record of a ring that
 still runs but holds fewer than five whole periods is short. A record is run
@@ -590,7 +590,7 @@ control voltage, which the control range and the trim absorb, and the starving
 PMOS against the starving NMOS sets the duty cycle, which the duty row
 measures. ``make mirror-forms`` runs the tuning, power, supply and start-up
 benches on netlists with either copy cascoded (signoff/characterisation, with
-enalp.forms), at tt, ss_cold and ff_hot with trim codes 0 and 7, and an
+enalp.vco.forms), at tt, ss_cold and ff_hot with trim codes 0 and 7, and an
 excursion bench reads the drain voltages. The cascoded summing copy is a
 mirror generator cell of the cascoded form, one 1/20 finger in place of two
 2/20 units in series, with its bias leg fed from copies of the summed current
@@ -640,11 +640,11 @@ commit 93cd385.
 Hand equations
 --------------
 
-``enalp.hand`` computes the block's first-order figures from the sizes table
-and the kit's own model files, and ``tests/test_hand.py`` compares each kind
+``enalp.vco.hand`` computes the block's first-order figures from the sizes table
+and the kit's own model files, and ``tests/vco/test_hand.py`` compares each kind
 once with ngspice on the schematic at tt, trim code 3, with the resistor step
 at every temperature. The figures below come from ``pytest -s
-tests/test_hand.py`` at commit 4f48feb.
+tests/vco/test_hand.py`` at commit 4f48feb.
 
 The node capacitance is the MIM unit from the kit's cap_mim_m3_1 expression
 (34.45 fF) with the gate and overlap capacitance of the next inverter devices
@@ -750,7 +750,7 @@ Sizing study
 ------------
 
 ``make optimise`` trades the sizes that the hand equations leave open against
-every row that a short bench can measure. enalp.optimise runs an Optuna study
+every row that a short bench can measure. enalp.vco.optimise runs an Optuna study
 with the TPE sampler (seed 15, 24 trials, the first six drawn at random).
 Trial 0 is the present sizes. A trial writes one ngspice deck a run from
 ``benches/vco/point.sp``, with the resistor temperature step, and runs them
@@ -803,19 +803,19 @@ and 7 at 35 % and 45 % of the range), runs every code there at 0 C, 27 C and
 the distance to a one-sided limit over the limit, or to the nearer side of a
 window over half the window. A figure that the ring cannot give counts as -1.
 Trials within 0.001 of the best margin go to the least supply current.
-enalp.sizing.worst picks the least margin and fails on a missing row, a NaN
-or an empty set (tests/test_sizing.py).
+enalp.vco.sizing.worst picks the least margin and fails on a missing row, a NaN
+or an empty set (tests/vco/test_sizing.py).
 
-``make optimise`` ran once, with enalp.optimise as committed in 1acc124, on
+``make optimise`` ran once, with enalp.vco.optimise as committed in 1acc124, on
 six cores with two more cores busy beside it: 24 trials in 3972 s, 124 s to
 243 s a trial. The record is ``cells/vco_optimise.txt``, written by
-enalp.optimise. Sixteen trials missed temp_drift, most by several percent,
+enalp.vco.optimise. Sixteen trials missed temp_drift, most by several percent,
 because the PTAT share, the triode chain and the trim strings of the present
 sizes come from the temperature study (doc/tempco.rst) and few other points
 keep that balance. One more gave no f_low at ss_cold, code 0.
 The study chose trial 16 (MIM unit 3.4 um, three degeneration segments, a
 copy of three in series, RB strings of 8, 7, 13 and 26 segments, the chain
-unchanged). ``python3 -m enalp.resim`` re-simulated it at the five corners
+unchanged). ``python3 -m enalp.vco.resim`` re-simulated it at the five corners
 with plain ngspice decks and found the same figures within 0.0013 %
 (temp_drift at tt), and the adoption step wrote it into the sizes table. A
 ``signoff run signoff/vco.toml`` on those sizes then measured every row with
@@ -929,7 +929,7 @@ characterisation outside CI.
 
 The first inverter's peak is held near 0.7 uA by its 0.42/20 devices, as the
 design review asks (row 9), and the buffer takes 169 nA at tt and 239 nA at
-ff_hot. enalp.hand's budget at 200 kHz and tt gives 70 nA for the sixth stage
+ff_hot. enalp.vco.hand's budget at 200 kHz and tt gives 70 nA for the sixth stage
 and 91 nA for the inverters with cload, against 62 nA and 108 nA here at
 213 kHz. The tuning runs behind the table were made with ``make buffer`` at
 commit 8504d6f.
@@ -971,8 +971,8 @@ Each density is fitted over 1 Hz to half the target frequency, where a
 period's mean current takes its noise, as S(f) = W + F / f^alpha. The fit
 searches alpha from 0.5 to 2 and takes W and F by least squares in relative
 error. It fails where it misses any point by more than 20 %, on fewer than six
-points, and on a nan, zero or negative density (enalp.noise, with
-tests/test_noise.py).
+points, and on a nan, zero or negative density (enalp.sim.noise, with
+tests/sim/test_noise.py).
 
 .. list-table::
    :header-rows: 1
@@ -1026,7 +1026,7 @@ a one-sided white density of 2 NA^2 NT, and filters a second Gaussian series
 of rms NAMP by (1 - z^-1)^(-alpha/2), which gives 2 NAMP^2 NT (2 pi f NT)^-alpha
 well below 1/NT. Each source is sized from its fit by these two relations
 with NT = 100 ns, 50 samples a period, so the white part stays flat to well
-past the 1 MHz that an edge of 0.5 us sees. tests/test_noise.py drives 1 ohm
+past the 1 MHz that an edge of 0.5 us sees. tests/sim/test_noise.py drives 1 ohm
 with a white and a flicker source sized this way and reads their densities
 back from a 65.5 ms transient over 1 kHz to 20 kHz, at 1.005 and 0.934 of the
 sized values (the test allows 12 %).
@@ -1044,7 +1044,7 @@ ngspice 45 fills the pool that trnoise draws from at start-up with a seed
 taken from its process id, and neither ``.option seed``, ``set rndseed`` nor
 ``setseed`` reaches that pool, so two runs of the same deck draw different
 samples. The transient therefore runs ngspice as the first process of a new
-PID namespace (``unshare``, enalp.spice), so every run draws the same
+PID namespace (``unshare``, enalp.sim.spice), so every run draws the same
 samples. The transient runs at reltol 1e-4 with a largest step of 50 ns, 100
 a period. At the default reltol and no noise at all, a test run of the same
 deck gave 3.6 ns rms at out and 0.5 ns at a ring node from the step error
@@ -1069,7 +1069,7 @@ seven variants of the bench side by side on six cores of a shared machine.
 An earlier run of the same bench gave the same figures to the last digit, as
 the fixed draws make it.
 
-The hand estimate takes the node capacitance of enalp.hand (53.2 fF), the
+The hand estimate takes the node capacitance of enalp.vco.hand (53.2 fF), the
 swing VDD/2 and the starving current I at the operating point (203 nA). Each
 edge charges its node in t = C VDD / (2 I), and its own starving device adds
 (S/2) t / I^2 to the period's variance. The Norton density at sp reaches both
@@ -1077,7 +1077,7 @@ starving currents for a whole period through the mirror gain I / I_sum (2.10),
 and that at nb reaches the falling half through I / I_bias (2.08). This gives
 sigma^2 = N t (S_ps + S_ns + 2 G_sum^2 S_sp + G_bias^2 S_nb) / (2 I^2), in
 which the two bias nodes make up 88 %. The common bias current, not the
-starving devices, therefore sets the jitter. tests/test_noise.py holds the
+starving devices, therefore sets the jitter. tests/sim/test_noise.py holds the
 formula to a worked case and to the summing node's double weight.
 
 The white density of the starving PMOS is checked against its operating
@@ -1088,10 +1088,10 @@ and rnoib = 0.37 and gm = 1.075 uS, gmbs = 0.359 uS at 203 nA this is
 96.6 fA/rtHz, against 99.0 fA/rtHz from .noise. The long-channel
 4 k T (2/3) gm gives 109 fA/rtHz. The starving NMOS sits at 0.224 V against a
 vdsat of 0.180 V, near triode, and reads 0.82 of its strong-inversion value in
-power. tests/test_jitter.py holds the PMOS within 20 % in power.
+power. tests/vco/test_jitter.py holds the PMOS within 20 % in power.
 
 ``make jitter-check`` runs the bench six more times at tt with one thing
-changed, and ``python3 -m enalp.noise`` compares them. Halving every noise
+changed, and ``python3 -m enalp.sim.noise`` compares them. Halving every noise
 amplitude draws the same samples at half size, so the jitter must halve within
 20 %. The halved step and reltol 1e-5 must hold the figure within 5 %, and the
 step error with no noise must stay under a fifth of it.

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from enalp.draw import Canvas, new_layout
+from enalp.primitives.draw import Canvas, new_layout
 
 NAME = "cap_grid"
 CAPM = (89, 44)

@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
-from enalp import guard
-from enalp.draw import Canvas, new_layout, via1
+from enalp.primitives import guard
+from enalp.primitives.draw import Canvas, new_layout, via1
 
 NAME = "res_row"
 MARKER = {"polyres": (66, 13), "urpm": (79, 20), "rpm": (86, 20)}

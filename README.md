@@ -4,16 +4,16 @@ Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet
 
 | primitive | module | state |
 |---|---|---|
-| MOS row (unit devices on one diffusion, dummies, contacts, li1 and met1 straps, met2 tracks) | enalp/mos.py | built |
-| guard ring (P+ to vss around NMOS, N+ in the n-well to vdd around PMOS) | enalp/guard.py | built |
-| starved inverter stage, or a plain inverter without the starving devices | enalp/stage.py | built, signed off; the plain inverter passes DRC, LVS and extraction |
-| current mirror, plain, cascoded and gated, with sources off the rail and series devices | enalp/mirror.py | built, signed off in the plain NMOS and both cascoded forms; the plain PMOS form misses mirror_ratio; the gated form, sources and series pass DRC, LVS and extraction |
-| differential pair | enalp/diffpair.py | built, offset measured (stretch row) |
-| xhigh_po segment array | enalp/resarray.py | built, signed off |
-| cap_mim_m3_1 unit array | enalp/caparray.py | built, signed off |
-| layout check (closed tap rings and array dummies, read back from the GDS) | enalp/layout_check.py | built, run on every instance |
+| MOS row (unit devices on one diffusion, dummies, contacts, li1 and met1 straps, met2 tracks) | enalp/primitives/mos.py | built |
+| guard ring (P+ to vss around NMOS, N+ in the n-well to vdd around PMOS) | enalp/primitives/guard.py | built |
+| starved inverter stage, or a plain inverter without the starving devices | enalp/primitives/stage.py | built, signed off; the plain inverter passes DRC, LVS and extraction |
+| current mirror, plain, cascoded and gated, with sources off the rail and series devices | enalp/primitives/mirror.py | built, signed off in the plain NMOS and both cascoded forms; the plain PMOS form misses mirror_ratio; the gated form, sources and series pass DRC, LVS and extraction |
+| differential pair | enalp/primitives/diffpair.py | built, offset measured (stretch row) |
+| xhigh_po segment array | enalp/primitives/resarray.py | built, signed off |
+| cap_mim_m3_1 unit array | enalp/primitives/caparray.py | built, signed off |
+| layout check (closed tap rings and array dummies, read back from the GDS) | enalp/primitives/layout_check.py | built, run on every instance |
 
-The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its temperature drift, Monte Carlo, supply and period-jitter figures are measured on the schematic too, and a sizing study under Optuna has traded its free sizes against every row at once; its chosen point gained too little by the full benches and halved the duty margin, so the present sizes stay (doc/vco.rst, Sizing study). Its layout and the hand-over views are not built yet. signoff/pending lists every open row and part.
+The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco.schematic`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its temperature drift, Monte Carlo, supply and period-jitter figures are measured on the schematic too, and a sizing study under Optuna has traded its free sizes against every row at once; its chosen point gained too little by the full benches and halved the duty margin, so the present sizes stay (doc/vco.rst, Sizing study). Its layout and the hand-over views are not built yet. signoff/pending lists every open row and part.
 
 ## Running it
 
@@ -27,7 +27,7 @@ and everything is tested and signed off with
 
 `make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests on `JOBS` pytest-xdist workers (as many as `nproc` gives, so `taskset` bounds them), then the layout check on every built instance (`make layout`), then one trial of the sizing study at ss_hot and the re-simulation of its chosen point at tt (`make sizing-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
 
-Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.forms), `make jitter-check` runs the jitter bench again with halved noise amplitudes, white noise alone, no noise, a halved step and a tighter reltol and compares the figures (enalp.noise), `make convergence` runs one point of each oscillator bench at the chosen step and count, with the step halved, with the count doubled and at a 5 ns step and reltol 1e-5 (doc/vco.rst, Benches), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
+Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.vco.forms), `make jitter-check` runs the jitter bench again with halved noise amplitudes, white noise alone, no noise, a halved step and a tighter reltol and compares the figures (enalp.sim.noise), `make convergence` runs one point of each oscillator bench at the chosen step and count, with the step halved, with the count doubled and at a 5 ns step and reltol 1e-5 (doc/vco.rst, Benches), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
 
 ## Tools
 
@@ -38,7 +38,7 @@ Several characterisation runs stay outside CI. `make crossings` runs the primiti
 | unshare (util-linux) | starts ngspice as the first process of its own PID namespace for the jitter bench, because ngspice 45 seeds its trnoise draws from the process id and no seed setting reaches them (doc/vco.rst, Period jitter) |
 | SKY130 (sky130A under PDK_ROOT) | models, rule decks and Magic technology |
 | Python 3.11, klayout, pytest and pytest-xdist from PyPI | the generators and their tests |
-| Optuna and spicelib from PyPI | the sizing study's sampler and its batch ngspice runner (enalp.optimise) |
+| Optuna and spicelib from PyPI | the sizing study's sampler and its batch ngspice runner (enalp.vco.optimise) |
 
 `signoff` is a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -46,12 +46,16 @@ Several characterisation runs stay outside CI. `make crossings` runs the primiti
 
 | folder | contents |
 |---|---|
-| enalp | generators, the build script, the oscillator's schematic writer (enalp.vco) and bench runner (enalp.bench), the benches' post scripts, enalp.measure, the noise fits and trnoise sizing of the jitter bench (enalp.noise), the xhigh_po temperature step (enalp.kit), and the sizing study (enalp.sizing, enalp.optimise) with its plain-ngspice re-simulation (enalp.resim) |
+| enalp/primitives | the layout generators (tech, draw, guard, mos, assemble, stage, mirror, diffpair, resarray, caparray), the build script (build) and the layout check (layout_check) |
+| enalp/sim | the ngspice runner (spice), the xhigh_po temperature step (kit), the figure code (measure), the noise fits and trnoise sizing of the jitter bench (noise), and the primitive benches' post scripts (post) |
+| enalp/vco | the oscillator: schematic writer (schematic), hand equations (hand), bench runner (bench), studies (study, mcstudy, forms, buffer), and the sizing study (sizing, optimise) with its plain-ngspice re-simulation (resim) |
 | cells | the sizes of the signed-off primitive instances, the oscillator's sizes table, its schematic and the sizing study's record (cells/vco_optimise.txt) |
 | benches | ngspice decks of the primitive rows and their characterisation (benches/primitives) and of the oscillator (benches/vco) |
 | signoff | configurations, the locked limits and the pending list |
-| tests | unit tests, with their own inputs in tests/cases and the fault patches in tests/faults |
+| tests | unit tests by part (tests/primitives, tests/sim, tests/vco), with their own inputs in tests/cases and the fault patches in tests/faults |
 | doc | the primitives' reference and results, the oscillator (doc/vco.rst), the temperature step (doc/kit.rst) and the design review |
+
+The parts import downward only: enalp/primitives imports nothing of enalp/sim or enalp/vco, and enalp/sim nothing of enalp/vco (tests/test_layers.py). A later block gets its own folder beside enalp/vco.
 
 ## Results
 
