@@ -474,3 +474,133 @@ failures at limits, on errors and at mode changes (../shared/design-review.md,
        the GDS and netlists; signoff's faults step catches
        guard_ring_spacing with drc (CI at the split).
      - Fixed.
+
+The oscillator's floorplan went through the same review before any drawing,
+by a reviewer given the requirements, the plan and a first floorplan. That
+floorplan placed the ring's MIM array in a top row, the six stages abutted
+at a 34 um pitch in ring order with the ring closed by a 136 um met2 return
+from n5 to the first stage, the bias cells stacked in a 35 um bottom row
+under one 410 um row of the triode chain, met3 rails for sp and nb along the
+stage row, and met4 supply straps over every row. Wire capacitance was taken
+from Magic's sky130A.tech (a 0.14 um met2 wire holds 78 aF/um typical and
+95 aF/um at the high corner), and each figure is a shift between two of the
+reviewer's ngspice runs of the schematic with the wires added as
+capacitors. Rows 29 to 38 are its result. They stay open until the layout
+is drawn and judged on its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - 29
+     - The return wire and the unequal routes to the MIM units load the
+       ring nodes with 4.4 fF to 19.2 fF (n5 the worst) on a 57.1 fF node
+       at ss with cap high. tuning_high at ss_hot, code 0, falls by 13.8 %
+       with typical wires and 16.3 % with high-corner wires, which puts the
+       schematic's 312.4 kHz at about 261.5 kHz against the 260 kHz limit.
+     - high
+     - Stages turned by 90 degrees and placed s1 s5 s2 s4 s3, so that no
+       ring wire spans more than two pitches (about 36 um), every ring wire
+       padded to that length, and each MIM unit placed over its own stage.
+       The floorplan holds a budget of 5 fF of wiring a ring node (282.6 kHz
+       in the same run, about 11 % margin).
+     - signoff pex, then the tuning bench on the extracted netlist at
+       ss_hot; a tested function that reads each ring node's capacitance
+       from the extracted netlist against the budget and the spread.
+     - Open.
+   * - 30
+     - With typical wiring the ring at tt, code 3 and the table's vctrl of
+       1.257 V runs 14.6 % slow, which at the 200 kHz point gives 170.7 kHz
+       against mc_mean's bound of 180 kHz, if the mc bench keeps the
+       schematic's vctrl.
+     - high
+     - The wiring of row 29, and the mc bench's vctrl found on the netlist
+       that it simulates.
+     - The mc bench on the extracted netlist, with the vctrl that it used
+       printed.
+     - Open.
+   * - 31
+     - The bottom row does not fit. The stacked bias cells need 39.8 um in a
+       35 um row before the 0.76 um tap spacing (diff/tap.20) at four
+       well boundaries, and core_rb is 89.7 um tall.
+     - high
+     - Row heights derived from the cell sizes and the well and tap rules,
+       and core_rb placed upright beside the output inverters.
+     - A tested placement function that fails on an overlap or on a gap
+       under the rule, then signoff drc.
+     - Open.
+   * - 32
+     - Stages of 33.67 um at a 34 um pitch leave 0.33 um between their own
+       n-wells and rings, which fails nwell.8 (2.0 um) and diff/tap.20.
+     - high
+     - A pitch of at least 35.67 um, or a stage drawn so that abutted wells
+       and rings merge. The wider pitch enters the wiring budget of row 29.
+     - signoff drc on vco.
+     - Open.
+   * - 33
+     - The sp and nb rails over the ring wires couple every node into the
+       starving gates. With 1 fF a node and 4 fF from n5, the ring at
+       ff_hot, code 7, 2.5 V runs 3.9 % slow and the ripple on sp grows
+       from 38.8 mV to 45.8 mV peak to peak.
+     - medium
+     - The rails kept off the ring wires' footprint, with a vss shield
+       where a ring wire must pass under them.
+     - signoff pex, then the tuning bench at ss_hot and ff_hot on the
+       extracted netlist.
+     - Open.
+   * - 34
+     - A 165 um out route along the bottom row, and 2 fF from o6 and out
+       into sp and nb, move the duty cycle at ff_hot, code 7, from 47.54 %
+       to 47.04 %. The row is still met.
+     - low
+     - out labelled at the edge next to inverter_out, and the buffer nets
+       kept 2 um from the rails and off core_rb.
+     - The tuning bench's duty at ff_hot on the extracted netlist.
+     - Open.
+   * - 35
+     - The MIM top plate is reached only through via3 on met4, the layer of
+       the supply straps. A strap across the array adds about 0.7 fF to the
+       units that it crosses and not to the others.
+     - medium
+     - No met4 strap over the MIM array, and each top plate brought out on
+       met4 inside the array.
+     - signoff drc and lvs, and the ring-node capacitance function of
+       row 29.
+     - Open.
+   * - 36
+     - vctrl is a stored voltage in the next release. A ring wire crossing
+       it (about 0.05 fF) moves it by 0.15 mV on a 1 pF hold capacitor, or
+       0.02 % of frequency, and an antenna diode on the tuning gate would
+       add leakage that no check reports.
+     - low
+     - vctrl routed on met1 without crossing ring nets, short enough to need
+       no antenna diode.
+     - A tuning bench variant with vctrl fed through 1 pF from a 1 Gohm
+       source, on the extracted netlist.
+     - Open.
+   * - 37
+     - One row of the 18-device triode chain (410.6 um) sets the outline,
+       which is 46 % filled.
+     - low
+     - The chain folded into three rows of six.
+     - signoff lvs and its area figure.
+     - Open.
+   * - 38
+     - The floorplan named the first stage's input n1, where the schematic
+       has n5 (xstage0 n5 n1).
+     - low
+     - Nets named as in cells/vco.spice.
+     - signoff lvs.
+     - Open.
+
+The reviewer's deck read 2.5 % under the tuning bench at ss_hot and 13.6 %
+over it at ff_hot, code 7, so only the shifts between its own runs are used.
+It did not run drift, start-up, jitter, the supply sweep or the Monte Carlo
+with the wiring, and found that unequal node loading moves the duty cycle
+toward 50 %, not away from it.
