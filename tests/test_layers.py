@@ -10,23 +10,17 @@ BELOW = {"primitives": set(), "sim": {"primitives"}}
 
 
 def imported_parts(path):
-    """The parts of enalp that one module imports, absolute or relative."""
+    """The parts of enalp that one module imports, absolute or relative; its own part counts as none."""
     parts = set()
     for node in ast.walk(ast.parse(path.read_text())):
-        if isinstance(node, ast.ImportFrom):
-            if node.level == 0:
-                names = [node.module or ""]
-            elif node.level == 1:
-                names = [f"enalp.{path.parent.name}"]
-            else:
-                names = [f"enalp.{node.module or ''}".rstrip(".")]
-            if names[0] in ("enalp", "enalp.") and node.level != 1:
-                names = [f"enalp.{alias.name}" for alias in node.names]
-        elif isinstance(node, ast.Import):
+        if isinstance(node, ast.Import):
             names = [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom) and node.level != 1:
+            base = node.module or "" if node.level == 0 else ".".join(filter(None, ("enalp", node.module)))
+            names = [f"{base}.{alias.name}" for alias in node.names] if base == "enalp" else [base]
         else:
             continue
-        parts.update(name.split(".")[1] for name in names if name.startswith("enalp.") and name.count(".") >= 1)
+        parts.update(name.split(".")[1] for name in names if name.startswith("enalp."))
     return parts
 
 

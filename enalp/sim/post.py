@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from ..primitives import mirror
-from ..primitives.build import instances
+from ..primitives.build import GENERATORS, instances
 from . import measure
 
 STAGES = {"ring": "stage_ring", "l16": "stage_l16"}
@@ -80,7 +80,7 @@ def array_ratio(kind):
     """Worst ratio error between the groups of every array of this kind that the bench measured."""
     def figure(text, options):
         drawn = {name: generator.units(params) for name, generator, params in instances(options.sizes)
-                 if generator.__name__ == f"enalp.primitives.{kind}"}
+                 if generator is GENERATORS[kind]}
         found = {}
         for cell, group, value in measure.records(text, kind, 1, names=2):
             if cell not in drawn:

@@ -15,9 +15,10 @@ from ..sim import kit, measure, noise
 from ..sim.spice import SimulationError, run
 from . import hand, schematic
 
-DECKS = Path(__file__).resolve().parents[2] / "benches" / "vco"
-SIZES = Path(__file__).resolve().parents[2] / "cells" / "vco_sizes.toml"
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "vco.limits.toml"
+ROOT = Path(__file__).resolve().parents[2]
+DECKS = ROOT / "benches" / "vco"
+SIZES = ROOT / "cells" / "vco_sizes.toml"
+LIMITS = ROOT / "signoff" / "vco.limits.toml"
 POINTS = [0, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 20]  # in 5 % steps of the control range
 LINEAR = POINTS[1:-1]
 RAMP_END = 10e-6
