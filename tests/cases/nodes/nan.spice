@@ -1,0 +1,4 @@
+.subckt pair n1 n2 vss
+Cw0 n1 vss 2f
+Cw1 n2 vss nan
+.ends pair
