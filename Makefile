@@ -9,7 +9,7 @@ CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/
 
 .PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc optimise mirror-forms jitter-check convergence clean
 
-all: build/primitives.done cells/vco.spice
+all: build/primitives.done cells/vco.spice build/vco/vco.gds
 
 build/primitives.done: $(SIZES) $(SOURCES)
 	$(PYTHON) -m enalp.primitives.build $(SIZES) build
@@ -20,11 +20,15 @@ cells/vco.spice: cells/vco_sizes.toml $(SOURCES)
 
 schematic: cells/vco.spice
 
+build/vco/vco.gds: cells/vco_sizes.toml $(SOURCES)
+	$(PYTHON) -m enalp.vco.layout cells/vco_sizes.toml $@
+
 unit: all
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup
 
 layout: all
 	$(PYTHON) -m enalp.primitives.layout_check $(SIZES) build/gds
+	$(PYTHON) -m enalp.primitives.layout_check --block cells/vco_sizes.toml build/vco/vco.gds
 
 signoff: all
 	status=0; signoff run signoff/primitives.toml || status=$$?; \

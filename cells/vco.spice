@@ -178,12 +178,8 @@ xni out in b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6
 xns b nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20
 .ends vco_stage
 
-.subckt vco_ring_caps n1 n2 n3 n4 n5 vss
-xc0 n1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc1 n2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc2 n3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc3 n4 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc4 n5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.subckt vco_ring_caps n vss
+xc0 n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends vco_ring_caps
 
 .subckt vco_inverter_first in out vdd vss
@@ -220,7 +216,11 @@ xstage2 n2 n3 sp nb vdd vss vco_stage
 xstage3 n3 n4 sp nb vdd vss vco_stage
 xstage4 n4 n5 sp nb vdd vss vco_stage
 xstage5 n5 o6 sp nb vdd vss vco_stage
-xring_caps0 n1 n2 n3 n4 n5 vss vco_ring_caps
+xring_caps0 n1 vss vco_ring_caps
+xring_caps1 n2 vss vco_ring_caps
+xring_caps2 n3 vss vco_ring_caps
+xring_caps3 n4 vss vco_ring_caps
+xring_caps4 n5 vss vco_ring_caps
 xinverter_first0 o6 o7 vdd vss vco_inverter_first
 xinverter_second0 o7 o8 vdd vss vco_inverter_second
 xinverter_out0 o8 out vdd vss vco_inverter_out

@@ -1,4 +1,5 @@
 * tuning branch current of the oscillator at 0 and 100 C, at the control voltage found for f_target
+* BRANCH is the tuning device's drain current vector, which enalp.vco.bench finds in the netlist
 .include header.spice
 .include step.spice
 .include netlist.spice
@@ -20,13 +21,13 @@ alterparam rtc = $&cold
 reset
 option temp = 0
 op
-let branch_cold = @m.xdut.xtune0.x0.msky130_fd_pr__nfet_g5v0d10v5[id]
+let branch_cold = BRANCH
 print branch_cold
 alterparam rtc = $&hot
 reset
 option temp = 100
 op
-let branch_hot = @m.xdut.xtune0.x0.msky130_fd_pr__nfet_g5v0d10v5[id]
+let branch_hot = BRANCH
 print branch_hot
 .endc
 .end

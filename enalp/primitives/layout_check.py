@@ -84,7 +84,7 @@ def inspect(path, kind):
     return Inspection(layout, top, kind).run()
 
 
-def load(path):
+def load(path, flatten=True):
     path = Path(path)
     if not path.is_file():
         raise LayoutCheckError(f"{path}: no such file")
@@ -102,7 +102,8 @@ def load(path):
     if len(tops) > 1:
         raise LayoutCheckError(f"{path}: {len(tops)} top cells ({', '.join(cell.name for cell in tops)}); one is needed")
     top = tops[0]
-    top.flatten(True)
+    if flatten:
+        top.flatten(True)
     return layout, top
 
 
@@ -535,11 +536,75 @@ def run_table(sizes, folder):
     return status
 
 
+# blocks assembled from primitive instances
+
+DEVICE_LAYERS = ("nwell", "diff", "tap", "poly", "polyres", "capm")
+
+
+def inspect_block(sizes, path):
+    """Problems of a block whose top cell places one cell TOP_NAME for each generated entry of its sizes table.
+
+    Each placed cell is checked as its generator's kind, the flattened block for rings, and the top cell for devices
+    of its own.
+    """
+    try:
+        table = tomllib.loads(Path(sizes).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LayoutCheckError(f"{sizes}: {error}") from None
+    entries = {name: params["generator"] for name, params in table.items() if isinstance(params, dict) and "generator" in params}
+    if not entries:
+        raise LayoutCheckError(f"{sizes} names no generated cell")
+    layout, top = load(path, flatten=False)
+    problems, summaries = [], []
+    for name, kind in entries.items():
+        cell = layout.cell(f"{top.name}_{name}")
+        if cell is None:
+            problems.append(f"{top.name}: no cell {top.name}_{name} for [{name}]")
+            continue
+        if not cell.parent_cells():
+            problems.append(f"{top.name}: cell {cell.name} is placed nowhere")
+        part = db.Layout()
+        part.dbu = layout.dbu
+        copy = part.create_cell(cell.name)
+        copy.copy_tree(cell)
+        copy.flatten(True)
+        result = Inspection(part, copy, kind).run()
+        problems += result.problems
+        summaries.append(f"{cell.name}: {result.summary()}")
+    for name in DEVICE_LAYERS:
+        index = layout.find_layer(*LAYER[name])
+        if index is not None and not top.shapes(index).is_empty():
+            problems.append(f"{top.name}: the top cell draws {name} of its own")
+    whole = Inspection(layout, top, "block")
+    whole.classify()
+    whole.extract()
+    whole.find_rings()
+    whole.check_rings()
+    problems += whole.result.problems
+    return problems, summaries
+
+
+def run_block(sizes, path):
+    try:
+        problems, summaries = inspect_block(sizes, path)
+    except LayoutCheckError as error:
+        print(f"layout_check: {error}")
+        return 1
+    for line in problems or summaries:
+        print(f"layout_check {line}")
+    if not problems:
+        print(f"layout_check {path}: every device in its closed ring, every placed cell clean")
+    return 1 if problems else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m enalp.primitives.layout_check")
     parser.add_argument("sizes", help="sizes table, such as cells/primitives.toml")
-    parser.add_argument("folder", help="folder of NAME.gds, such as build/gds")
+    parser.add_argument("folder", help="folder of NAME.gds, such as build/gds, or with --block the block's GDS")
+    parser.add_argument("--block", action="store_true", help="check one block assembled from the table's cells")
     args = parser.parse_args(argv)
+    if args.block:
+        return run_block(args.sizes, args.folder)
     return run_table(args.sizes, args.folder)
 
 

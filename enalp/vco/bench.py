@@ -92,9 +92,16 @@ def prepare(corner):
     return [f"* xhigh_po body factor {factor:.4f} at {corner.temp:g} C (tc1 {tc1:.4e}, tc2 {tc2:.2e}), {count} instances"]
 
 
-def simulate(corner, deck, minutes=20, fixed_draws=False, reltol=None, folder=None):
-    """Run a deck of benches/vco in the corner's folder or the given one; reltol replaces the deck's own."""
+def simulate(corner, deck, minutes=20, fixed_draws=False, reltol=None, folder=None, fill=None):
+    """Run a deck of benches/vco in the corner's folder or the given one; reltol replaces the deck's own.
+
+    fill maps each placeholder of the deck to its text, such as a device vector that depends on the netlist.
+    """
     text = (DECKS / deck).read_text()
+    for key, value in (fill or {}).items():
+        if key not in text:
+            raise SimulationError(f"{deck} holds no {key}")
+        text = text.replace(key, value)
     if reltol is not None:
         found = [line for line in RELTOLS if line in text]
         if len(found) != 1:
@@ -350,7 +357,8 @@ def branch(corner, control, trim=None):
     cold, hot = (kit.body_factor(tc1, tc2, temp) for temp in (0, 100))
     point(corner, control, trim)
     (corner.folder / "temperatures.spice").write_text(f".param rtc_cold = {cold:.6f} rtc_hot = {hot:.6f}\n")
-    found = measure.measures(simulate(corner, "branch.sp"), ["branch_cold", "branch_hot"])
+    vector = probe(corner.netlist, "tune", "sp")
+    found = measure.measures(simulate(corner, "branch.sp", fill={"BRANCH": vector}), ["branch_cold", "branch_hot"])
     if min(found.values()) <= 0:
         raise measure.MeasureError(f"the tuning branch carries no current at {control:.4f} V: {found}")
     drift = (found["branch_hot"] / found["branch_cold"] - 1) * 100

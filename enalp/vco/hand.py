@@ -624,13 +624,20 @@ def inverter_devices(table, name):
     return [("p", *device_size(table, name, "pi")), ("n", *device_size(table, name, "ni"))]
 
 
-def capacitance_parts(cap="typical", table=None):
-    """{part: F} of one ring node: the MIM unit, the next stages' inverter gates, the own inverter's drain.
+def capacitance_parts(cap="typical", table=None, design=None):
+    """{part: F} of one ring node: the MIM unit, the next stages' inverter gates, the own inverter's drain and the wiring.
 
     The sixth stage hangs on one of the five nodes, so the gate part carries 6/5 of one stage.
     The schematic gives no junction area, so only the overlap counts at the drain.
+    The wiring is the extracted layout's mean over the five nodes, which the schematic does not hold.
     """
-    table = table if table is not None else sizes()[1]
+    if table is None or design is None:
+        found_design, found_table = sizes()
+        table = table if table is not None else found_table
+        design = design if design is not None else found_design
+    wiring = design.get("ring_wiring", 0.0)
+    if not isinstance(wiring, (int, float)) or wiring < 0:
+        raise HandError(f"[design] ring_wiring is {wiring!r}, not a capacitance in fF")
     unit = cell(table, "ring_caps", "unit")["unit"]
     if not isinstance(unit, list) or len(unit) != 2:
         raise HandError(f"[ring_caps] unit is {unit!r}")
@@ -644,6 +651,7 @@ def capacitance_parts(cap="typical", table=None):
         "mim": mim_capacitance(*unit, cap=cap),
         "gate": loads * sum(gate(*device) + overlap(*device) for device in devices),
         "drain": own,
+        "wiring": wiring * 1e-15,
     }
 
 

@@ -377,7 +377,7 @@ def test_frequency_duty_and_current_agree_with_ngspice_measures(tmp_path):
 {spice.header(temp=27)}.param rtc = 0.9951
 .include {tmp_path / 'netlist.spice'}
 vdd vdd 0 3.3
-vc vctrl 0 1.35
+vc vctrl 0 0.9
 vt0 trim0 0 3.3
 vt1 trim1 0 3.3
 vt2 trim2 0 0
