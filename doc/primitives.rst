@@ -154,7 +154,10 @@ devices whose gates are on vdd, although the cell is an NMOS one with its ring
 on vss (chain_n4 draws four of its 0.42/20 devices). The triode pair between
 the beta multiplier's source and RB (chain_n2_src) is two of these devices in
 series with their source on rt, so the dummy beside the source sits on rt and
-the one beside the drain on vss.
+the one beside the drain on vss. The PTAT copy (mirror_ptat) and the NMOS
+bias diode (mirror_ns2) have two devices in series in every unit, like the
+summing mirror, and the core's PMOS mirror (mirror_core) has four branches of
+one 1/20 finger each.
 
 In the cascoded form every finger is a mirror finger on the rail with a
 cascode finger of the same width above it, and the node between them is an
@@ -407,23 +410,23 @@ ends are shorted.
      - 0.35, 80
      - f = 11, a = 10, b = 19, c = 38
      - 46.54 x 89.67
-     - 6488.14, 5898.31, 11206.80, 22413.60 kohm
+     - 6488.71, 5898.83, 11207.8, 22415.5 kohm
      - 6488.48, 5898.62, 11207.38, 22414.76 kohm
 
 The extracted figures are from the resarray bench at tt (``signoff sim
 signoff/primitives.toml resarray --corner tt``) on netlists with wire
-resistance (``parasitics = "rc"``), and the two groups of each instance agree
-to within 1 ohm. The hand figures follow the kit's continuous model, which
+resistance (``parasitics = "rc"``). The two groups of res_rb and of res_w069
+agree to within 1 ohm, and the strings of res_trim agree per segment within
+the six digits that ngspice prints. The hand figures follow the kit's continuous model, which
 signoff simulates: a body of ``2000 * (l - 0.0592) / wb`` ohm with ``wb = w -
 0.056``, less ``0.0672 * (0.69 - w)`` below 0.69 um for current crowding, and a
 head of ``188.2 / (wb + 1.41)`` ohm at each end. The wiring adds about 43 ohm
 to a segment. Note that the older model under libs.tech/ngspice gives a
 res_rb group of 918.99 kohm, 22 % lower, so a hand value must name its model.
 
-res_trim is RB of the oscillator's PTAT core in the default interleaving. No
-bench reads it, and it is extracted without wire resistance, so its figures
-come from a plain ngspice run of the extracted netlist at tt and 25 C, where
-the body factor is 1. The wiring would add about 0.01 % to a group.
+res_trim is RB of the oscillator's PTAT core in the default interleaving.
+Its strings differ in length, so res_match compares their resistance per
+segment.
 
 MIM unit array
 --------------
@@ -499,6 +502,11 @@ devices, which LVS drops.
      - 2 x 5
      - n1 to n5 (ABCDE, EDCBA)
      - 51.64 x 28.18 um
+   * - cap_vco
+     - 4 x 4 um
+     - 1 x 5
+     - n1 to n5 (ABCDE)
+     - 51.64 x 23.05 um
 
 A unit of 4 x 4 um is 34.4 fF in the kit's continuous model, which signoff
 simulates, with 2.00 fF/um2 over the plate grown by 0.15 um in w and in l
@@ -514,7 +522,8 @@ Note that a node of cap_ring comes to 92.1 fF at tt with its wiring, about
 twice the 45 fF per ring node of the oscillator's hand budget, and the
 starving current for 200 kHz grows in proportion. The oscillator's sizing
 must therefore take smaller units or one unit per node, and count the 23 fF
-of shielded wiring in C.
+of shielded wiring in C. The oscillator takes one unit to a node (cap_vco),
+and a node of cap_vco comes to 46.9 fF at tt, about 12.5 fF of it wiring.
 
 The caparray bench (``benches/primitives/caparray.sp``) drives one group at a
 time with 1 MHz, the other groups at ac ground, and the cap_match row limits
@@ -574,6 +583,41 @@ less one.
      - 0.091 %
      - 0.081 %
      - 0.103 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - cap_vco
+     - tt
+     - ss_cold
+     - ff_hot
+   * - n1
+     - 46.95 fF
+     - 52.69 fF
+     - 41.78 fF
+   * - n2
+     - 46.91 fF
+     - 52.64 fF
+     - 41.73 fF
+   * - n3
+     - 46.89 fF
+     - 52.63 fF
+     - 41.72 fF
+   * - n4
+     - 46.89 fF
+     - 52.63 fF
+     - 41.71 fF
+   * - n5
+     - 46.90 fF
+     - 52.64 fF
+     - 41.72 fF
+   * - spread
+     - 0.143 %
+     - 0.127 %
+     - 0.160 %
+
+The cap_vco figures are from the caparray runs of the sign-off of 2026-12-24
+(Results), and its end node n1 carries about 0.05 fF more than the others.
 
 Layout check
 ------------
@@ -650,8 +694,95 @@ dummy tied only through the well fails. Pieces of metal that carry the same labe
 
 Every instance of ``cells/primitives.toml`` passes (``make layout``). The
 stages report both rings closed, each mirror, pair and resistor array its ring
-closed and 2 end dummies, and the MIM arrays 20 (cap_match) and 18 (cap_ring)
-ring dummies.
+closed and 2 end dummies, and the MIM arrays 20 (cap_match), 18 (cap_ring)
+and 16 (cap_vco) ring dummies.
+
+Cells of the oscillator
+-----------------------
+
+Every cell of ``cells/vco_sizes.toml`` was compared with the instances of
+``cells/primitives.toml``. A cell matches an instance when both name the same
+generator and agree in every parameter, defaults included, so that both draw
+the same layout and netlist. core_pair differs from mirror_pair_src only in
+stating the default ``fingers = 2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - oscillator cell
+     - primitive
+     - bench
+   * - tune
+     - none
+     - none, one device on its own gate with no ratio
+   * - tune_res
+     - none
+     - none, one group
+   * - tune_chain
+     - none
+     - none, a triode chain with no ratio
+   * - core_pair
+     - mirror_pair_src
+     - mirror
+   * - core_mirror
+     - mirror_core
+     - plain-mirrors, outside CI
+   * - core_tri
+     - chain_n2_src
+     - none, a triode pair
+   * - core_rb
+     - res_trim
+     - resarray
+   * - core_trim
+     - switch_trim
+     - none, switches
+   * - startup_inject
+     - none
+     - none, a switch
+   * - startup_cap
+     - none
+     - none, one unit
+   * - ptat_copy
+     - mirror_ptat
+     - mirror
+   * - sum_mirror
+     - mirror_ps2
+     - stage, as bias of stage_vco; plain-mirrors, outside CI
+   * - bias_diode
+     - mirror_ns2
+     - stage, as bias of stage_vco
+   * - stage
+     - stage_vco
+     - stage
+   * - ring_caps
+     - cap_vco
+     - caparray
+   * - inverter_first
+     - inv_l20
+     - none
+   * - inverter_second
+     - none
+     - none
+   * - inverter_out
+     - none
+     - none
+
+No primitive bench measured any of these cells until stage_vco, mirror_ns2,
+mirror_ptat, mirror_core and cap_vco were added to the library. At the same
+time mirror_pair_src, mirror_ps2 and res_trim, which were already signed off
+for drc, lvs and pex, gained a bench. The stage bench biases stage_vco from
+mirror_ps2 and mirror_ns2 as the ring is biased, so their ratios to the
+starving devices are part of its figure. The mirror bench measures
+mirror_pair_src with the output's sources on vss in place of RB. The plain
+PMOS mirrors stay out of the mirror_ratio row as mirror_p12 and mirror_p16
+do, and ``make plain-mirrors`` measures them.
+
+A cell with no bench has no figure that a primitive row defines. A single
+device, switch, triode chain, resistor string or MIM unit has no ratio, and
+the stage_symmetry row is for starved stages fed equal currents, while the
+output inverters are sized as a chain for the duty cycle rather than each for
+equal edges. Each of these cells lies under rows of the oscillator instead
+(doc/vco.rst), so none of them opens an item in signoff/pending.
 
 Results
 -------
@@ -681,6 +812,12 @@ this table.
      - 1.019
      - 0.971
      - 0.9 to 1.1
+   * - stage_vco
+     - stage_symmetry
+     - 1.208
+     - 1.260
+     - 1.122
+     - 0.9 to 1.1
    * - mirror_n12
      - mirror_ratio
      - 1.77 %
@@ -692,6 +829,18 @@ this table.
      - 1.73 %
      - 1.71 %
      - 1.79 %
+     - 2 %
+   * - mirror_ptat
+     - mirror_ratio
+     - 19.27 %
+     - 18.80 %
+     - 24.69 %
+     - 2 %
+   * - mirror_pair_src
+     - mirror_ratio
+     - 2.59 %
+     - 2.56 %
+     - 2.73 %
      - 2 %
    * - mirror_pc12
      - mirror_ratio
@@ -717,6 +866,12 @@ this table.
      - 0.081 %
      - 0.103 %
      - 0.5 %
+   * - cap_vco
+     - cap_match
+     - 0.143 %
+     - 0.127 %
+     - 0.160 %
+     - 0.5 %
    * - res_rb
      - res_match
      - 0.000 %
@@ -729,6 +884,12 @@ this table.
      - 0.001 %
      - 0.000 %
      - 0.5 %
+   * - res_trim
+     - res_match
+     - 0.000 %
+     - 0.000 %
+     - 0.000 %
+     - 0.5 %
    * - pair_n
      - diffpair_offset (stretch)
      - 2.76 mV
@@ -736,21 +897,53 @@ this table.
      -
      - none
 
+The rows of stage_vco, mirror_ptat, mirror_pair_src, cap_vco and res_trim
+are from ``taskset -c 2,3 signoff run signoff/primitives.toml`` of 2026-12-24
+on the sources of the commit that adds them, and that run repeats every other
+figure of the table. It ends SIGNOFF FAIL after 54 s, because stage_vco
+misses stage_symmetry and mirror_ptat and mirror_pair_src miss mirror_ratio.
+The three misses stand in signoff/pending as enalp:miss:stage_vco,
+enalp:miss:mirror_ptat and enalp:miss:mirror_pair_src.
+
 The stage bench biases each stage from its mirrors (mirror_n12 and
 mirror_p12 for stage_ring at 150 nA, mirror_n16 and mirror_p16 for stage_l16
-at 50 nA) and loads every node with 50 fF. It measures the second stage of a
+at 50 nA). stage_vco takes the oscillator's own bias, a 100 nA sink on the
+summing diode of mirror_ps2 whose copy feeds the NMOS diode mirror_ns2, so
+that each starving device carries about 200 nA as in the ring at 200 kHz and
+tt. The bench loads every node with 50 fF. It measures the second stage of a
 chain of three between VDD/2 crossings. The mirror bench sweeps the input over
 20, 50, 100, 200 and 500 nA and the output over 0.5 to 2.5 V in steps of
 0.5 V, and reports the worst point of each mirror. The bias leg of a
 cascoded mirror carries the input current, which is the unit current of a
 single input unit.
 
+The rising edge of stage_vco is the slower one at every corner, and the figure
+hardly moves with the current (1.21 at tt for irefvco from 50 nA to 150 nA,
+``signoff sim signoff/primitives.toml stage --at irefvco=...``). Plain ngspice
+runs of the extracted cells at tt give 1.12 with each diode fed 100 nA of its
+own, and 1.08 with the PMOS diode's current raised by 4 % so that both
+starving devices carry 221 nA. About 0.09 of the figure thus comes with the
+copy that feeds the NMOS diode, and 0.04 with the lower PMOS starving current.
+In the ring a node is high for three falling and two rising delays, so a ratio
+of 1.21 moves its duty cycle by about one point.
+
+mirror_ptat misses only with 0.5 V at its output and 200 nA or more (4.06 %
+and 19.27 % at tt), where its 0.42 um devices, two in series, leave
+saturation. From 1.0 V up, or at 100 nA and below, it stays within 1.60 % at
+the three corners, and the oscillator runs it at 22 nA. mirror_pair_src
+misses at 20 nA with 2.0 V and 2.5 V out (2.59 % at tt), where the output
+conductance of its eight 4/8 output units raises the ratio, and up to 1.5 V it
+stays within 1.62 % at the three corners.
+
 The plain PMOS mirrors mirror_p12 and mirror_p16 bias the stage bench and are
 signed off for drc, lvs and pex, but they miss mirror_ratio, so the mirror
-bench measures the cascoded PMOS form instead. ``make plain-mirrors`` measures
-the plain ones with the same bench points on the extracted netlists, outside
-CI (signoff/characterisation/plain_mirrors.toml), and the case stands in
-signoff/pending as enalp:miss:plain_pmos_mirror.
+bench measures the cascoded PMOS form instead. The oscillator's summing
+mirror (mirror_ps2) and core mirror (mirror_core) are plain PMOS mirrors as
+well. ``make plain-mirrors`` measures all four with the same bench points on
+the extracted netlists, outside CI (signoff/characterisation/plain_mirrors.toml),
+and reads both the ng and the pc output of mirror_core. The cases stand in
+signoff/pending as enalp:miss:plain_pmos_mirror, enalp:miss:mirror_ps2 and
+enalp:miss:mirror_core.
 
 .. list-table::
    :header-rows: 1
@@ -770,12 +963,29 @@ signoff/pending as enalp:miss:plain_pmos_mirror.
      - 7.5 %
      - 9.8 %
      - 7.1 % to 10.7 %
+   * - mirror_ps2
+     - 3.29 %
+     - 7.17 %
+     - 3.66 %
+     - 3.7 % to 13.8 %
+   * - mirror_core
+     - 6.01 %
+     - 9.04 %
+     - 6.59 %
+     - 6.6 % to 14.9 %
 
 At 20 nA the output device is in weak inversion, where drain-induced barrier
 lowering moves its current by 8 % to 14 % between 0.5 V and 2.5 V at the
 output, against a diode near 1 V. Single devices of 8 to 16 um and series
 stacks of four 4/16 units were simulated, and the best reached 2.3 % to 3.1 %
 over the corners.
+
+The figures of mirror_ps2 and mirror_core are from ``make plain-mirrors`` of
+2026-12-24. Both are worst at 20 nA with 0.5 V out at tt and ff_hot, and at
+500 nA with 2.5 V out where the supply is 3.0 V, which leaves the output
+0.5 V of headroom (mirror_ps2 13.8 % and mirror_core 14.9 % at ff, 100 C,
+3.0 V). At 100 nA, its current in the oscillator, mirror_ps2 stays within
+1.61 % at tt, ss_cold and ff_hot.
 
 The resarray bench reads each group end to end with 0.2 V across it, and
 ngspice prints six digits, so res_match is resolved to about 0.001 %. The
@@ -821,7 +1031,7 @@ CI with ``make crossings``.
    * - corner
      - stage_ring
      - stage_l16
-     - worst plain NMOS mirror
+     - worst of mirror_n12 and mirror_n16
      - mirror_nc12
      - mirror_pc12
    * - ff, 100 C, 3.0 V, res and cap low
@@ -861,14 +1071,60 @@ CI with ``make crossings``.
      - 0.25 %
      - 0.13 %
 
-Every mirror of the bench holds mirror_ratio at every crossing. The arrays
-hold their rows at every crossing too: cap_match at 0.016 % or less
-and cap_ring at 0.103 % or less, and res_match at 0.001 % or less.
+The oscillator's cells at the crossings are in the table below, from ``make
+crossings`` of 2026-12-24.
 
-Both stages leave the stage_symmetry range at the skewed sf corner, where the
-slow NMOS switch and the fast PMOS switch move their turn-off points apart.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage_vco
+     - mirror_ptat
+     - mirror_pair_src
+     - cap_vco
+   * - ff, 100 C, 3.0 V, res and cap low
+     - 1.115
+     - 24.69 %
+     - 2.73 %
+     - 0.160 %
+   * - ss, 0 C, 3.6 V, res and cap high
+     - 1.243
+     - 18.80 %
+     - 2.56 %
+     - 0.127 %
+   * - sf, 0 C, 3.0 V
+     - 1.396
+     - 15.89 %
+     - 2.74 %
+     - 0.143 %
+   * - fs, 100 C, 3.6 V
+     - 1.055
+     - 27.56 %
+     - 2.52 %
+     - 0.143 %
+   * - ss, 0 C, 3.0 V, res and cap low
+     - 1.260
+     - 18.80 %
+     - 2.56 %
+     - 0.160 %
+   * - ff, 100 C, 3.6 V, res and cap high
+     - 1.122
+     - 24.69 %
+     - 2.73 %
+     - 0.127 %
+
+Every other mirror of the bench holds mirror_ratio at every crossing. The
+arrays hold their rows at every crossing too: cap_match at 0.016 % or less,
+cap_ring at 0.103 % or less, cap_vco at 0.160 % or less, and res_match at
+0.001 % or less.
+
+stage_ring and stage_l16 leave the stage_symmetry range at the skewed sf
+corner, where the slow NMOS switch and the fast PMOS switch move their
+turn-off points apart.
 A longer NMOS switch (1/20) narrows the spread over the corners from 0.21 to
 0.13 in the schematic, but it needs a 16 um PMOS switch beside it, and the two
 have six times the gate area of the present switches (28 um2 against 4.5 um2)
 on every ring node, which the oscillator's current budget cannot carry. The case is listed in
 signoff/pending as enalp:miss:stage_symmetry_skew until the ring is sized.
+stage_vco is within the range only at fs, 100 C, 3.6 V (1.055), and the same
+skew takes it to 1.396 at sf, 0 C, 3.0 V.

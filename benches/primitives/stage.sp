@@ -1,5 +1,5 @@
 * starved inverter stage: rising and falling delay with equal starving currents
-.param iref=300n iref16=200n cload=50f
+.param iref=300n iref16=200n irefvco=100n cload=50f
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -13,6 +13,11 @@ iref16 vdd nbias16 {iref16}
 xbn16 nbias16 pbias16 vss mirror_n16
 xbp16 pbias16 spare16 vdd mirror_p16
 vspare16 spare16 0 {vdd / 2}
+* oscillator bias, the summing diode's copy into the nmos diode
+* both diodes are two starving units in series, so each starving device carries about twice irefvco
+irefvco pbiasvco 0 {irefvco}
+xbpvco pbiasvco nbiasvco vdd mirror_ps2
+xbnvco nbiasvco vss mirror_ns2
 
 vin drive 0 pulse(0 {vdd} 2u 1u 1u 14u 30u)
 
@@ -30,9 +35,18 @@ cl1 l1 0 {cload}
 cl2 l2 0 {cload}
 cl3 l3 0 {cload}
 
+xv1 drive v1 pbiasvco nbiasvco vdd vss stage_vco
+xv2 v1 v2 pbiasvco nbiasvco vdd vss stage_vco
+xv3 v2 v3 pbiasvco nbiasvco vdd vss stage_vco
+cv1 v1 0 {cload}
+cv2 v2 0 {cload}
+cv3 v3 0 {cload}
+
 .tran 10n 62u
 .meas tran ring_rise trig v(r1) val={vdd / 2} fall=2 targ v(r2) val={vdd / 2} rise=2
 .meas tran ring_fall trig v(r1) val={vdd / 2} rise=2 targ v(r2) val={vdd / 2} fall=2
 .meas tran l16_rise trig v(l1) val={vdd / 2} fall=2 targ v(l2) val={vdd / 2} rise=2
 .meas tran l16_fall trig v(l1) val={vdd / 2} rise=2 targ v(l2) val={vdd / 2} fall=2
+.meas tran vco_rise trig v(v1) val={vdd / 2} fall=2 targ v(v2) val={vdd / 2} rise=2
+.meas tran vco_fall trig v(v1) val={vdd / 2} rise=2 targ v(v2) val={vdd / 2} fall=2
 .end

@@ -9,7 +9,7 @@ from ..primitives import mirror
 from ..primitives.build import GENERATORS, instances
 from . import measure
 
-STAGES = {"ring": "stage_ring", "l16": "stage_l16"}
+STAGES = {"ring": "stage_ring", "l16": "stage_l16", "vco": "stage_vco"}
 SENSE = {"n": -1, "p": 1}  # the output source's current is negative where an NMOS sinks it
 
 

@@ -22,7 +22,7 @@ def figures(text, name):
 def test_stage_prints_one_ratio_for_each_stage(capsys):
     status, out, _ = run(capsys, "stage", "stage_good.txt")
     assert status == 0
-    assert figures(out, "edge_ratio") == pytest.approx([1.0466 / 1.0508, 3.2424 / 3.2777], rel=1e-5)
+    assert figures(out, "edge_ratio") == pytest.approx([1.0466 / 1.0508, 3.2424 / 3.2777, 6.713859 / 5.558533], rel=1e-5)
 
 
 def test_stage_keeps_a_figure_just_past_the_limit(capsys):

@@ -112,11 +112,11 @@ def bench_on_schematics(bench, cells, folder):
 
 def test_mim_groups_follow_the_kit_area(tmp_path):
     # the kit's continuous model at tt: 2.00 fF/um2 over the plate grown by 0.15 um in w and in l
-    text = bench_on_schematics("caparray.sp", {"cap_match", "cap_ring"}, tmp_path)
+    text = bench_on_schematics("caparray.sp", {"cap_match", "cap_ring", "cap_vco"}, tmp_path)
     found = {(cell, group): value for cell, group, value in measure.records(text, "caparray", 1, names=2)}
     width, length = params("cap_match")["unit"]
     unit = 2.00e-15 * (width + 0.15) * (length + 0.15)
-    assert len(found) == 7
+    assert len(found) == 12
     for (cell, group), value in found.items():
         count = caparray.units(params(cell))[group]
         assert value == pytest.approx(count * unit, rel=0.005), (cell, group)
@@ -126,9 +126,9 @@ def test_mim_groups_follow_the_kit_area(tmp_path):
 def test_xhigh_po_groups_follow_the_sheet_and_head_resistance(tmp_path):
     # the kit's continuous model at tt: body rs (l - 0.0592) / w_body with w_body = w - 0.056, less
     # 0.0672 (0.69 - w) for current crowding below 0.69 um, and a head of 188.2 / (w_body + 1.41) at each end
-    text = bench_on_schematics("resarray.sp", {"res_rb", "res_w069"}, tmp_path)
+    text = bench_on_schematics("resarray.sp", {"res_rb", "res_w069", "res_trim"}, tmp_path)
     found = measure.records(text, "resarray", 1, names=2)
-    assert len(found) == 4
+    assert len(found) == 8
     for cell, group, value in found:
         sizes = params(cell)
         w, l = sizes["w"], sizes["l"]
