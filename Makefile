@@ -7,7 +7,7 @@ MC_RUN := build/signoff/vco.sim.mc/spec/mc
 IDEAL_RUN := build/signoff/vco-ideal-ptat.sim.mc/spec/mc
 CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/corners.toml)
 
-.PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors cascode-mirrors buffer study vco-crossings mc optimise mirror-forms jitter-check convergence clean
+.PHONY: all test unit layout signoff sizing-check schematic crossings plain-mirrors oscillator-cells cascode-mirrors buffer study vco-crossings mc optimise mirror-forms jitter-check convergence clean
 
 all: build/primitives.done cells/vco.spice build/vco/vco.gds
 
@@ -54,6 +54,14 @@ plain-mirrors: all
 	  rm -f build/signoff/plain-mirrors.sim.mirror/spec/mirror/$$corner/run.log; \
 	  signoff sim signoff/characterisation/plain_mirrors.toml mirror --corner $$corner | grep '^row'; \
 	  $(PYTHON) -m enalp.sim.post mirror build/signoff/plain-mirrors.sim.mirror/spec/mirror/$$corner/run.log || exit 1; \
+	done
+
+# the oscillator's cells that miss a primitive row, read in the same way
+oscillator-cells: all
+	for corner in $(CORNERS); do \
+	  rm -f build/signoff/oscillator-cells.sim.mirror/spec/mirror/$$corner/run.log; \
+	  signoff sim signoff/characterisation/oscillator_cells.toml mirror --corner $$corner | grep '^row'; \
+	  $(PYTHON) -m enalp.sim.post mirror build/signoff/oscillator-cells.sim.mirror/spec/mirror/$$corner/run.log || exit 1; \
 	done
 
 cascode-mirrors: all

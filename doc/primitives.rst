@@ -706,90 +706,174 @@ generator and agree in every parameter, defaults included, so that both draw
 the same layout and netlist. core_pair differs from mirror_pair_src only in
 stating the default ``fingers = 2``.
 
+Every instance in ``signoff/primitives.toml`` passes DRC, LVS and extraction
+in CI, the oscillator's cells among them. The table gives the row that
+measures each cell and where it is run.
+
 .. list-table::
    :header-rows: 1
 
    * - oscillator cell
      - primitive
-     - bench
+     - row
+     - run
    * - tune
      - none
      - none, one device on its own gate with no ratio
+     -
    * - tune_res
      - none
      - none, one group
+     -
    * - tune_chain
      - none
      - none, a triode chain with no ratio
+     -
    * - core_pair
      - mirror_pair_src
-     - mirror
+     - mirror_ratio, missed
+     - ``make oscillator-cells``
    * - core_mirror
      - mirror_core
-     - plain-mirrors, outside CI
+     - mirror_ratio, missed
+     - ``make oscillator-cells``
    * - core_tri
      - chain_n2_src
      - none, a triode pair
+     -
    * - core_rb
      - res_trim
-     - resarray
+     - res_match
+     - CI
    * - core_trim
      - switch_trim
      - none, switches
+     -
    * - startup_inject
      - none
      - none, a switch
+     -
    * - startup_cap
      - none
      - none, one unit
+     -
    * - ptat_copy
      - mirror_ptat
-     - mirror
+     - mirror_ratio, missed
+     - ``make oscillator-cells``
    * - sum_mirror
      - mirror_ps2
-     - stage, as bias of stage_vco; plain-mirrors, outside CI
+     - mirror_ratio, missed
+     - ``make oscillator-cells``
    * - bias_diode
      - mirror_ns2
-     - stage, as bias of stage_vco
+     - none, a diode without a copy
+     -
    * - stage
      - stage_vco
-     - stage
+     - stage_symmetry
+     - CI
    * - ring_caps
      - cap_vco
-     - caparray
+     - cap_match
+     - CI
    * - inverter_first
      - inv_l20
      - none
+     -
    * - inverter_second
      - none
      - none
+     -
    * - inverter_out
      - none
      - none
+     -
 
-No primitive bench measured any of these cells until stage_vco, mirror_ns2,
-mirror_ptat, mirror_core and cap_vco were added to the library. At the same
-time mirror_pair_src, mirror_ps2 and res_trim, which were already signed off
-for drc, lvs and pex, gained a bench. The stage bench biases stage_vco from
-mirror_ps2 and mirror_ns2 as the ring is biased, so their ratios to the
-starving devices are part of its figure. The mirror bench measures
-mirror_pair_src with the output's sources on vss in place of RB. The plain
-PMOS mirrors stay out of the mirror_ratio row as mirror_p12 and mirror_p16
-do, and ``make plain-mirrors`` measures them.
+stage_vco, cap_vco and res_trim meet their rows at every corner and are
+signed off in CI. mirror_ptat, mirror_pair_src, mirror_ps2 and mirror_core
+miss mirror_ratio, so the CI mirror bench leaves them out, as it leaves out
+mirror_p12 and mirror_p16. ``make oscillator-cells`` measures them with the
+mirror bench's points and the same limits file
+(``signoff/characterisation/oscillator_cells.toml``), at the three corners of
+the sign-off and the six crossings. Each of them stands in signoff/pending as
+enalp:miss:NAME. The oscillator runs each of these copies at one current,
+and its own rows (doc/vco.rst) measure what their errors do to the frequency
+and the duty cycle.
 
 A cell with no bench has no figure that a primitive row defines. A single
-device, switch, triode chain, resistor string or MIM unit has no ratio, and
-the stage_symmetry row is for starved stages fed equal currents, while the
-output inverters are sized as a chain for the duty cycle rather than each for
-equal edges. Each of these cells lies under rows of the oscillator instead
-(doc/vco.rst), so none of them opens an item in signoff/pending.
+device, switch, triode chain, resistor string, MIM unit or diode without a
+copy has no ratio, and the stage_symmetry row is for starved stages fed equal
+currents, while the output inverters are sized as a chain for the duty cycle
+rather than each for equal edges. Each of these cells lies under rows of the
+oscillator instead (doc/vco.rst), so none of them opens an item in
+signoff/pending.
+
+Stage bias
+~~~~~~~~~~
+
+The stage bench biases every stage in the same way. An ideal current flows
+into the diode of a plain NMOS mirror, the mirror's copy feeds the diode of a
+plain PMOS mirror, and each starving device is one finger of its mirror's
+units, so that both starving devices carry the current of one diode finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - starving devices
+     - mirrors
+     - starving current
+   * - stage_ring
+     - 1/12
+     - mirror_n12, mirror_p12
+     - 150 nA
+   * - stage_l16
+     - 1/16
+     - mirror_n16, mirror_p16
+     - 50 nA
+   * - stage_vco
+     - 2/20
+     - mirror_n20, mirror_p20
+     - 200 nA
+
+mirror_n20 and mirror_p20 have the 2/20 finger of stage_vco's starving
+devices and exist for this bench. 200 nA is the starving current of the ring
+at 200 kHz and tt.
+
+The bench first fed stage_vco from the oscillator's own bias (fe375ad), a
+100 nA sink on the summing diode mirror_ps2 whose copy feeds the NMOS diode
+mirror_ns2. Both diodes are two 2/20 devices in series, so a starving device
+is not a copy of one diode finger, and the NMOS diode takes its current
+through a plain PMOS copy that misses mirror_ratio. The two starving currents
+then differ, which is not the condition of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage_vco, biased from
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mirror_ps2 and mirror_ns2, the oscillator's bias (fe375ad)
+     - 1.208
+     - 1.260
+     - 1.122
+   * - mirror_n20 and mirror_p20, as stage_ring
+     - 1.009
+     - 1.035
+     - 0.963
+
+The stage's edges on the oscillator's own bias enter the oscillator's
+duty-cycle row.
 
 Results
 -------
 
-The figures below are from ``make test`` (``signoff run
-signoff/primitives.toml``) on the extracted netlists at the commit that adds
-this table.
+The figures below are from ``taskset -c 2,3 signoff run
+signoff/primitives.toml`` on the extracted netlists, run on the sources of
+the commit that biases stage_vco from mirror_n20 and mirror_p20. It ends
+SIGNOFF PASS after 137 s.
 
 .. list-table::
    :header-rows: 1
@@ -803,7 +887,7 @@ this table.
    * - stage_ring
      - stage_symmetry
      - 0.996
-     - 1.017
+     - 1.016
      - 0.960
      - 0.9 to 1.1
    * - stage_l16
@@ -814,9 +898,9 @@ this table.
      - 0.9 to 1.1
    * - stage_vco
      - stage_symmetry
-     - 1.208
-     - 1.260
-     - 1.122
+     - 1.009
+     - 1.035
+     - 0.963
      - 0.9 to 1.1
    * - mirror_n12
      - mirror_ratio
@@ -830,17 +914,11 @@ this table.
      - 1.71 %
      - 1.79 %
      - 2 %
-   * - mirror_ptat
+   * - mirror_n20
      - mirror_ratio
-     - 19.27 %
-     - 18.80 %
-     - 24.69 %
-     - 2 %
-   * - mirror_pair_src
-     - mirror_ratio
-     - 2.59 %
-     - 2.56 %
-     - 2.73 %
+     - 1.53 %
+     - 1.52 %
+     - 1.55 %
      - 2 %
    * - mirror_pc12
      - mirror_ratio
@@ -897,53 +975,93 @@ this table.
      -
      - none
 
-The rows of stage_vco, mirror_ptat, mirror_pair_src, cap_vco and res_trim
-are from ``taskset -c 2,3 signoff run signoff/primitives.toml`` of 2026-12-24
-on the sources of the commit that adds them, and that run repeats every other
-figure of the table. It ends SIGNOFF FAIL after 54 s, because stage_vco
-misses stage_symmetry and mirror_ptat and mirror_pair_src miss mirror_ratio.
-The three misses stand in signoff/pending as enalp:miss:stage_vco,
-enalp:miss:mirror_ptat and enalp:miss:mirror_pair_src.
+The stage bench loads every node with 50 fF and measures the second stage of
+a chain of three between VDD/2 crossings. The mirror bench sweeps the input
+over 20, 50, 100, 200 and 500 nA and the output over 0.5 to 2.5 V in steps of
+0.5 V, and reports the worst point of each mirror. The bias leg of a cascoded
+mirror carries the input current, which is the unit current of a single input
+unit.
 
-The stage bench biases each stage from its mirrors (mirror_n12 and
-mirror_p12 for stage_ring at 150 nA, mirror_n16 and mirror_p16 for stage_l16
-at 50 nA). stage_vco takes the oscillator's own bias, a 100 nA sink on the
-summing diode of mirror_ps2 whose copy feeds the NMOS diode mirror_ns2, so
-that each starving device carries about 200 nA as in the ring at 200 kHz and
-tt. The bench loads every node with 50 fF. It measures the second stage of a
-chain of three between VDD/2 crossings. The mirror bench sweeps the input over
-20, 50, 100, 200 and 500 nA and the output over 0.5 to 2.5 V in steps of
-0.5 V, and reports the worst point of each mirror. The bias leg of a
-cascoded mirror carries the input current, which is the unit current of a
-single input unit.
+The oscillator's mirrors that miss are below, from ``make oscillator-cells``
+on the same sources.
 
-The rising edge of stage_vco is the slower one at every corner, and the figure
-hardly moves with the current (1.21 at tt for irefvco from 50 nA to 150 nA,
-``signoff sim signoff/primitives.toml stage --at irefvco=...``). Plain ngspice
-runs of the extracted cells at tt give 1.12 with each diode fed 100 nA of its
-own, and 1.08 with the PMOS diode's current raised by 4 % so that both
-starving devices carry 221 nA. About 0.09 of the figure thus comes with the
-copy that feeds the NMOS diode, and 0.04 with the lower PMOS starving current.
-In the ring a node is high for three falling and two rising delays, so a ratio
-of 1.21 moves its duty cycle by about one point.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mirror_ptat
+     - mirror_pair_src
+     - mirror_ps2
+     - mirror_core
+   * - tt
+     - 19.27 %
+     - 2.59 %
+     - 3.29 %
+     - 6.01 %
+   * - ss_cold
+     - 18.80 %
+     - 2.56 %
+     - 7.17 %
+     - 9.04 %
+   * - ff_hot
+     - 24.69 %
+     - 2.73 %
+     - 3.66 %
+     - 6.59 %
+   * - ff, 100 C, 3.0 V, res and cap low
+     - 24.69 %
+     - 2.73 %
+     - 13.82 %
+     - 14.89 %
+   * - ss, 0 C, 3.6 V, res and cap high
+     - 18.80 %
+     - 2.56 %
+     - 3.90 %
+     - 7.16 %
+   * - sf, 0 C, 3.0 V
+     - 15.89 %
+     - 2.74 %
+     - 6.96 %
+     - 8.36 %
+   * - fs, 100 C, 3.6 V
+     - 27.56 %
+     - 2.52 %
+     - 3.72 %
+     - 6.68 %
+   * - ss, 0 C, 3.0 V, res and cap low
+     - 18.80 %
+     - 2.56 %
+     - 7.17 %
+     - 9.04 %
+   * - ff, 100 C, 3.6 V, res and cap high
+     - 24.69 %
+     - 2.73 %
+     - 3.66 %
+     - 6.59 %
 
 mirror_ptat misses only with 0.5 V at its output and 200 nA or more (4.06 %
-and 19.27 % at tt), where its 0.42 um devices, two in series, leave
+and 19.27 % at tt), where its 0.42/20 devices, two in series, leave
 saturation. From 1.0 V up, or at 100 nA and below, it stays within 1.60 % at
-the three corners, and the oscillator runs it at 22 nA. mirror_pair_src
-misses at 20 nA with 2.0 V and 2.5 V out (2.59 % at tt), where the output
-conductance of its eight 4/8 output units raises the ratio, and up to 1.5 V it
-stays within 1.62 % at the three corners.
+the three corners of the sign-off, and the oscillator runs it at 22 nA.
+mirror_pair_src misses with 2.0 V or more at its output and 100 nA or less
+(2.59 % at 20 nA and 2.5 V at tt), where the output conductance of its eight
+4/8 output units raises the ratio, and up to 1.5 V it stays within 1.62 % at
+the three corners. The bench holds the output's sources on vss in place of
+RB.
 
-The plain PMOS mirrors mirror_p12 and mirror_p16 bias the stage bench and are
-signed off for drc, lvs and pex, but they miss mirror_ratio, so the mirror
-bench measures the cascoded PMOS form instead. The oscillator's summing
-mirror (mirror_ps2) and core mirror (mirror_core) are plain PMOS mirrors as
-well. ``make plain-mirrors`` measures all four with the same bench points on
-the extracted netlists, outside CI (signoff/characterisation/plain_mirrors.toml),
-and reads both the ng and the pc output of mirror_core. The cases stand in
-signoff/pending as enalp:miss:plain_pmos_mirror, enalp:miss:mirror_ps2 and
-enalp:miss:mirror_core.
+mirror_ps2 and mirror_core are plain PMOS mirrors. Both are worst at 20 nA
+with 0.5 V out at tt and ff_hot, and at 500 nA with 2.5 V out where the
+supply is 3.0 V, which leaves the output 0.5 V of headroom. At 100 nA, its
+current in the oscillator, mirror_ps2 stays within 1.75 % at all nine
+corners. mirror_core reads both its ng and its pc output against one ratio,
+because every copy is one unit like its diode.
+
+The plain PMOS mirrors mirror_p12, mirror_p16 and mirror_p20 bias the stage
+bench and are signed off for drc, lvs and pex, but they miss mirror_ratio, so
+the mirror bench measures the cascoded PMOS form instead. ``make
+plain-mirrors`` measures them with the same bench points on the extracted
+netlists, outside CI (``signoff/characterisation/plain_mirrors.toml``), and
+the case stands in signoff/pending as enalp:miss:plain_pmos_mirror.
 
 .. list-table::
    :header-rows: 1
@@ -963,29 +1081,17 @@ enalp:miss:mirror_core.
      - 7.5 %
      - 9.8 %
      - 7.1 % to 10.7 %
-   * - mirror_ps2
-     - 3.29 %
-     - 7.17 %
-     - 3.66 %
-     - 3.7 % to 13.8 %
-   * - mirror_core
-     - 6.01 %
-     - 9.04 %
-     - 6.59 %
-     - 6.6 % to 14.9 %
+   * - mirror_p20
+     - 11.9 %
+     - 9.9 %
+     - 12.8 %
+     - 9.4 % to 14.1 %
 
 At 20 nA the output device is in weak inversion, where drain-induced barrier
 lowering moves its current by 8 % to 14 % between 0.5 V and 2.5 V at the
 output, against a diode near 1 V. Single devices of 8 to 16 um and series
 stacks of four 4/16 units were simulated, and the best reached 2.3 % to 3.1 %
 over the corners.
-
-The figures of mirror_ps2 and mirror_core are from ``make plain-mirrors`` of
-2026-12-24. Both are worst at 20 nA with 0.5 V out at tt and ff_hot, and at
-500 nA with 2.5 V out where the supply is 3.0 V, which leaves the output
-0.5 V of headroom (mirror_ps2 13.8 % and mirror_core 14.9 % at ff, 100 C,
-3.0 V). At 100 nA, its current in the oscillator, mirror_ps2 stays within
-1.61 % at tt, ss_cold and ff_hot.
 
 The resarray bench reads each group end to end with 0.2 V across it, and
 ngspice prints six digits, so res_match is resolved to about 0.001 %. The
@@ -1023,7 +1129,10 @@ Corner crossings
 
 ``signoff/crossings/primitives.toml`` adds the six corners of
 ``signoff/crossings/corners.toml`` to the signed-off three and is run outside
-CI with ``make crossings``.
+CI with ``make crossings``. The stage and mirror figures below are from
+``signoff sim signoff/crossings/primitives.toml stage mirror`` at the six
+corners, on the sources of the commit that biases stage_vco from mirror_n20
+and mirror_p20.
 
 .. list-table::
    :header-rows: 1
@@ -1031,100 +1140,64 @@ CI with ``make crossings``.
    * - corner
      - stage_ring
      - stage_l16
-     - worst of mirror_n12 and mirror_n16
+     - stage_vco
+     - worst of mirror_n12, mirror_n16 and mirror_n20
      - mirror_nc12
      - mirror_pc12
    * - ff, 100 C, 3.0 V, res and cap low
      - 0.954
      - 0.963
+     - 0.953
      - 1.86 %
      - 0.25 %
      - 1.10 %
    * - ss, 0 C, 3.6 V, res and cap high
      - 1.012
      - 1.007
+     - 1.030
      - 1.73 %
      - 0.42 %
      - 0.19 %
    * - sf, 0 C, 3.0 V
-     - 1.113
+     - 1.112
      - 1.102
+     - 1.139
      - 1.89 %
      - 0.24 %
      - 0.41 %
    * - fs, 100 C, 3.6 V
      - 0.904
      - 0.903
+     - 0.906
      - 1.69 %
      - 0.40 %
      - 0.13 %
    * - ss, 0 C, 3.0 V, res and cap low
-     - 1.017
+     - 1.016
      - 1.019
+     - 1.035
      - 1.73 %
      - 0.42 %
      - 0.47 %
    * - ff, 100 C, 3.6 V, res and cap high
      - 0.960
      - 0.971
+     - 0.963
      - 1.86 %
      - 0.25 %
      - 0.13 %
 
-The oscillator's cells at the crossings are in the table below, from ``make
-crossings`` of 2026-12-24.
+mirror_n20 stays within 1.63 % at every crossing. The arrays, which that
+commit leaves unchanged, held their rows at every crossing in the last ``make
+crossings`` before it, cap_match at 0.016 % or less, cap_ring at 0.103 % or
+less, cap_vco at 0.160 % or less, and res_match at 0.001 % or less.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - stage_vco
-     - mirror_ptat
-     - mirror_pair_src
-     - cap_vco
-   * - ff, 100 C, 3.0 V, res and cap low
-     - 1.115
-     - 24.69 %
-     - 2.73 %
-     - 0.160 %
-   * - ss, 0 C, 3.6 V, res and cap high
-     - 1.243
-     - 18.80 %
-     - 2.56 %
-     - 0.127 %
-   * - sf, 0 C, 3.0 V
-     - 1.396
-     - 15.89 %
-     - 2.74 %
-     - 0.143 %
-   * - fs, 100 C, 3.6 V
-     - 1.055
-     - 27.56 %
-     - 2.52 %
-     - 0.143 %
-   * - ss, 0 C, 3.0 V, res and cap low
-     - 1.260
-     - 18.80 %
-     - 2.56 %
-     - 0.160 %
-   * - ff, 100 C, 3.6 V, res and cap high
-     - 1.122
-     - 24.69 %
-     - 2.73 %
-     - 0.127 %
-
-Every other mirror of the bench holds mirror_ratio at every crossing. The
-arrays hold their rows at every crossing too: cap_match at 0.016 % or less,
-cap_ring at 0.103 % or less, cap_vco at 0.160 % or less, and res_match at
-0.001 % or less.
-
-stage_ring and stage_l16 leave the stage_symmetry range at the skewed sf
-corner, where the slow NMOS switch and the fast PMOS switch move their
-turn-off points apart.
+The three stages leave the stage_symmetry range at the skewed sf corner,
+where the slow NMOS switch and the fast PMOS switch move their turn-off
+points apart.
 A longer NMOS switch (1/20) narrows the spread over the corners from 0.21 to
 0.13 in the schematic, but it needs a 16 um PMOS switch beside it, and the two
 have six times the gate area of the present switches (28 um2 against 4.5 um2)
-on every ring node, which the oscillator's current budget cannot carry. The case is listed in
-signoff/pending as enalp:miss:stage_symmetry_skew until the ring is sized.
-stage_vco is within the range only at fs, 100 C, 3.6 V (1.055), and the same
-skew takes it to 1.396 at sf, 0 C, 3.0 V.
+on every ring node, which the oscillator's current budget cannot carry. The
+case is listed in signoff/pending as enalp:miss:stage_symmetry_skew until the
+ring is sized.

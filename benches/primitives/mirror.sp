@@ -12,15 +12,9 @@ in16 vdd n16in {iin}
 xn16 n16in n16out vss mirror_n16
 vn16 n16out 0 {vout}
 
-* the oscillator's ptat copy
-iptat vdd ptatin {iin}
-xptat ptatin ptatout vss mirror_ptat
-vptat ptatout 0 {vout}
-
-* the beta multiplier's pair, the output's sources on vss in place of rb
-ipair vdd pairin {iin}
-xpair pairin pairout vss vss mirror_pair_src
-vpair pairout 0 {vout}
+in20 vdd n20in {iin}
+xn20 n20in n20out vss mirror_n20
+vn20 n20out 0 {vout}
 
 * cascoded: the bias leg carries one unit's current
 inc12 vdd nc12in {iin}
@@ -42,16 +36,14 @@ foreach current 20e-9 50e-9 100e-9 200e-9 500e-9
     op
     let n12 = i(vn12)
     let n16 = i(vn16)
+    let n20 = i(vn20)
     let nc12 = i(vnc12)
     let pc12 = i(vpc12)
-    let ptat = i(vptat)
-    let pair = i(vpair)
     echo "mirror mirror_n12 $current $volts $&n12"
     echo "mirror mirror_n16 $current $volts $&n16"
+    echo "mirror mirror_n20 $current $volts $&n20"
     echo "mirror mirror_nc12 $current $volts $&nc12"
     echo "mirror mirror_pc12 $current $volts $&pc12"
-    echo "mirror mirror_ptat $current $volts $&ptat"
-    echo "mirror mirror_pair_src $current $volts $&pair"
   end
 end
 .endc

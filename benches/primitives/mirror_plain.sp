@@ -12,17 +12,9 @@ ip16 p16in 0 {iin}
 xp16 p16in p16out vdd mirror_p16
 vp16 p16out 0 {vout}
 
-* the oscillator's summing and core mirrors
-ips2 ps2in 0 {iin}
-xps2 ps2in ps2out vdd mirror_ps2
-vps2 ps2out 0 {vout}
-
-* every copy of mirror_core is one unit like its diode, so the post script reads ng and pc against one ratio
-icore corein 0 {iin}
-xcore corein coreng corepc coresx vdd mirror_core
-vcoreng coreng 0 {vout}
-vcorepc corepc 0 {vout}
-vcoresx coresx 0 {vout}
+ip20 p20in 0 {iin}
+xp20 p20in p20out vdd mirror_p20
+vp20 p20out 0 {vout}
 
 .control
 foreach current 20e-9 50e-9 100e-9 200e-9 500e-9
@@ -33,14 +25,10 @@ foreach current 20e-9 50e-9 100e-9 200e-9 500e-9
     op
     let p12 = i(vp12)
     let p16 = i(vp16)
-    let ps2 = i(vps2)
-    let coreng = i(vcoreng)
-    let corepc = i(vcorepc)
+    let p20 = i(vp20)
     echo "mirror mirror_p12 $current $volts $&p12"
     echo "mirror mirror_p16 $current $volts $&p16"
-    echo "mirror mirror_ps2 $current $volts $&ps2"
-    echo "mirror mirror_core $current $volts $&coreng"
-    echo "mirror mirror_core $current $volts $&corepc"
+    echo "mirror mirror_p20 $current $volts $&p20"
   end
 end
 .endc

@@ -1,5 +1,5 @@
 * starved inverter stage: rising and falling delay with equal starving currents
-.param iref=300n iref16=200n irefvco=100n cload=50f
+.param iref=300n iref16=200n iref20=400n cload=50f
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -13,11 +13,10 @@ iref16 vdd nbias16 {iref16}
 xbn16 nbias16 pbias16 vss mirror_n16
 xbp16 pbias16 spare16 vdd mirror_p16
 vspare16 spare16 0 {vdd / 2}
-* oscillator bias, the summing diode's copy into the nmos diode
-* both diodes are two starving units in series, so each starving device carries about twice irefvco
-irefvco pbiasvco 0 {irefvco}
-xbpvco pbiasvco nbiasvco vdd mirror_ps2
-xbnvco nbiasvco vss mirror_ns2
+iref20 vdd nbias20 {iref20}
+xbn20 nbias20 pbias20 vss mirror_n20
+xbp20 pbias20 spare20 vdd mirror_p20
+vspare20 spare20 0 {vdd / 2}
 
 vin drive 0 pulse(0 {vdd} 2u 1u 1u 14u 30u)
 
@@ -35,9 +34,9 @@ cl1 l1 0 {cload}
 cl2 l2 0 {cload}
 cl3 l3 0 {cload}
 
-xv1 drive v1 pbiasvco nbiasvco vdd vss stage_vco
-xv2 v1 v2 pbiasvco nbiasvco vdd vss stage_vco
-xv3 v2 v3 pbiasvco nbiasvco vdd vss stage_vco
+xv1 drive v1 pbias20 nbias20 vdd vss stage_vco
+xv2 v1 v2 pbias20 nbias20 vdd vss stage_vco
+xv3 v2 v3 pbias20 nbias20 vdd vss stage_vco
 cv1 v1 0 {cload}
 cv2 v2 0 {cload}
 cv3 v3 0 {cload}

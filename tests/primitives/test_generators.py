@@ -44,7 +44,7 @@ def test_every_instance_is_built_as_one_flat_top_cell(built):
     out, names = built
     assert set(names) >= {"stage_ring", "stage_l16", "mirror_n12", "mirror_p12", "mirror_n16", "mirror_p16", "pair_n", "pair_p", "res_rb", "res_w069", "cap_match", "cap_ring",
                           "mirror_pair_src", "mirror_ps2", "switch_trim", "res_trim", "chain_n2_src", "chain_n4", "inv_l20",
-                          "stage_vco", "mirror_ns2", "mirror_ptat", "mirror_core", "cap_vco"}
+                          "stage_vco", "mirror_n20", "mirror_p20", "mirror_ns2", "mirror_ptat", "mirror_core", "cap_vco"}
     for name in names:
         layout, cell = read(out / "gds" / f"{name}.gds")
         assert [top.name for top in layout.top_cells()] == [name]

@@ -7,7 +7,7 @@ Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet
 | MOS row (unit devices on one diffusion, dummies, contacts, li1 and met1 straps, met2 tracks) | enalp/primitives/mos.py | built |
 | guard ring (P+ to vss around NMOS, N+ in the n-well to vdd around PMOS) | enalp/primitives/guard.py | built |
 | starved inverter stage, or a plain inverter without the starving devices | enalp/primitives/stage.py | built, signed off; the plain inverter passes DRC, LVS and extraction |
-| current mirror, plain, cascoded and gated, with sources off the rail and series devices | enalp/primitives/mirror.py | built, signed off in the plain NMOS and both cascoded forms; the plain PMOS form misses mirror_ratio; the gated form, sources and series pass DRC, LVS and extraction |
+| current mirror, plain, cascoded and gated, with sources off the rail and series devices | enalp/primitives/mirror.py | built, signed off in the plain NMOS and both cascoded forms; the plain PMOS form misses mirror_ratio, and so do the oscillator's PTAT copy (series) and beta multiplier pair (sources), which are measured outside CI; the gated form passes DRC, LVS and extraction |
 | differential pair | enalp/primitives/diffpair.py | built, offset measured (stretch row) |
 | xhigh_po segment array | enalp/primitives/resarray.py | built, signed off |
 | cap_mim_m3_1 unit array | enalp/primitives/caparray.py | built, signed off |
@@ -27,7 +27,7 @@ and everything is tested and signed off with
 
 `make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests on `JOBS` pytest-xdist workers (as many as `nproc` gives, so `taskset` bounds them), then the layout check on every built instance (`make layout`), then one trial of the sizing study at ss_hot and the re-simulation of its chosen point at tt (`make sizing-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
 
-Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.vco.forms), `make jitter-check` runs the jitter bench again with halved noise amplitudes, white noise alone, no noise, a halved step and a tighter reltol and compares the figures (enalp.sim.noise), `make convergence` runs one point of each oscillator bench at the chosen step and count, with the step halved, with the count doubled and at a 5 ns step and reltol 1e-5 (doc/vco.rst, Benches), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
+Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make oscillator-cells` measures the oscillator's mirrors that miss mirror_ratio in the same way, `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.vco.forms), `make jitter-check` runs the jitter bench again with halved noise amplitudes, white noise alone, no noise, a halved step and a tighter reltol and compares the figures (enalp.sim.noise), `make convergence` runs one point of each oscillator bench at the chosen step and count, with the step halved, with the count doubled and at a 5 ns step and reltol 1e-5 (doc/vco.rst, Benches), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
 
 ## Tools
 
@@ -59,4 +59,4 @@ The parts import downward only: enalp/primitives imports nothing of enalp/sim or
 
 ## Results
 
-doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. Both stages meet stage_symmetry at the three signed-off corners (0.960 to 1.019), the plain NMOS mirrors meet mirror_ratio (at most 1.86 %), and the cascoded mirrors meet it at 0.47 % (PMOS) and 0.42 % (NMOS). A plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output and misses at 7.5 % to 13.9 %, doc/primitives.rst gives the rule for where a copy needs the cascoded form, and doc/vco.rst (Mirror form) shows that the oscillator's copies may stay plain. Both MIM arrays meet cap_match (at most 0.103 %) and both xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/vco.rst gives the oscillator's schematic figures at every corner and trim code, and its period jitter at tt, 2.89 ns rms over 100 periods of 5.0 us with trnoise sources sized from .noise (stretch row). doc/design_review.rst holds the review of the plan.
+doc/primitives.rst describes each generator and gives the figures of the signed-off instances after extraction. The three stages meet stage_symmetry at the three signed-off corners (0.960 to 1.035), the plain NMOS mirrors meet mirror_ratio (at most 1.86 %), and the cascoded mirrors meet it at 0.47 % (PMOS) and 0.42 % (NMOS). A plain PMOS mirror in weak inversion cannot hold 2 % over 0.5 V to 2.5 V at its output and misses at 7.5 % to 13.9 %, doc/primitives.rst gives the rule for where a copy needs the cascoded form, and doc/vco.rst (Mirror form) shows that the oscillator's copies may stay plain. The oscillator's PTAT copy, beta multiplier pair, summing mirror and core mirror miss mirror_ratio by 2.56 % to 24.69 % at the three corners and are measured outside CI. The three MIM arrays meet cap_match (at most 0.160 %) and the three xhigh_po arrays meet res_match (at most 0.001 %), with their wiring extracted. The NMOS differential pair has an input offset sigma of 2.76 mV over 40 mismatch samples. doc/vco.rst gives the oscillator's schematic figures at every corner and trim code, and its period jitter at tt, 2.89 ns rms over 100 periods of 5.0 us with trnoise sources sized from .noise (stretch row). doc/design_review.rst holds the review of the plan.
