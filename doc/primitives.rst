@@ -503,10 +503,10 @@ devices, which LVS drops.
      - n1 to n5 (ABCDE, EDCBA)
      - 51.64 x 28.18 um
    * - cap_vco
-     - 4 x 4 um
+     - 2 x 2 um
      - 1 x 5
      - n1 to n5 (ABCDE)
-     - 51.64 x 23.05 um
+     - 37.64 x 17.05 um
 
 A unit of 4 x 4 um is 34.4 fF in the kit's continuous model, which signoff
 simulates, with 2.00 fF/um2 over the plate grown by 0.15 um in w and in l
@@ -522,8 +522,9 @@ Note that a node of cap_ring comes to 92.1 fF at tt with its wiring, about
 twice the 45 fF per ring node of the oscillator's hand budget, and the
 starving current for 200 kHz grows in proportion. The oscillator's sizing
 must therefore take smaller units or one unit per node, and count the 23 fF
-of shielded wiring in C. The oscillator takes one unit to a node (cap_vco),
-and a node of cap_vco comes to 46.9 fF at tt, about 12.5 fF of it wiring.
+of shielded wiring in C. The oscillator takes one 2 x 2 um unit to a node, each in a 1 x 1
+array (doc/vco.rst, Layout), and a node of cap_vco, the same unit in a 1 x 5
+array, comes to 17.7 fF at tt, about 8.5 fF of it wiring.
 
 The caparray bench (``benches/primitives/caparray.sp``) drives one group at a
 time with 1 MHz, the other groups at ac ground, and the cap_match row limits
@@ -592,32 +593,36 @@ less one.
      - ss_cold
      - ff_hot
    * - n1
-     - 46.95 fF
-     - 52.69 fF
-     - 41.78 fF
+     - 17.73 fF
+     - 19.72 fF
+     - 16.00 fF
    * - n2
-     - 46.91 fF
-     - 52.64 fF
-     - 41.73 fF
+     - 17.70 fF
+     - 19.70 fF
+     - 15.97 fF
    * - n3
-     - 46.89 fF
-     - 52.63 fF
-     - 41.72 fF
+     - 17.70 fF
+     - 19.69 fF
+     - 15.97 fF
    * - n4
-     - 46.89 fF
-     - 52.63 fF
-     - 41.71 fF
+     - 17.69 fF
+     - 19.69 fF
+     - 15.97 fF
    * - n5
-     - 46.90 fF
-     - 52.64 fF
-     - 41.72 fF
+     - 17.70 fF
+     - 19.69 fF
+     - 15.97 fF
    * - spread
-     - 0.143 %
-     - 0.127 %
-     - 0.160 %
+     - 0.193 %
+     - 0.173 %
+     - 0.214 %
 
-The cap_vco figures are from the caparray runs of the sign-off of 2026-12-24
-(Results), and its end node n1 carries about 0.05 fF more than the others.
+cap_vco holds the oscillator's 2 x 2 um unit (9.25 fF at tt) in a 1 x 5 array,
+so that cap_match measures the unit. The oscillator itself gives each ring node
+a 1 x 1 array of that unit (doc/vco.rst, Layout), whose spread between nodes no
+primitive bench measures. The cap_vco figures are from the caparray runs of the
+sign-off of 2026-12-24 at 17:20 (Results), and its end node n1 carries about
+0.03 fF more than the others.
 
 Layout check
 ------------
@@ -946,9 +951,9 @@ SIGNOFF PASS after 137 s.
      - 0.5 %
    * - cap_vco
      - cap_match
-     - 0.143 %
-     - 0.127 %
-     - 0.160 %
+     - 0.193 %
+     - 0.173 %
+     - 0.214 %
      - 0.5 %
    * - res_rb
      - res_match
@@ -1190,7 +1195,8 @@ and mirror_p20.
 mirror_n20 stays within 1.63 % at every crossing. The arrays, which that
 commit leaves unchanged, held their rows at every crossing in the last ``make
 crossings`` before it, cap_match at 0.016 % or less, cap_ring at 0.103 % or
-less, cap_vco at 0.160 % or less, and res_match at 0.001 % or less.
+less, the 4 x 4 um form of cap_vco at 0.160 % or less, and res_match at 0.001 % or less. The 2 x 2 um
+cap_vco has not been run at the crossings.
 
 The three stages leave the stage_symmetry range at the skewed sf corner,
 where the slow NMOS switch and the fast PMOS switch move their turn-off
