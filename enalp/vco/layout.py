@@ -77,7 +77,7 @@ TRACKS = {
     "vdd": (CHANNEL, -2.4), "rt": CHANNEL + 0.8, "rb": CHANNEL + 1.6, "ng": CHANNEL + 2.4, "pg": CHANNEL + 3.2,
     "pc": CHANNEL + 4.0, "sx": CHANNEL + 4.8, "sp": CHANNEL + 5.6, "nb": CHANNEL + 6.4, "vss": (CHANNEL + 7.4, -1.4, 344),
     "n1": 306.6, "n2": 308.6, "n3": 310.6, "n4": 312.6, "n5": 314.6,
-    "o6": 316.6, "o7": 317.4, "o8": 318.2,
+    "o6": 305.0, "o7": 297.6, "o8": 298.8,
     "ts": 10.4, "tr": 9.6, "s4": 16.4, "s2": 17.2, "s1": 18.0,
 }
 
