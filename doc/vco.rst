@@ -73,8 +73,8 @@ and compares it with the committed one.
        current
      - 2 x 100 nA
    * - ring and sixth stage
-     - ps 2/20, pi 4/0.5, ni 0.42/6, ns 2/20; one MIM unit 4 x 4 on each ring
-       node
+     - ps 2/20, pi 4/0.5, ni 0.42/6, ns 2/20; one MIM unit 2 x 2 on each ring
+       node, in an array of its own (Layout below)
      - I = 200 nA while a node charges
    * - output inverters
      - 0.42/20 both devices, then 1/4 and 0.42/4, then 2/1 and 1/1
@@ -103,6 +103,144 @@ temperature before it runs (doc/kit.rst). The tuning bench prints f_low with
 and without this step: at ff_hot the step raises f_low by 15 % (58.2 kHz
 against 50.6 kHz with trim code 7), which matches the 16 % of the design
 review.
+
+Layout
+------
+
+``python3 -m enalp.vco.layout`` (``make build/vco/vco.gds``) draws the top
+cell ``vco`` from the same table, so a change of sizes rebuilds the schematic
+and the layout together. The top cell places one instance of each primitive
+cell, drawn by its generator in its own tap ring, and routes between them. It
+draws no device of its own. Each primitive brings its ports out as met3
+columns (resistor arrays as met2 stubs, capacitor arrays as met3 spines). The
+router joins them with met4 runs to one vertical met3 track a net, so only
+met1 to met4 are used and met5 stays free. Each cell's tap ring is tabbed on
+met1 to a via stack and run on met4 to the nearest vdd or vss track. The power
+tracks are joined over the top of the cell.
+
+.. figure:: vco_floorplan.png
+
+   The top cell, drawn by ``python3 -m enalp.primitives.figure
+   build/vco/vco.gds vco doc/vco_floorplan.png --width 1600``.
+
+The floorplan has four columns over the tuning chain, which runs along the
+bottom edge:
+
+- the tuning device and its resistor at the left edge, with RB and its trim
+  switches above them;
+- the beta multiplier's pair, mirror and triode pair, the PTAT copy, the
+  summing diode and the NMOS bias branch, stacked with their ports at the
+  right, and the start-up cells above them;
+- the routing channel, with a track for every bias net and for vdd and vss;
+- the ring: the output inverters, then the six stages in the order s6, s1,
+  s5, s2, s4, s3 from the bottom, so that every ring net spans two stage
+  pitches, and right of the ring's own channel one 2 x 2 um MIM array for
+  each node beside the stage that drives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal and edge
+   * - vctrl, trim0, trim1, trim2
+     - met4, left edge
+   * - out
+     - met4, right edge
+   * - vdd, vss
+     - met4, over the top edge
+
+The floorplan keeps every pair of cells at least 2 um apart (nwell.8 between
+their wells), which ``enalp.vco.layout.check_floor`` enforces before drawing.
+A cell that the table holds and the floorplan does not place is put in a row
+above the rest, so a fault patch that adds a cell still builds.
+``python3 -m enalp.primitives.layout_check --block cells/vco_sizes.toml
+build/vco/vco.gds`` (part of ``make layout``) checks each placed cell as its
+generator's kind, every device of the flattened block for its closed ring of
+the right type, and the top cell for devices of its own.
+
+.. list-table:: Area by part (``python3 -m enalp.vco.layout --report``)
+   :header-rows: 1
+
+   * - part
+     - area of its cells (um2)
+   * - tuning branch
+     - 1899
+   * - beta multiplier and trim
+     - 6802
+   * - start-up
+     - 415
+   * - bias copies
+     - 1918
+   * - ring stages
+     - 3270
+   * - ring capacitors
+     - 858
+   * - output inverters
+     - 385
+   * - wiring and space
+     - 55294
+   * - outline
+     - 70841
+
+The outline is set by the tuning chain's single row of eighteen 0.42/20
+devices (410.6 um). Folding it into three rows (design review, case 37) would
+leave the ring column and the 172 um pair as the widest parts.
+
+Ring-node capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The first layout carried one 1 x 5 MIM array with 4 x 4 um units, and
+extraction gave each ring node 34 fF to 42 fF of wiring on top of the
+schematic's 53 fF. The block then ran at 130.4 kHz at the design point at tt
+against 200.2 kHz on the schematic. Three parts make up the wiring of a
+node: the stage cell's own input column, which runs the stage's full height
+and crosses every track of both rows (9.4 fF for the input and output of one
+stage, read from the stage cell extracted alone), the MIM array's lanes and
+shields (6.1 fF a node in a 1 x 1 array, 9.3 fF to 11.4 fF in the 1 x 5
+array) and the routing. The ring therefore has one 1 x 1 array for each node,
+placed beside the stage that drives it, and the unit shrinks to 2 x 2 um
+(9.25 fF), so that unit and wiring make up the schematic's node. With it the
+extracted block runs at 201.8 kHz at the design point at tt. The hand
+equations carry the extracted mean wiring as a fifth part of the node
+(``[design] ring_wiring`` in the sizes table, 22.9 fF), so their periods, and
+with them the benches' windows, follow the extracted block.
+
+.. list-table:: Wiring of each ring node (fF), extracted by ``signoff extract signoff/vco.toml vco`` and read by ``python3 -m enalp.vco.nodes``
+   :header-rows: 1
+
+   * - node
+     - extracted
+     - hand sum
+     - routed met3 / met4 (um)
+   * - n1
+     - 21.44
+     - 19.8
+     - 53.6 / 33.2
+   * - n2
+     - 21.85
+     - 19.8
+     - 52.4 / 35.2
+   * - n3
+     - 19.42
+     - 17.3
+     - 21.0 / 37.2
+   * - n4
+     - 21.44
+     - 19.3
+     - 42.5 / 39.2
+   * - n5
+     - 30.40
+     - 27.6
+     - 42.5 / 55.0
+
+The hand sum adds the driving stage's output (2.25 fF) and each receiving
+stage's input (7.11 fF), both from the stage cell extracted alone, the 2 x 2
+array's spine and lanes (3.22 fF, the array extracted alone), and the routed
+wire at Magic's area and fringe coefficients to substrate for a 0.4 um wire
+(86.9 aF/um on met3, 76.7 aF/um on met4). It lies 8 % to 11 % under the
+extracted figure, which also holds the coupling at crossings and via pads.
+n5 carries the sixth stage's input as well, and n3 the shortest track. The
+schematic holds none of this wiring.
 
 Benches
 -------
