@@ -334,6 +334,19 @@ The start-up bench prints settle_us only when the core is conducting at the
 operating point and both runs end within 1 % of the same frequency. The
 planted dead core (below) fails the row for that reason.
 
+signoff runs the benches on the netlist that Magic extracts from the layout,
+which is flat: one subcircuit vco with its devices renumbered and the inner
+net n of instance x1 named x1_n. The benches that read devices (power, tempco,
+mc and jitter) find each transistor of the schematic cells/vco.spice in it by
+model, length, gate, body and its drain and source in either order
+(``enalp.vco.bench.counterparts``). A wide device drawn as fingers and a set of
+parallel devices take every line of their group, whose widths must add up to
+the schematic's, and a probe that needs one device fails on such a group. On a
+line drawn with drain and source the other way round ngspice gives the same
+[id], gm, gds and gmbs, a negative vds and vgs taken from the drain. The
+currents are read as magnitudes, and the jitter bench takes vgs from the end
+that acts as the source.
+
 The chosen step and count were compared with a tight run of the same point,
 with a 5 ns largest step, reltol 1e-5 and 20 us of settling (``make
 convergence`` at commit 1c6ffa7, tt, code 0 for the tuning points, the design

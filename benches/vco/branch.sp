@@ -1,5 +1,4 @@
 * tuning branch current of the oscillator at 0 and 100 C, at the control voltage found for f_target
-* BRANCH is the tuning device's drain current vector, which enalp.vco.bench finds in the netlist
 .include header.spice
 .include step.spice
 .include netlist.spice
@@ -17,17 +16,18 @@ xdut vdd vss vctrl trim0 trim1 trim2 out vco
 cl out vss {cload}
 .control
 * reset reads the netlist again, so the temperature is set after it
+* {branch} is the tuning device's drain current, filled in by the bench as probe finds it
 alterparam rtc = $&cold
 reset
 option temp = 0
 op
-let branch_cold = BRANCH
+let branch_cold = {branch}
 print branch_cold
 alterparam rtc = $&hot
 reset
 option temp = 100
 op
-let branch_hot = BRANCH
+let branch_hot = {branch}
 print branch_hot
 .endc
 .end

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "vco"
 SIZES = ROOT / "cells" / "vco_sizes.toml"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
+SCHEMATIC = ROOT / "cells" / "vco.spice"
 POINTS = [0, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 20]  # in 5 % steps of the control range
 LINEAR = POINTS[1:-1]
 RAMP_END = 10e-6
@@ -92,16 +93,13 @@ def prepare(corner):
     return [f"* xhigh_po body factor {factor:.4f} at {corner.temp:g} C (tc1 {tc1:.4e}, tc2 {tc2:.2e}), {count} instances"]
 
 
-def simulate(corner, deck, minutes=20, fixed_draws=False, reltol=None, folder=None, fill=None):
-    """Run a deck of benches/vco in the corner's folder or the given one; reltol replaces the deck's own.
-
-    fill maps each placeholder of the deck to its text, such as a device vector that depends on the netlist.
-    """
+def simulate(corner, deck, minutes=20, fixed_draws=False, reltol=None, folder=None, fills=None):
+    """Run a deck of benches/vco in the corner's folder or the given one; reltol replaces the deck's own, fills {name} in it."""
     text = (DECKS / deck).read_text()
-    for key, value in (fill or {}).items():
-        if key not in text:
-            raise SimulationError(f"{deck} holds no {key}")
-        text = text.replace(key, value)
+    for name, value in (fills or {}).items():
+        if "{" + name + "}" not in text:
+            raise SimulationError(f"{deck} has no {{{name}}} to fill")
+        text = text.replace("{" + name + "}", value)
     if reltol is not None:
         found = [line for line in RELTOLS if line in text]
         if len(found) != 1:
@@ -357,8 +355,8 @@ def branch(corner, control, trim=None):
     cold, hot = (kit.body_factor(tc1, tc2, temp) for temp in (0, 100))
     point(corner, control, trim)
     (corner.folder / "temperatures.spice").write_text(f".param rtc_cold = {cold:.6f} rtc_hot = {hot:.6f}\n")
-    vector = probe(corner.netlist, "tune", "sp")
-    found = measure.measures(simulate(corner, "branch.sp", fill={"BRANCH": vector}), ["branch_cold", "branch_hot"])
+    found = measure.measures(simulate(corner, "branch.sp", fills={"branch": probe(corner.netlist, "tune", "sp")}),
+                             ["branch_cold", "branch_hot"])
     if min(found.values()) <= 0:
         raise measure.MeasureError(f"the tuning branch carries no current at {control:.4f} V: {found}")
     drift = (found["branch_hot"] / found["branch_cold"] - 1) * 100
@@ -596,9 +594,112 @@ def subcircuits(netlist):
     return found
 
 
-def probe(netlist, cell, port, top="vco", instance="xdut"):
-    """The ngspice vector of the drain current of the device on the given port of the block's one instance of cell."""
+def size(words, device):
+    """(w, l) in um of a transistor line."""
+    sizes = dict(word.split("=", 1) for word in words if "=" in word)
+    try:
+        return float(sizes["w"]), float(sizes["l"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{device} gives no plain w and l") from None
+
+
+def flattened(netlist, top="vco"):
+    """{path below top: (model, [drain, gate, source, body], w, l)} of every transistor, with nets named as Magic names them.
+
+    A port takes the net it is joined to above; an inner net n of instance x1 is x1_n. On a flat netlist
+    this is each transistor line of top as it stands.
+    """
     found = subcircuits(netlist)
+    if top not in found:
+        raise SimulationError(f"the netlist has no subcircuit {top}")
+    devices = {}
+
+    def walk(cell, path, joined, prefix, depth):
+        if depth > 8:
+            raise SimulationError(f"the hierarchy under {top} is deeper than 8 levels at {path}")
+        for words in found[cell][1]:
+            if not words[0].startswith("x"):
+                continue
+            name, model = path + words[0], model_name(words)
+            nets = [joined.get(net, prefix + net) for net in words[1:] if "=" not in net][:-1]
+            if model in TRANSISTORS:
+                if len(nets) != 4:
+                    raise SimulationError(f"transistor {name} has {len(nets)} nets, not drain, gate, source and body")
+                if name in devices:
+                    raise SimulationError(f"{top} holds two transistors {name}")
+                devices[name] = (model, nets, *size(words, name))
+            elif model in found:
+                ports = found[model][0]
+                if len(nets) != len(ports):
+                    raise SimulationError(f"{name} joins {len(nets)} nets to the {len(ports)} ports of {model}")
+                walk(model, name + ".", dict(zip(ports, nets)), f"{prefix}{words[0]}_", depth + 1)
+
+    walk(top, "", {port: port for port in found[top][0]}, "", 0)
+    return devices
+
+
+def counterparts(netlist, reference, top="vco"):
+    """{schematic device: [extracted devices]} for every transistor of the schematic text reference, both named below top.
+
+    A device's lines share its model, length, gate and body, with its drain and source in either order. The layout
+    draws a wide device as fingers and parallel devices share their nets, so a device takes every line of its group,
+    and the widths of the group must add up to the schematic's.
+    """
+    def group(model, nets, length):
+        drain, gate, source, body = nets
+        return model, length, gate, body, frozenset((drain, source))
+
+    wanted, found = {}, {}
+    for path, (model, nets, width, length) in flattened(reference, top).items():
+        wanted.setdefault(group(model, nets, length), []).append((path, width))
+    for name, (model, nets, width, length) in flattened(netlist, top).items():
+        found.setdefault(group(model, nets, length), []).append((name, width))
+    matched = {}
+    for key, devices in wanted.items():
+        model, length, gate, body, ends = key
+        paths = [path for path, _ in devices]
+        if key not in found:
+            raise SimulationError(f"no transistor of the extracted netlist matches the schematic's {', '.join(paths)} "
+                                  f"({model} l={length:g} between {' and '.join(sorted(ends))}, gate {gate}, body {body})")
+        names = [name for name, _ in found[key]]
+        drawn, extracted = (sum(width for _, width in members) for members in (devices, found[key]))
+        if abs(drawn - extracted) > 1e-6 * drawn:
+            raise SimulationError(f"the schematic's {', '.join(paths)} are {drawn:g} um wide and the extracted "
+                                  f"{', '.join(names)} {extracted:g} um")
+        matched.update((path, names) for path in paths)
+    return matched
+
+
+def counterpart(matched, path):
+    """The one extracted device of the schematic device at path."""
+    if path not in matched:
+        raise SimulationError(f"the schematic has no transistor {path}")
+    if len(matched[path]) != 1:
+        raise SimulationError(f"the schematic's {path} is {len(matched[path])} transistors of the extracted netlist "
+                              f"({', '.join(matched[path])}), not one")
+    return matched[path][0]
+
+
+def hierarchy(netlist, reference=None, top="vco"):
+    """(subcircuits of the schematic, {schematic device: [extracted devices]} or None when the netlist is the schematic).
+
+    A netlist without the block's cells is the flat one that Magic extracted, and reference, the schematic text
+    (default cells/vco.spice), gives its structure.
+    """
+    found = subcircuits(netlist)
+    if any(name.startswith(schematic.PREFIX) for name in found):
+        return found, None
+    if reference is None:
+        try:
+            reference = SCHEMATIC.read_text()
+        except OSError as error:
+            raise SimulationError(f"cannot read the schematic of the extracted netlist: {error}") from None
+    return subcircuits(reference), counterparts(netlist, reference, top)
+
+
+def probe(netlist, cell, port, top="vco", instance="xdut", reference=None):
+    """The ngspice vector of the drain current of the device on the given port of the block's one instance of cell."""
+    found, matched = hierarchy(netlist, reference, top)
     name = schematic.PREFIX + cell
     if top not in found or name not in found:
         raise SimulationError(f"the netlist has no subcircuit {top if top not in found else name}")
@@ -612,11 +713,14 @@ def probe(netlist, cell, port, top="vco", instance="xdut"):
     if len(devices) != 1:
         raise SimulationError(f"{len(devices)} transistors of {name} have their drain on {port}, not one")
     device = devices[0]
-    return f"@m.{instance}.{users[0]}.{device[0]}.m{device[5]}[id]"
+    path = f"{users[0]}.{device[0]}"
+    if matched is not None:
+        path = counterpart(matched, path)
+    return vector(f"{instance}.{path}", device[5], "id")
 
 
-def operating(output, vectors):
-    """{name: A} of the magnitude of each named vector, which ngspice's 'print all' gave once as a number."""
+def operating(output, vectors, signed=False):
+    """{name: value} of each named vector, which ngspice's 'print all' gave once as a number; its magnitude unless signed."""
     found = {}
     for line in output.splitlines():
         words = line.split()
@@ -626,7 +730,8 @@ def operating(output, vectors):
             if words[0].lower() == vector.lower():
                 if name in found:
                     raise measure.MeasureError(f"{vector} is printed twice")
-                found[name] = abs(measure.number(words[2], vector))
+                value = measure.number(words[2], vector)
+                found[name] = value if signed else abs(value)
     if missing := [vectors[name] for name in vectors if name not in found]:
         raise measure.MeasureError(f"the operating point gives no {', '.join(missing)}")
     return {name: found[name] for name in vectors}
@@ -836,9 +941,9 @@ class Stage(typing.NamedTuple):
     devices: dict
 
 
-def stages(netlist, top="vco", instance="xdut", cell=STAGE):
-    """[Stage] of every instance of the starved stage cell, in the order of the netlist."""
-    found = subcircuits(netlist)
+def stages(netlist, top="vco", instance="xdut", cell=STAGE, reference=None):
+    """[Stage] of every instance of the starved stage cell, in the order of the schematic."""
+    found, matched = hierarchy(netlist, reference, top)
     name = schematic.PREFIX + cell
     if top not in found or name not in found:
         raise SimulationError(f"the netlist has no subcircuit {top if top not in found else name}")
@@ -869,12 +974,15 @@ def stages(netlist, top="vco", instance="xdut", cell=STAGE):
             if net in ports:
                 net = nets[net]
                 return net if net in top_ports else f"{instance}.{net}"
-            return f"{instance}.{inside}.{net}"
+            return f"{instance}.{inside}.{net}" if matched is None else f"{instance}.{inside}_{net}"
 
         nodes = {port: node(port) for port in ports}
         nodes["a"] = node(roles["ps"][2][0])
         nodes["b"] = node(roles["ns"][2][0])
-        devices = {role: (f"{instance}.{words[0]}.{device}", model) for role, (device, model, _) in roles.items()}
+        paths = {role: f"{words[0]}.{device}" for role, (device, _, _) in roles.items()}
+        if matched is not None:
+            paths = {role: counterpart(matched, path) for role, path in paths.items()}
+        devices = {role: (f"{instance}.{paths[role]}", model) for role, (_, model, _) in roles.items()}
         result.append(Stage(words[0], nodes, devices))
     if len(result) < 3:
         raise SimulationError(f"{top} holds {len(result)} instances of {name}, fewer than a ring")
@@ -935,6 +1043,17 @@ def device_size(netlist, path):
     raise SimulationError(f"{name} of {cell} gives no plain w and l")
 
 
+def forward(values):
+    """A transistor's operating point as magnitudes, with vgs from the end that acts as its source.
+
+    ngspice gives vgs and vds from the line's own source, so on an extracted line with drain and source
+    the other way round vds is negative and vgs is in fact vgd; id, gm, gds, gmbs, vth and vdsat are the same either way.
+    """
+    if values["vds"] < 0:
+        values = values | {"vgs": values["vgs"] - values["vds"]}
+    return {name: abs(value) for name, value in values.items()}
+
+
 class Jitter:
     """The .noise half of the jitter bench: operating point, densities and hand values at the design point."""
 
@@ -951,9 +1070,9 @@ class Jitter:
         vectors[("summing", "id")] = probe(corner.netlist, "sum_mirror", "sp")
         vectors[("bias", "id")] = probe(corner.netlist, "bias_diode", "nb")
         (corner.folder / "probes.spice").write_text("".join(f".save {name}\n" for name in sorted(set(vectors.values()))))
-        values = operating(simulate(corner, "jitter_op.sp"), vectors)
-        self.table = {path: {parameter: values[(path, parameter)] for parameter in PARAMETERS} for path in devices}
-        self.branches = {name: values[(name, "id")] for name in ("summing", "bias")}
+        values = operating(simulate(corner, "jitter_op.sp"), vectors, signed=True)
+        self.table = {path: forward({parameter: values[(path, parameter)] for parameter in PARAMETERS}) for path in devices}
+        self.branches = {name: abs(values[(name, "id")]) for name in ("summing", "bias")}
 
         # .noise with each fully-on device as its on-resistance
         resistors = noise.fully_on(self.table)
