@@ -50,6 +50,24 @@ def netlist(table):
     return HEAD + "\n".join(subcircuits) + "\n".join(lines) + "\n"
 
 
+RING = ("n1", "n2", "n3", "n4", "n5")
+
+
+def wired(text, femto):
+    """The netlist with the extracted layout's mean wiring on each ring node, for studies and tests on the schematic only.
+
+    The capacitors are ideal, so this netlist is never the block's schematic; signoff simulates the extracted layout.
+    """
+    if not isinstance(femto, (int, float)) or femto < 0:
+        raise ValueError(f"ring wiring {femto!r} is not a capacitance in fF")
+    lines = text.splitlines(keepends=True)
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".ends vco"]
+    if len(ends) != 1:
+        raise ValueError(f"the netlist has {len(ends)} ends of subcircuit vco, not one")
+    added = [f"cwire_{node} {node} vss {femto:g}f\n" for node in RING]
+    return "".join(lines[:ends[0]] + added + lines[ends[0]:])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m enalp.vco.schematic")
     parser.add_argument("sizes", nargs="?", default="cells/vco_sizes.toml")

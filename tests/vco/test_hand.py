@@ -231,9 +231,9 @@ def simulation_header(temp=27, mismatch=0, seed=1, process="tt", passives="typic
 
 
 def oscillator(temp):
-    """The schematic with every xhigh_po scaled for temp, under its header and the rtc of that temperature."""
+    """The schematic with the layout's ring wiring and every xhigh_po scaled for temp, under its header and the rtc of that temperature."""
     head = simulation_header(temp)
-    netlist, count = kit.rewrite(OSCILLATOR.read_text())
+    netlist, count = kit.rewrite(schematic.wired(OSCILLATOR.read_text(), hand.sizes()[0]["ring_wiring"]))
     assert count == sum(sum(params["groups"].values()) for params in sizes_table().values() if params["generator"] == "resarray")
     return f"{head}.param rtc = {kit.rtc(head, temp):.6f}\n{netlist}"
 
@@ -616,7 +616,9 @@ def test_trim_table_spans_the_corners():
     spread = [calibrated[name][TRIM] / calibrated["tt"][TRIM] for name in calibrated]
     print(f"hand share at 27 C against tt: {min(spread):.3f} to {max(spread):.3f} (plan 0.83 to 1.26)")
     assert calibrated["tt"] == own["tt"]
-    assert 0.8 < min(spread) < 0.9 and 1.15 < max(spread) < 1.3
+    # the layout's wiring, 45 % of a ring node, does not follow the cap corner, which narrows the spread from
+    # the plan's 0.83 to 1.26 to about 0.91 to 1.12
+    assert 0.85 < min(spread) < 0.95 and 1.05 < max(spread) < 1.2
 
 
 def test_current_budget_items_follow_the_starving_current():
@@ -754,7 +756,7 @@ def test_ptat_floor_at_ff_hot_follows_the_hand_share(tmp_path):
     floor = ff_hot.target * shares[7]
     assert ff_hot.res == ff_hot.cap
     head = simulation_header(ff_hot.temp, process=ff_hot.process, passives=ff_hot.res)
-    netlist, _ = kit.rewrite(OSCILLATOR.read_text())
+    netlist, _ = kit.rewrite(schematic.wired(OSCILLATOR.read_text(), hand.sizes()[0]["ring_wiring"]))
     deck = f"""* ptat floor at ff_hot, trim code 7
 {head}.param rtc = {kit.rtc(head, ff_hot.temp):.6f}
 {netlist}vdd vdd 0 {ff_hot.vdd}
@@ -853,7 +855,7 @@ def trim_alters(code):
 
 def drift_deck(title, body, rtc):
     head = spice.header("tt", "typical")
-    netlist, _ = kit.rewrite(OSCILLATOR.read_text())
+    netlist, _ = kit.rewrite(schematic.wired(OSCILLATOR.read_text(), hand.sizes()[0]["ring_wiring"]))
     return f"""* {title}
 {head}.param rtc = {rtc:.6f}
 {netlist}vdd vdd 0 {VDD}
@@ -981,9 +983,10 @@ def test_end_drift_follows_a_plain_ngspice_run_at_tt(drift_run):
 # expected periods of the benches' windows
 
 def test_the_hand_period_follows_the_tuning_curve_within_the_windows_room():
-    # tuning at tt, code 0, from the CI run at 884abd9: 25.396 kHz at 0.5 V, 246.35 kHz at 1.5 V, 486.53 kHz at 2.5 V
+    # tuning at tt, code 0, on the extracted layout (signoff run --only spec at b82142b): 25.692 kHz at 0.5 V,
+    # 250.11 kHz at 1.5 V, 502.09 kHz at 2.5 V
     corner = hand.corner("tt")
-    for control, frequency in ((0.5, 25.396e3), (1.5, 246.35e3), (2.5, 486.53e3)):
+    for control, frequency in ((0.5, 25.692e3), (1.5, 250.11e3), (2.5, 502.09e3)):
         assert hand.ring_period(control, 0, corner) * frequency == pytest.approx(1, abs=0.1)
 
 
