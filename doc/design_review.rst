@@ -485,8 +485,8 @@ stage row, and met4 supply straps over every row. Wire capacitance was taken
 from Magic's sky130A.tech (a 0.14 um met2 wire holds 78 aF/um typical and
 95 aF/um at the high corner), and each figure is a shift between two of the
 reviewer's ngspice runs of the schematic with the wires added as
-capacitors. Rows 29 to 38 are its result. They stay open until the layout
-is drawn and judged on its extracted netlist.
+capacitors. Rows 29 to 38 are its result, with their state after the layout was drawn
+and judged on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +513,13 @@ is drawn and judged on its extracted netlist.
      - signoff pex, then the tuning bench on the extracted netlist at
        ss_hot; a tested function that reads each ring node's capacitance
        from the extracted netlist against the budget and the spread.
-     - Open.
+     - Fixed differently: the stages stand in one column in the order s6
+       s1 s5 s2 s4 s3, so every ring net spans two pitches, and each
+       node has its own 1 x 1 MIM array beside its driver. The node
+       still carries 19.4 fF to 29.9 fF of wiring, 12.6 fF of it inside
+       the stage cell and the array, so the unit shrank to 2 x 2 um;
+       tuning_high at ss_hot reads 337.0 kHz extracted (doc/vco.rst,
+       Layout and Results).
    * - 30
      - With typical wiring the ring at tt, code 3 and the table's vctrl of
        1.257 V runs 14.6 % slow, which at the 200 kHz point gives 170.7 kHz
@@ -524,7 +530,8 @@ is drawn and judged on its extracted netlist.
        that it simulates.
      - The mc bench on the extracted netlist, with the vctrl that it used
        printed.
-     - Open.
+     - Fixed: with the 2 x 2 unit the table's vctrl gives 201.5 kHz mean
+       over 40 samples on the extracted netlist.
    * - 31
      - The bottom row does not fit. The stacked bias cells need 39.8 um in a
        35 um row before the 0.76 um tap spacing (diff/tap.20) at four
@@ -534,7 +541,9 @@ is drawn and judged on its extracted netlist.
        and core_rb placed upright beside the output inverters.
      - A tested placement function that fails on an overlap or on a gap
        under the rule, then signoff drc.
-     - Open.
+     - Fixed: cells placed from their boxes with 2.5 um gaps and checked
+       by check_floor (2 um least); core_rb upright at the left; signoff
+       drc passes.
    * - 32
      - Stages of 33.67 um at a 34 um pitch leave 0.33 um between their own
        n-wells and rings, which fails nwell.8 (2.0 um) and diff/tap.20.
@@ -542,7 +551,8 @@ is drawn and judged on its extracted netlist.
      - A pitch of at least 35.67 um, or a stage drawn so that abutted wells
        and rings merge. The wider pitch enters the wiring budget of row 29.
      - signoff drc on vco.
-     - Open.
+     - Fixed: the stages are stacked at a 21.5 um pitch, 5.3 um apart;
+       signoff drc passes.
    * - 33
      - The sp and nb rails over the ring wires couple every node into the
        starving gates. With 1 fF a node and 4 fF from n5, the ring at
@@ -553,7 +563,10 @@ is drawn and judged on its extracted netlist.
        where a ring wire must pass under them.
      - signoff pex, then the tuning bench at ss_hot and ff_hot on the
        extracted netlist.
-     - Open.
+     - Fixed in part: no rail runs over the ring's tracks, but each
+       stage's pbias and nbias runs cross its own cell, and the
+       extracted nodes couple to sp by 1.3 fF to 2.5 fF and to nb by 0.9
+       fF to 1.7 fF; the tuning rows hold at every corner.
    * - 34
      - A 165 um out route along the bottom row, and 2 fF from o6 and out
        into sp and nb, move the duty cycle at ff_hot, code 7, from 47.54 %
@@ -562,7 +575,10 @@ is drawn and judged on its extracted netlist.
      - out labelled at the edge next to inverter_out, and the buffer nets
        kept 2 um from the rails and off core_rb.
      - The tuning bench's duty at ff_hot on the extracted netlist.
-     - Open.
+     - Open in part: out runs 138 um on met4 below the ring to the right
+       edge, off core_rb, and the buffer nets moved onto tracks beside
+       the inverters, but the duty's low end is 45.85 % extracted (row
+       42).
    * - 35
      - The MIM top plate is reached only through via3 on met4, the layer of
        the supply straps. A strap across the array adds about 0.7 fF to the
@@ -572,7 +588,9 @@ is drawn and judged on its extracted netlist.
        met4 inside the array.
      - signoff drc and lvs, and the ring-node capacitance function of
        row 29.
-     - Open.
+     - Fixed: no met4 crosses an array, each array's top plates stay on
+       its own met4 lanes and its spine leaves on met2; drc and lvs
+       pass.
    * - 36
      - vctrl is a stored voltage in the next release. A ring wire crossing
        it (about 0.05 fF) moves it by 0.15 mV on a 1 pF hold capacitor, or
@@ -583,24 +601,132 @@ is drawn and judged on its extracted netlist.
        no antenna diode.
      - A tuning bench variant with vctrl fed through 1 pF from a 1 Gohm
        source, on the extracted netlist.
-     - Open.
+     - Open in part: vctrl runs 23 um on met4 from the tuning device to
+       the left edge and crosses no ring net; no antenna diode is drawn;
+       the 1 pF and 1 Gohm bench variant is not built.
    * - 37
      - One row of the 18-device triode chain (410.6 um) sets the outline,
        which is 46 % filled.
      - low
      - The chain folded into three rows of six.
      - signoff lvs and its area figure.
-     - Open.
+     - Open: the chain stays in one row and sets the 70,840 um2 outline
+       (doc/vco.rst, Layout); no row limits area.
    * - 38
      - The floorplan named the first stage's input n1, where the schematic
        has n5 (xstage0 n5 n1).
      - low
      - Nets named as in cells/vco.spice.
      - signoff lvs.
-     - Open.
+     - Fixed: the layout's nets carry the schematic's names and lvs passes.
 
 The reviewer's deck read 2.5 % under the tuning bench at ss_hot and 13.6 %
 over it at ff_hot, code 7, so only the shifts between its own runs are used.
 It did not run drift, start-up, jitter, the supply sweep or the Monte Carlo
 with the wiring, and found that unequal node loading moves the duty cycle
 toward 50 %, not away from it.
+
+The first extracted layout showed the ring nodes carrying far more wiring
+than rows 29 to 38 allowed for, and the ring's capacitors were changed: each
+node got a 1 x 1 MIM array of its own beside the stage that drives it, the
+unit shrank from 4 x 4 um to 2 x 2 um so that unit and wiring make up the
+schematic's node, and the hand equations gained the extracted mean wiring
+as a fifth part of the node (doc/vco.rst, Layout). A reviewer given only the
+specification, the change, the schematic and the extracted netlist ran
+about 50 short transients of both. Its deck held the xhigh_po length at its
+27 C value at every temperature, so its drift figures leave out the
+resistor step that every bench applies (doc/kit.rst). Rows 39 to 45 are its
+result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 25 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - 39
+     - Drift at tt with code 7 and vctrl set for 200 kHz at 27 C reads
+       2.08 % p-p over 0 to 100 C against the 2 % limit, and code 3
+       8.50 %; the schematic before the change gives 2.03 % and 8.08 %.
+     - high
+     - None in the design: the reviewer's deck did not scale the xhigh_po
+       length with temperature, so its drift lacks the resistor step. The
+       tempco bench, which applies it, is the measure.
+     - signoff's tempco bench on the extracted netlist at tt, ss_cold and
+       ff_hot.
+     - Not reproduced (Results).
+   * - 40
+     - The signoff corners move the MIM with the cap corner but not the
+       extracted wiring, so a cap corner moves the node by +3.9 % / -3.4 %
+       where it moved +10.8 % / -9.7 % before. With the wiring scaled by
+       the kit's factors for its metal capacitors (1.136 and 0.862, a
+       stand-in), tuning_high at ss_hot, code 0, falls from 327.4 kHz to
+       308.2 kHz and f at ff_hot, code 7, 0.5 V rises from 89.3 kHz to
+       95.4 kHz; both rows still hold.
+     - low
+     - None now; the margins hold at the stand-in's scaling.
+     - The reviewer's runs with the wiring scaled.
+     - Open, as a method gap of the extraction.
+   * - 41
+     - The schematic, the LVS reference, runs at 388.6 kHz at the design
+       point against 201.8 kHz extracted, so every study or test that
+       simulates it sees a ring 1.93 times too fast, mc_mean among them.
+     - medium
+     - ``enalp.vco.schematic.wired`` adds the mean wiring to each ring node
+       for studies and tests on the schematic; signoff judges only the
+       extracted netlist. The sizing study still simulates the bare
+       schematic.
+     - tests/vco/test_hand.py on the wired schematic; the sizing study is
+       listed as enalp:miss:sizing_study_wiring.
+     - Fixed for the tests, open for the sizing study.
+   * - 42
+     - The duty cycle at out at ff_hot, code 7, 2.5 V reads 45.64 %
+       against the 45 % limit (45.58 % with the wiring scaled by 0.862),
+       where the schematic gave 47.35 %. The output chain's wiring causes
+       it: without the wiring on o6 to out the duty at tt rises from
+       47.65 % to 48.71 %. The ring nodes stay at 49.1 % to 50.6 %.
+     - medium
+     - The buffer nets moved onto tracks beside the inverters (o7 and o8
+       lost about half their wire, duty at tt 47.86 %).
+     - The tuning bench's duty on the extracted netlist at every corner.
+     - Open in part: margin under 1 point (Results).
+   * - 43
+     - The supply current at ff_hot, code 7, 199 kHz reads 1.205 uA
+       against 0.927 uA on the schematic; without the output chain's
+       wiring it reads 0.937 uA, so the slower buffer edges draw crowbar
+       current. The limit is 1.5 uA.
+     - low
+     - As row 42.
+     - The power bench on the extracted netlist.
+     - Open (Results).
+   * - 44
+     - supply_sensitivity (stretch) reads -22.8 %/V against 1 %/V, as
+       before the change (-22.0 %/V).
+     - low
+     - A regulated ring supply or a bias that tracks vdd, outside this
+       change.
+     - The supply bench.
+     - Open, listed as enalp:miss:supply_sensitivity.
+   * - 45
+     - The hand equations' mean wiring of 22.9 fF puts their frequency
+       3.7 % over the extracted block at the design point, from the
+       junction capacitance that the schematic lacks, and hides n5's
+       30.4 fF against 19.4 fF to 21.9 fF on the others.
+     - low
+     - None; the benches' windows carry 15 % of room over the hand period.
+     - test_the_hand_period_follows_the_tuning_curve_within_the_windows_room
+       against the extracted tuning curve.
+     - Accepted.
+
+The reviewer found no fault in the tuning range (327 kHz to 514 kHz at the
+ss corners against 260 kHz, 68 kHz to 95 kHz at the ff corners against
+140 kHz), the mismatch of the 2 x 2 unit (0.219 % a unit, about 0.018 % of
+frequency), start-up (16.5 us at tt, 22.5 us at ss_cold), the ripple on sp
+and nb (20.9 mV and 30.0 mV peak to peak against 23.5 mV and 29.5 mV before)
+or jitter by hand (+2.2 %). It did not check linearity, the Verilog-A model,
+a jitter run, drift at ss_cold and ff_hot, the middle trim codes or a Monte
+Carlo.

@@ -536,6 +536,91 @@ the vco spec group and 953 s for its faults, against 4084 s (299 s, 2284 s and
 Results
 -------
 
+Extracted layout
+~~~~~~~~~~~~~~~~
+
+Every row of the specification is judged on the netlist that signoff
+extracts from the layout. The table gives each row's worst figure after
+extraction, from ``signoff run signoff/vco.toml`` at commit 7bb415d on cores
+2 to 7 of a shared machine (spec 738 s, faults 648 s), beside the
+schematic's worst figure from the CI run of f400099 with the 4 x 4 um unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - extracted, worst
+     - where
+     - schematic, worst
+   * - tuning_low
+     - at most 140 kHz
+     - 100.74 kHz
+     - ff_hot, code 7
+     - 106.6 kHz
+   * - tuning_high
+     - at least 260 kHz
+     - 337.02 kHz
+     - ss_hot, code 0
+     - 312.4 kHz
+   * - nonlinearity
+     - at most 5 %
+     - 2.80 %
+     - ss_hot, code 7
+     - 2.83 %
+   * - duty_cycle
+     - 45 % to 55 %
+     - 45.85 % to 49.47 %
+     - ff_hot, code 7 (low end)
+     - 47.30 % to 50.05 %
+   * - supply_current
+     - at most 1.5 uA
+     - 1.149 uA
+     - ff_hot, code 7
+     - 0.943 uA
+   * - temp_drift
+     - at most 2 % p-p
+     - 1.30 %
+     - ff_hot
+     - 0.89 %
+   * - mc_sigma
+     - at most 4 %
+     - 2.24 %
+     - tt, 40 samples
+     - 2.48 %
+   * - mc_mean
+     - 180 kHz to 220 kHz
+     - 201.46 kHz
+     - tt, 40 samples
+     - 200.02 kHz
+   * - startup
+     - at most 100 us
+     - 23.2 us
+     - ss_cold
+     - 21.7 us
+   * - supply_sensitivity (stretch)
+     - at most 1 %/V
+     - 25.0 %/V
+     - ss_cold
+     - 23.6 %/V
+   * - period_jitter (stretch)
+     - none
+     - not measured
+     - tt
+     - 2.89 ns
+
+The wiring that the cap corners do not move widens the tuning range at ss
+and narrows it at ff. The duty cycle loses about 1.5 points and the supply
+current gains up to 0.2 uA, both from the slower edges of the output chain
+on its extracted wiring (design review, rows 42 and 43). The jitter bench
+stops on the extracted netlist because the summing node's noise no longer
+fits white and flicker parts within 20 % up to 100 kHz
+(enalp:miss:jitter_fit_extracted). Faults starving_nmos_quarter and
+startup_dead_core are caught on the extracted netlist, and ptat_open by lvs.
+
+Schematic
+~~~~~~~~~
+
 The figures below are the schematic's, from the CI run of commit 4ea95fe on
 cores 0 and 1 of a shared machine, except the supply current, the vctrl for
 200 kHz and the branch drift, which come from ``signoff sim signoff/vco.toml
@@ -1300,6 +1385,16 @@ Faults
        diode, which makes the zero-current state stable
      - tests/faults/startup_dead_core.patch
      - spec:startup
+   * - the PTAT copy's diode net pc left unrouted by the layout generator,
+       so no PTAT current reaches the summing node
+     - tests/faults/ptat_open.patch
+     - lvs
+
+The first two patch the sizes table and rebuild both views with ``make
+cells/vco.spice build/vco/vco.gds``, so the layout follows and the rows are
+judged on its extracted netlist. A cell that the table gains, such as
+stage_weak or leak, is placed in a row above the floorplan. ptat_open patches
+only the layout generator, so the layout no longer matches the schematic.
 
 Without the leak, removing the injector alone does not stop the core in
 simulation, because leakage starts it. In ``signoff sim`` runs of a patched

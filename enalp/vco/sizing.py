@@ -32,7 +32,7 @@ class Parameter(typing.NamedTuple):
 
 # bounds: the hand design's value sits inside each range; counts stay whole, widths on the 0.1 um grid
 PARAMETERS = (
-    Parameter("cap_side", 3.0, 5.0, 0.1, "side of the ring's square MIM unit in um"),
+    Parameter("cap_side", 1.5, 5.0, 0.1, "side of the ring's square MIM unit in um"),
     Parameter("tune_segments", 3, 10, 1, "xhigh_po segments of the tuning branch's degeneration"),
     Parameter("tune_chain", 10, 26, 1, "0.42/20 triode devices in series under the degeneration"),
     Parameter("copy_series", 1, 4, 1, "devices in series in the PTAT copy's output; its diode holds two"),

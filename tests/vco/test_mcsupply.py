@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from enalp.sim import kit, measure, spice
-from enalp.vco import bench, hand
+from enalp.vco import bench, hand, schematic
 from test_bench import environment, figures, flat, runs_of, square
 
 CASES = Path(__file__).parents[1] / "cases"
@@ -181,7 +181,7 @@ def tt_environment(folder):
     header = folder / "header.spice"
     header.write_text(spice.header(temp=27) + ".param vdd=3.3\n.param cload=5e-14\n")
     netlist = folder / "cells.spice"
-    netlist.write_text((ROOT / "cells" / "vco.spice").read_text())
+    netlist.write_text(schematic.wired((ROOT / "cells" / "vco.spice").read_text(), hand.sizes()[0]["ring_wiring"]))
     return {"SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
             "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3", "SIGNOFF_CLOAD": "5e-14"}
 
@@ -212,7 +212,7 @@ def test_supply_sensitivity_agrees_with_ngspice_measures(tmp_path):
     found = {name: values[0] for name, values in figures(bench.supply(bench.Corner(tt_environment(tmp_path)))).items()}
     control, trim = bench.design()
     head = spice.header(temp=27)
-    netlist, _ = kit.rewrite((ROOT / "cells" / "vco.spice").read_text())
+    netlist, _ = kit.rewrite(schematic.wired((ROOT / "cells" / "vco.spice").read_text(), hand.sizes()[0]["ring_wiring"]))
     measured = {}
     for level in bench.SUPPLIES:
         bits = " ".join(f"vt{bit} trim{bit} 0 {level * (trim >> bit & 1)}\n" for bit in range(3))

@@ -8,7 +8,7 @@ from enalp.sim import measure
 from enalp.vco import resim, sizing
 
 CASES = Path(__file__).parents[1] / "cases" / "optimise"
-HAND = {"cap_side": 4.0, "tune_segments": 6, "tune_chain": 18, "copy_series": 2, "rb_fixed": 11, "rb_step": 10}
+HAND = {"cap_side": 2.0, "tune_segments": 6, "tune_chain": 18, "copy_series": 2, "rb_fixed": 11, "rb_step": 10}
 ROWS = {
     "tuning_low": {"name": "tuning_low", "max": 140},
     "tuning_high": {"name": "tuning_high", "min": 260},
@@ -128,7 +128,7 @@ def test_apply_sets_every_free_size():
     assert sizing.values(table) == {**HAND, "cap_side": 3.6, "rb_step": 8}
 
 
-@pytest.mark.parametrize("name, value", [("cap_side", 5.1), ("cap_side", 2.9), ("tune_chain", 27), ("rb_step", 6), ("cap_side", 4.05), ("copy_series", math.nan)])
+@pytest.mark.parametrize("name, value", [("cap_side", 5.1), ("cap_side", 1.4), ("tune_chain", 27), ("rb_step", 6), ("cap_side", 4.05), ("copy_series", math.nan)])
 def test_check_fails_outside_the_bounds_or_off_the_step(name, value):
     with pytest.raises(sizing.SizingError):
         sizing.check({**HAND, name: value})
@@ -143,7 +143,7 @@ def test_write_sizes_keeps_the_other_lines():
     text = sizing.SIZES.read_text()
     written = sizing.write_sizes(text, {**HAND, "cap_side": 3.6, "tune_segments": 5}, {"vctrl": 1.2345, "trim": 4})
     table = tomllib.loads(written)
-    assert table["design"] == {"vctrl": 1.234, "trim": 4} or table["design"] == {"vctrl": 1.235, "trim": 4}
+    assert table["design"] in ({"vctrl": 1.234, "trim": 4, "ring_wiring": 22.9}, {"vctrl": 1.235, "trim": 4, "ring_wiring": 22.9})
     assert table["ring_caps"]["unit"] == [3.6, 3.6] and table["startup_cap"]["unit"] == [4, 4]
     assert table["tune_res"]["groups"] == {"t": 5}
     assert sizing.values(table) == {**HAND, "cap_side": 3.6, "tune_segments": 5}

@@ -11,9 +11,9 @@ Enalp is a library of layout primitives for the SKY130 thick-oxide devices (nfet
 | differential pair | enalp/primitives/diffpair.py | built, offset measured (stretch row) |
 | xhigh_po segment array | enalp/primitives/resarray.py | built, signed off |
 | cap_mim_m3_1 unit array | enalp/primitives/caparray.py | built, signed off |
-| layout check (closed tap rings and array dummies, read back from the GDS) | enalp/primitives/layout_check.py | built, run on every instance |
+| layout check (closed tap rings and array dummies, read back from the GDS) | enalp/primitives/layout_check.py | built, run on every instance and on the assembled oscillator (--block) |
 
-The oscillator `vco` is drawn as a schematic from these primitives (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco.schematic`) and meets its tuning, non-linearity, duty-cycle, supply-current and start-up rows on the schematic at every corner with trim codes 0 and 7 (doc/vco.rst). Its temperature drift, Monte Carlo, supply and period-jitter figures are measured on the schematic too, and a sizing study under Optuna has traded its free sizes against every row at once; its chosen point gained too little by the full benches and halved the duty margin, so the present sizes stay (doc/vco.rst, Sizing study). Its layout and the hand-over views are not built yet. signoff/pending lists every open row and part.
+The oscillator `vco` is drawn from these primitives as a schematic (cells/vco.spice, written from cells/vco_sizes.toml by `python3 -m enalp.vco.schematic`) and as a layout (build/vco/vco.gds, drawn from the same table by `python3 -m enalp.vco.layout`), which passes DRC, LVS and extraction, and every bench runs on the extracted netlist at the five corners (doc/vco.rst, Layout and Results). The extracted wiring makes up about 45 % of each ring node, so the ring's MIM unit is 2 x 2 um. A sizing study under Optuna has traded its free sizes against every row at once on the schematic; its chosen point gained too little by the full benches and halved the duty margin, so the present sizes stay (doc/vco.rst, Sizing study). The hand-over views are not built yet. signoff/pending lists every open row and part.
 
 ## Running it
 
@@ -25,7 +25,7 @@ and everything is tested and signed off with
 
     PATH="$PWD/.venv/bin:$PATH" make test
 
-`make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic from cells/vco_sizes.toml. `make test` runs the unit tests on `JOBS` pytest-xdist workers (as many as `nproc` gives, so `taskset` bounds them), then the layout check on every built instance (`make layout`), then one trial of the sizing study at ss_hot and the re-simulation of its chosen point at tt (`make sizing-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
+`make` writes every GDS to build/gds and every netlist to build/spice from the sizes in cells/primitives.toml, and the oscillator's schematic and layout from cells/vco_sizes.toml. `make test` runs the unit tests on `JOBS` pytest-xdist workers (as many as `nproc` gives, so `taskset` bounds them), then the layout check on every built instance and on the assembled oscillator (`make layout`), then one trial of the sizing study at ss_hot and the re-simulation of its chosen point at tt (`make sizing-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/vco.toml`, then prints signoff/pending, and fails when any of them fails. `.ci/run` does the same from a fresh clone with an empty HOME.
 
 Several characterisation runs stay outside CI. `make crossings` runs the primitive rows at six more corners (signoff/crossings), `make plain-mirrors` measures the plain PMOS mirrors with the mirror bench (signoff/characterisation), `make oscillator-cells` measures the oscillator's mirrors that miss mirror_ratio in the same way, `make cascode-mirrors` sweeps the output headroom and bias current of the cascoded mirrors at all nine corners, `make buffer` measures the supply current of the oscillator's sixth stage and output inverters alone at tt and ff_hot, `make mirror-forms` runs the oscillator's benches with its summing copy or its starving PMOS cascoded (enalp.vco.forms), `make jitter-check` runs the jitter bench again with halved noise amplitudes, white noise alone, no noise, a halved step and a tighter reltol and compares the figures (enalp.sim.noise), `make convergence` runs one point of each oscillator bench at the chosen step and count, with the step halved, with the count doubled and at a 5 ns step and reltol 1e-5 (doc/vco.rst, Benches), and `make optimise` runs the sizing study, re-simulates its chosen point with plain ngspice at every corner and writes that point into cells/vco_sizes.toml only where it beats the present sizes.
 
@@ -46,9 +46,9 @@ Several characterisation runs stay outside CI. `make crossings` runs the primiti
 
 | folder | contents |
 |---|---|
-| enalp/primitives | the layout generators (tech, draw, guard, mos, assemble, stage, mirror, diffpair, resarray, caparray), the build script (build) and the layout check (layout_check) |
+| enalp/primitives | the layout generators (tech, draw, guard, mos, assemble, stage, mirror, diffpair, resarray, caparray), the build script (build), the layout check (layout_check) and the layout figure (figure) |
 | enalp/sim | the ngspice runner (spice), the xhigh_po temperature step (kit), the figure code (measure), the noise fits and trnoise sizing of the jitter bench (noise), and the primitive benches' post scripts (post) |
-| enalp/vco | the oscillator: schematic writer (schematic), hand equations (hand), bench runner (bench), studies (study, mcstudy, forms, buffer), and the sizing study (sizing, optimise) with its plain-ngspice re-simulation (resim) |
+| enalp/vco | the oscillator: schematic writer (schematic), layout generator (layout), extracted ring-node reader (nodes), hand equations (hand), bench runner (bench), studies (study, mcstudy, forms, buffer), and the sizing study (sizing, optimise) with its plain-ngspice re-simulation (resim) |
 | cells | the sizes of the signed-off primitive instances, the oscillator's sizes table, its schematic and the sizing study's record (cells/vco_optimise.txt) |
 | benches | ngspice decks of the primitive rows and their characterisation (benches/primitives) and of the oscillator (benches/vco) |
 | signoff | configurations, the locked limits and the pending list |
