@@ -365,9 +365,10 @@ Rows 18 to 23 are its result.
        to 3.8 %, so half a step is 0.65 % to 1.9 %, against the plan's 0.5 %.
      - medium
      - Finer steps or a wider range; three bits cannot give both.
-     - Listed as enalp:miss:trim_range_ss_high_vdd and
-       enalp:miss:trim_half_step.
-     - Open.
+     - Listed as enalp:miss:trim_half_step; on the extracted layout the
+       tempco bench's best code at ss_cold_high_vdd drifts 0.67 % p-p
+       (doc/vco.rst, Results).
+     - Open for the half step, met at that crossing.
    * - 19
      - Five periods after 20 us from the DC operating point catch the ring
        still starting and read 1.45 % at tt code 3 instead of 0.12 %.

@@ -618,6 +618,49 @@ fits white and flicker parts within 20 % up to 100 kHz
 (enalp:miss:jitter_fit_extracted). Faults starving_nmos_quarter and
 startup_dead_core are caught on the extracted netlist, and ptat_open by lvs.
 
+The crossings of signoff/crossings/vco_corners.toml were run once on the
+extracted layout outside CI (``make vco-crossings`` at commit 8cfc2ee, and after
+its study step stopped, ``signoff sim signoff/crossings/vco.toml tempco`` and
+``tuning`` for the other three). Every measured row holds. The tempco bench
+stops at ff_passives_high on the xhigh_po expression error of
+enalp:miss:tempco_expression_error, which now appears there instead of at
+ss_cold_high_vdd, and ``enalp.vco.study`` cannot read the tempco bench's code
+lines (enalp:miss:study_tempco_format).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - temp_drift (% p-p)
+     - tuning_low (kHz)
+     - tuning_high (kHz)
+     - nonlinearity (%)
+     - duty (%)
+   * - ss_passives_low
+     - 0.60
+     - 78.3
+     - 525.4
+     - 2.04
+     - 46.18 to 49.28
+   * - ff_hot_low_vdd
+     - 1.20
+     - 120.2
+     - 463.2
+     - 2.85
+     - 45.50 to 47.85
+   * - ff_passives_high
+     - not measured
+     - 77.0
+     - 415.2
+     - 0.83
+     - 46.29 to 47.89
+   * - ss_cold_high_vdd
+     - 0.67
+     - 45.5
+     - 451.9
+     - 1.38
+     - 47.07 to 49.09
+
 Schematic
 ~~~~~~~~~
 
