@@ -11,15 +11,18 @@ cancels the other two differs from corner to corner, and the 3-bit trim of RB
 picks it. Calibration then restores 200 kHz through vctrl, so every code has
 its own control voltage and its own branch drift.
 
-The figures of this chapter come from the tempco bench at the three corners
-of the temp_drift row (``signoff run signoff/vco.toml`` at commit 3bbf894,
-on a shared machine), from the same bench at the
+The figures of this chapter are the schematic's. They come from the tempco
+bench at the three corners of the temp_drift row when signoff judged the
+schematic (``signoff run signoff/vco.toml`` at commit 3bbf894, on a shared
+machine), from the same bench at the
 crossings (``signoff sim signoff/crossings/vco.toml tempco --corner NAME``)
 and from ``python3 -m enalp.vco.study`` on each of those runs' logs (``make
 study`` and ``make vco-crossings``). The study runs an operating point at 0,
 25, 50, 75 and 100 C at each code's calibrated vctrl, with the resistor step
 at every temperature, and reads the tuning device, the PTAT copy, the summing
-diode and the core mirror.
+diode and the core mirror. The codes to use on the block are those of
+doc/vco.rst, Temperature drift, which the same bench gives on the extracted
+layout.
 
 Tempco bench
 ------------

@@ -596,7 +596,8 @@ schematic's worst figure from the CI run of f400099 with the 4 x 4 um unit.
    * - startup
      - at most 100 us
      - 23.2 us
-     - ss_cold
+     - ss_cold, trim code 3, vctrl 1.257 V; lower codes and lower control
+       voltages start more slowly
      - 21.7 us
    * - supply_sensitivity (stretch)
      - at most 1 %/V
@@ -1174,10 +1175,39 @@ trial 16 at tt (``make sizing-check``).
 Temperature drift
 -----------------
 
-The tempco bench measures temp_drift at tt, ss_cold and ff_hot, and the
-study behind the PTAT share, the curvature and the trim strings is in
-doc/tempco.rst. The best codes give 0.12 % p-p at tt (code 3), 0.59 % at
-ss_cold (code 6) and 0.99 % at ff_hot (code 1).
+The tempco bench measures temp_drift on the extracted layout at tt, ss_cold
+and ff_hot, and picks the best trim code at each; these are the codes to
+use on the block. The table gives best_code, vctrl_v and drift_pp_pct as the
+bench printed them in ``.ci/run`` at commit fae3eca, the p-p taken over 0,
+25, 27, 50, 75 and 100 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - best code
+     - vctrl (V)
+     - p-p (%)
+   * - tt
+     - 3
+     - 1.2461
+     - 0.25
+   * - ss_cold
+     - 5
+     - 1.2940
+     - 0.21
+   * - ff_hot
+     - 2
+     - 1.1883
+     - 1.30
+
+The wiring that extraction adds to each ring node moves every code's control
+voltage for 200 kHz, and with it the tuning branch's drift, so the best codes
+of the schematic (doc/tempco.rst) do not carry over to the block. Code 6, the
+schematic's best code at ss_cold, fails the 2 % row there after extraction:
+in the same run it is calibrated to 1.2701 V and gives 198.38 kHz at 0 C and
+202.86 kHz at 100 C, 2.24 % p-p. Code 1, the schematic's best at ff_hot,
+gives 1.55 % there.
 
 Output buffer
 -------------
